@@ -1,0 +1,37 @@
+# lambent-idac
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ibias array drivers mirror_core vcgen sink
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= function
+
+.PHONY: all netlist test sim check clean
+
+all: netlist test
+
+netlist: $(NETLISTS) benches/stepped_sine.inc
+
+# xschem exits 0 even when a symbol is missing, so the netlist is checked for its subcircuit line
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< > build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
+	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; exit 1; }
+
+benches/stepped_sine.inc: benches/stepped_sine.py python/lambent_idac/measure.py
+	$(PYTHON) benches/stepped_sine.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: netlist
+	signoff sim signoff/idac.toml $(BENCH) --corner $(CORNER)
+
+check: netlist
+	signoff run signoff/idac.toml
+
+clean:
+	rm -rf build

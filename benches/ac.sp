@@ -1,0 +1,24 @@
+* lambent-idac ac: small-signal current into node A at one code
+.param high_range=1 code=32 iref_nom=50.79u vcm_level=1.2
+.option method=gear reltol=1e-4
+.include spice/idac6.spice
+.include benches/fixture.inc
+.include benches/decode.inc
+vcode code 0 {code}
+xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum idac6
+iinj 0 isum dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+op
+* r = R gm1 from the operating point of M1 and of the triode device MT
+let gm1 = @n.xdut.xcore.xmir.xm1.nsg13_hv_pmos[gm]
+let gmt = @n.xdut.xcore.xmir.xmt.nsg13_hv_pmos[gds]
+let ratio = gm1 / gmt
+echo "r_ratio = $&ratio"
+ac dec 40 1e5 3e9
+let gain = mag(i(vsense))
+wrdata ac.dat gain
+.endc
+.end

@@ -1,0 +1,31 @@
+* lambent-idac vcloop: loop gain of the vc follower, broken at the OTA's inverting input
+.param high_range=1 code=26 iref_nom=50.79u vcm_level=1.2
+.option method=gear reltol=1e-4
+.include spice/idac6.spice
+.include benches/fixture.inc
+.include benches/decode.inc
+vcode code 0 {code}
+xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb idac6_core
+
+* The inductor closes the loop at DC only, and the capacitor injects the test signal above it.
+lbreak vc vfb 1e9
+cbreak vfb inject 1
+vinject inject 0 dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let offset = 1e3 * (v(xdut.nr) - v(isum))
+echo "replica_offset_mv = $&offset"
+ac dec 40 1e2 1e10
+let loop = -v(vc) / v(vfb)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac unity when loop_mag = 1 fall = 1
+meas ac phase find loop_deg at = unity
+let pm = 180 + phase
+let unity_mhz = unity / 1e6
+echo "pm_deg = $&pm"
+echo "unity_mhz = $&unity_mhz"
+.endc
+.end

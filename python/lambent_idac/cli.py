@@ -1,0 +1,154 @@
+"""Post scripts of the lambent-idac benches: read what a run wrote in SIGNOFF_DIR and print figures."""
+
+import os
+import sys
+
+from . import measure, oxide
+from .measure import MeasureError
+
+FULL_SCALE_UA = {0: 200.0, 1: 800.0}
+STEPS = 63
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def high_range():
+    text = os.environ.get("SIGNOFF_HIGH_RANGE")
+    if text is None:
+        raise MeasureError("SIGNOFF_HIGH_RANGE is not set")
+    value = int(float(text))
+    if value not in FULL_SCALE_UA:
+        raise MeasureError(f"high_range must be 0 or 1, not {text}")
+    return value
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def table(name, columns):
+    return measure.read_table(os.path.join(run_dir(), name), columns)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# one function a bench
+
+def linearity():
+    rows = table("linearity.dat", 2)
+    dnl, inl = measure.linearity(measure.column(rows, 0), measure.column(rows, 1))
+    emit("dnl_lsb", measure.worst_abs(dnl))
+    emit("inl_lsb", measure.worst_abs(inl))
+
+
+def ac():
+    rows = table("ac.dat", 2)
+    bandwidth, peak = measure.ac_response(measure.column(rows, 0), measure.column(rows, 1))
+    emit("bw_mhz", bandwidth / 1e6)
+    emit("peak_db", peak)
+
+
+def settle():
+    rows = table("settle.dat", 2)
+    times, current = measure.column(rows, 0), measure.column(rows, 1)
+    low = measure.final_value(times, current, 200e-9, 300e-9)
+    high = measure.final_value(times, current, 300.25e-9, 400e-9)
+    band = abs(high - low) / STEPS
+    rise = measure.settling_time(times, current, 300.25e-9, 400e-9, band)
+    fall = measure.settling_time(times, current, 400.25e-9, 500e-9, band)
+    emit("settle_rise_ns", rise * 1e9)
+    emit("settle_fall_ns", fall * 1e9)
+    emit("settle_ns", max(rise, fall) * 1e9)
+
+
+def function():
+    rows = table("function.dat", 2)
+    times, current = measure.column(rows, 0), measure.column(rows, 1)
+    codes = measure.stepped_sine_codes()
+    levels = []
+    for index in range(len(codes)):
+        start = 300e-9 + index * 100e-9
+        levels.append(measure.final_value(times, current, start, start + 100e-9, tail=0.1))
+    errors = measure.step_errors(codes, levels)
+    emit("worst_lsb", measure.worst_abs(errors))
+
+
+def compliance():
+    full_scale = FULL_SCALE_UA[high_range()]
+    top = supply() - 1.0
+    worst = []
+    for code in (0, 32, 63):
+        rows = table(f"compliance_{code}.dat", 3)
+        drift = measure.drift_percent(measure.column(rows, 1), measure.column(rows, 2), 0.6, top, full_scale)
+        emit(f"drift_code{code}_pct", drift)
+        worst.append(drift)
+    emit("drift_pct", max(worst))
+
+
+def startup():
+    rows = table("startup.dat", 2)
+    times, current = measure.column(rows, 0), measure.column(rows, 1)
+    band = FULL_SCALE_UA[high_range()] / STEPS
+    emit("settle_us", measure.settling_time(times, current, 1e-6, times[-1], band) * 1e6)
+
+
+def rangestep():
+    rows = table("rangestep.dat", 4)
+    times, current = measure.column(rows, 0), measure.column(rows, 1)
+    after = 1 - high_range()
+    band = FULL_SCALE_UA[after] / STEPS
+    emit("recover_ns", measure.settling_time(times, current, 300.25e-9, times[-1], band) * 1e9)
+    for index, name in ((2, "vcp"), (3, "vcs")):
+        trace = measure.column(rows, index)
+        before = measure.final_value(times, trace, 100e-9, 300e-9)
+        emit(f"{name}_step_mv", 1e3 * max(abs(v - before) for t, v in zip(times, trace) if t > 300e-9))
+
+
+def oxide_check():
+    folder = run_dir()
+    netlists = [os.environ.get("SIGNOFF_NETLIST", os.path.join(folder, "cells.spice")),
+                os.path.join(folder, "run.sp"), os.path.join("spice", "idac6.spice")]
+    devices = oxide.flatten(netlists, top_instance="xdut", top_cell="idac6")
+    worst = None
+    for name in ("oxide_op.raw", "oxide.raw"):
+        result = oxide.worst_oxide(devices, oxide.read_raw(os.path.join(folder, name)))
+        if worst is None or result[0] > worst[0]:
+            worst = result
+    voltage, device, pair = worst
+    print(f"# worst oxide voltage {voltage:.4f} V on {device} ({pair})")
+    emit("max_gate_v", voltage)
+
+
+BENCHES = {
+    "linearity": linearity,
+    "ac": ac,
+    "settle": settle,
+    "function": function,
+    "compliance": compliance,
+    "startup": startup,
+    "rangestep": rangestep,
+    "oxide": oxide_check,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(sorted(BENCHES))}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasureError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0

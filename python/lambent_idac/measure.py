@@ -1,0 +1,195 @@
+"""Measurements on lambent-idac simulation data: linearity, AC response, settling, drift."""
+
+import math
+
+
+class MeasureError(ValueError):
+    """Raised when the data cannot give a figure."""
+
+
+# table input
+
+def read_table(path, columns):
+    """Rows of floats from an ngspice wrdata file, checked for shape and finite values."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    return rows
+
+
+def column(rows, index):
+    return [row[index] for row in rows]
+
+
+# static linearity
+
+def linearity(codes, currents):
+    """DNL and INL in LSB against the end-point line.
+
+    codes must be the consecutive integers 0..N. Returns (dnl, inl), with dnl[k] the step into code k + 1.
+    """
+    if len(codes) != len(currents):
+        raise MeasureError("codes and currents differ in length")
+    if len(codes) < 3:
+        raise MeasureError("at least three codes are needed")
+    for index, code in enumerate(codes):
+        if abs(code - index) > 1e-6:
+            raise MeasureError(f"codes must run 0, 1, 2, ... without gaps; found {code} at position {index}")
+
+    top = len(codes) - 1
+    lsb = (currents[top] - currents[0]) / top
+    if not lsb > 0:
+        raise MeasureError("full scale is not positive, so no LSB can be formed")
+
+    inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
+    dnl = [(currents[k + 1] - currents[k]) / lsb - 1.0 for k in range(top)]
+    return dnl, inl
+
+
+def worst_abs(values):
+    """Largest magnitude in a list, whatever its sign."""
+    if not values:
+        raise MeasureError("no values to judge")
+    return max(abs(value) for value in values)
+
+
+# small-signal response
+
+def ac_response(frequencies, magnitudes):
+    """Bandwidth (Hz, -3 dB below the lowest-frequency value) and peaking (dB above it, at least 0)."""
+    if len(frequencies) != len(magnitudes):
+        raise MeasureError("frequencies and magnitudes differ in length")
+    if len(frequencies) < 3:
+        raise MeasureError("at least three frequency points are needed")
+    for left, right in zip(frequencies, frequencies[1:]):
+        if not right > left:
+            raise MeasureError("frequencies must rise strictly")
+    if frequencies[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    if any(not magnitude > 0 for magnitude in magnitudes):
+        raise MeasureError("magnitudes must be positive")
+
+    reference = magnitudes[0]
+    peak_db = max(0.0, 20.0 * math.log10(max(magnitudes) / reference))
+
+    limit = reference / math.sqrt(2.0)
+    for k in range(1, len(frequencies)):
+        if magnitudes[k] < limit:
+            # log-log interpolation between the two points that bracket the crossing
+            f0, f1 = math.log(frequencies[k - 1]), math.log(frequencies[k])
+            m0, m1 = math.log(magnitudes[k - 1]), math.log(magnitudes[k])
+            share = (math.log(limit) - m0) / (m1 - m0)
+            return math.exp(f0 + share * (f1 - f0)), peak_db
+    raise MeasureError("the response never falls 3 dB within the sweep")
+
+
+# settling
+
+def final_value(times, values, start, stop, tail=0.05):
+    """Mean over the last share of the window [start, stop]."""
+    window = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    cut = stop - tail * (stop - start)
+    settled = [v for t, v in window if t >= cut]
+    if not settled:
+        settled = [window[-1][1]]
+    return sum(settled) / len(settled)
+
+
+def settling_time(times, values, start, stop, band, final=None):
+    """Time after start at which values enter final +- band for good, within [start, stop].
+
+    final defaults to the mean over the end of the window. Fails when the last sample is outside the band.
+    """
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    if not band > 0:
+        raise MeasureError("the settling band must be positive")
+    if not stop > start:
+        raise MeasureError("the window must have a positive length")
+    for left, right in zip(times, times[1:]):
+        if right < left:
+            raise MeasureError("times must not fall")
+    if final is None:
+        final = final_value(times, values, start, stop)
+
+    window = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    if abs(window[-1][1] - final) > band:
+        raise MeasureError("the signal is still outside the band at the end of the window")
+
+    last_out = None
+    for index, (t, v) in enumerate(window):
+        if abs(v - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+
+    t0, v0 = window[last_out]
+    t1, v1 = window[last_out + 1]
+    edge = final + band if v0 > final else final - band
+    share = (edge - v0) / (v1 - v0) if v1 != v0 else 1.0
+    return t0 + share * (t1 - t0) - start
+
+
+# output compliance
+
+def drift_percent(voltages, currents, low, high, full_scale):
+    """Peak-to-peak output current over low <= V <= high, in percent of full scale."""
+    if len(voltages) != len(currents):
+        raise MeasureError("voltages and currents differ in length")
+    if not full_scale > 0:
+        raise MeasureError("full scale must be positive")
+    # a hair of slack, so that sweep points on the window's edges count
+    inside = [i for v, i in zip(voltages, currents) if low - 1e-9 <= v <= high + 1e-9]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two points between {low:g} V and {high:g} V")
+    if min(voltages) > low + 0.02 or max(voltages) < high - 0.02:
+        raise MeasureError(f"the sweep does not reach from {low:g} V to {high:g} V")
+    return 100.0 * (max(inside) - min(inside)) / full_scale
+
+
+# stepped waveform
+
+def stepped_sine_codes(steps=16, top=63):
+    """Codes of a stepped sine from 0 to top, one period."""
+    middle = top / 2.0
+    return [int(round(middle + middle * math.sin(2.0 * math.pi * k / steps))) for k in range(steps)]
+
+
+def step_errors(codes, levels):
+    """Error of each step level against the run's own end-point line, in LSB."""
+    if len(codes) != len(levels):
+        raise MeasureError("codes and levels differ in length")
+    low = [level for code, level in zip(codes, levels) if code == min(codes)]
+    high = [level for code, level in zip(codes, levels) if code == max(codes)]
+    span = max(codes) - min(codes)
+    if span <= 0:
+        raise MeasureError("the sequence needs two different codes")
+    zero = sum(low) / len(low)
+    lsb = (sum(high) / len(high) - zero) / span
+    if not lsb > 0:
+        raise MeasureError("full scale is not positive, so no LSB can be formed")
+    return [(level - zero) / lsb - (code - min(codes)) for code, level in zip(codes, levels)]

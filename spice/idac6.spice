@@ -1,0 +1,60 @@
+* idac6: 6-bit current-steering DAC, 200 uA or 800 uA full scale
+
+.subckt idac6 vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum
+xcore vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vc idac6_core
+.ends idac6
+
+* The vc loop closes through vfb, so the vcloop bench can break it here.
+.subckt idac6_core vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb
+
+* bias and reference mirror
+xbias vdd vss iref vbn vcn vcp vbs vcs ibias
+
+* receivers and switch drivers
+xdrv vdd vss d0 d1 d2 d3 d4 d5 range
++ son0 son1 son2 son3 son4 son5 soff0 soff1 soff2 soff3 soff4 soff5
++ rh rhb rl rlb vlow drivers
+
+* current cells and pedestal into node A (isum)
+xarr vdd vss vbn vcn isum
++ son0 son1 son2 son3 son4 son5 soff0 soff1 soff2 soff3 soff4 soff5 array
+
+* compensated output mirror and its replica devices
+xmir vdd vss isum iout vcp vc rh nr nro mirror_core
+
+* replica vc loop
+xvcg vdd vss vbn vcn nr nro vc vfb rh rhb vcgen
+
+* pedestal sink
+xsnk vss iout vbs vcs rl rlb sink
+
+* wire loads
+* Node A runs from the array to the mirror's gate bus, so it gets the largest estimate.
+xcwna isum vss cparasitic C=60f
+xcwout iout vss cparasitic C=80f
+xcwvbn vbn vss cparasitic C=30f
+xcwvcn vcn vss cparasitic C=30f
+xcwvcp vcp vss cparasitic C=30f
+xcwvbs vbs vss cparasitic C=20f
+xcwvcs vcs vss cparasitic C=20f
+xcwvc vc vss cparasitic C=20f
+xcwnr nr vss cparasitic C=10f
+xcwnro nro vss cparasitic C=10f
+xcwrh rh vss cparasitic C=10f
+xcwrhb rhb vss cparasitic C=10f
+xcwrl rl vss cparasitic C=10f
+xcwrlb rlb vss cparasitic C=10f
+xcwon0 son0 vss cparasitic C=10f
+xcwon1 son1 vss cparasitic C=10f
+xcwon2 son2 vss cparasitic C=10f
+xcwon3 son3 vss cparasitic C=10f
+xcwon4 son4 vss cparasitic C=15f
+xcwon5 son5 vss cparasitic C=15f
+xcwoff0 soff0 vss cparasitic C=10f
+xcwoff1 soff1 vss cparasitic C=10f
+xcwoff2 soff2 vss cparasitic C=10f
+xcwoff3 soff3 vss cparasitic C=10f
+xcwoff4 soff4 vss cparasitic C=15f
+xcwoff5 soff5 vss cparasitic C=15f
+
+.ends idac6_core

@@ -1,0 +1,155 @@
+import math
+
+import pytest
+
+from lambent_idac import cli, oxide
+from lambent_idac.measure import MeasureError
+
+
+def write_rows(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def figures(capsys):
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            out[name.strip()] = float(value)
+    return out
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HIGH_RANGE", "1")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    return tmp_path
+
+
+def step_trace(tau_rise, tau_fall, high=800.0):
+    rows = []
+    for k in range(5001):
+        t = k * 0.1e-9
+        if t < 300.25e-9:
+            value = 0.0
+        elif t < 400.25e-9:
+            value = high * (1 - math.exp(-(t - 300.25e-9) / tau_rise))
+        else:
+            top = high * (1 - math.exp(-100e-9 / tau_rise))
+            value = top * math.exp(-(t - 400.25e-9) / tau_fall)
+        rows.append((t, value))
+    return rows
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(4e-9, 2e-9), (2e-9, 4e-9)])
+def test_settle_takes_the_slower_edge(run, capsys, tau_rise, tau_fall):
+    write_rows(run / "settle.dat", step_trace(tau_rise, tau_fall))
+    assert cli.main(["settle"]) == 0
+    out = figures(capsys)
+    slow = max(tau_rise, tau_fall)
+    assert out["settle_ns"] == pytest.approx(slow * math.log(63) * 1e9, rel=0.02)
+    assert out["settle_rise_ns"] == pytest.approx(tau_rise * math.log(63) * 1e9, rel=0.02)
+
+
+@pytest.mark.parametrize("slopes", [(1.0, 6.0, 2.0), (6.0, 1.0, 2.0), (2.0, 1.0, 6.0)])
+def test_compliance_takes_the_worst_code(run, capsys, slopes):
+    for code, slope in zip((0, 32, 63), slopes):
+        rows = [(k * 0.02, k * 0.02, code * 12.7 + slope * k * 0.02) for k in range(140)]
+        write_rows(run / f"compliance_{code}.dat", rows)
+    assert cli.main(["compliance"]) == 0
+    assert figures(capsys)["drift_pct"] == pytest.approx(100 * 6.0 * 1.7 / 800, rel=1e-3)
+
+
+def test_linearity_figures_from_a_file(run, capsys):
+    rows = [(code, 12.7 * code + (0.25 * 12.7 if code == 40 else 0.0)) for code in range(64)]
+    write_rows(run / "linearity.dat", rows)
+    assert cli.main(["linearity"]) == 0
+    out = figures(capsys)
+    assert out["inl_lsb"] == pytest.approx(0.25, abs=1e-6)
+    assert out["dnl_lsb"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_missing_file_is_an_error(run, capsys):
+    assert cli.main(["ac"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_garbled_file_is_an_error(run, capsys):
+    (run / "linearity.dat").write_text("0 0.0\n1 oops\n")
+    assert cli.main(["linearity"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert cli.main(["nosuch"]) == 2
+
+
+# oxide
+
+NETLIST = """* two cells
+.subckt leaf a b c vss
+XM1 a b c vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+.ends
+.subckt top vdd vss in out
+x1 mid in out vss leaf
+XM2 out in vdd vdd sg13_hv_pmos w=1u l=0.5u
+XC1 out vss cap_cmim w=5u l=5u
+.ends
+"""
+
+DECK = "* deck\nxdut vdd 0 in out top\n"
+
+
+def raw_file(path, nodes, points):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(nodes) + 1}", f"No. Points: {len(points)}", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{k + 1}\tv({name})\tvoltage" for k, name in enumerate(nodes)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{index * 1e-9:.6e}")
+        lines += [f"\t{value:.6e}" for value in values]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "run.sp").write_text(DECK)
+    return oxide.flatten([str(tmp_path / "cells.spice"), str(tmp_path / "run.sp")], "xdut", "top")
+
+
+def test_flatten_maps_ports(netlist):
+    assert dict(netlist) == {
+        "xdut.x1.xm1": {"d": "xdut.mid", "g": "in", "s": "out", "b": "0"},
+        "xdut.xm2": {"d": "out", "g": "in", "s": "vdd", "b": "vdd"},
+    }
+
+
+@pytest.mark.parametrize("points, device, value", [
+    ([(3.6, 0.0, 0.1, 1.0)], "xdut.xm2", 3.6),
+    ([(1.0, 0.0, 0.1, 3.6)], "xdut.x1.xm1", 3.6),
+    ([(3.6, 1.0, 1.0, 1.0), (1.0, 0.0, 0.0, 2.0)], "xdut.xm2", 2.6),
+    ([(1.0, 0.0, 0.0, 2.0), (3.6, 1.0, 1.0, 1.0)], "xdut.xm2", 2.6),
+])
+def test_worst_device_in_either_order(tmp_path, netlist, points, device, value):
+    raw_file(tmp_path / "t.raw", ["vdd", "in", "out", "xdut.mid"], points)
+    voltage, name, _ = oxide.worst_oxide(netlist, oxide.read_raw(str(tmp_path / "t.raw")))
+    assert name == device
+    assert voltage == pytest.approx(value, abs=1e-6)
+
+
+def test_missing_node_fails(tmp_path, netlist):
+    raw_file(tmp_path / "t.raw", ["vdd", "in"], [(3.3, 0.0)])
+    with pytest.raises(MeasureError, match="node out"):
+        oxide.worst_oxide(netlist, oxide.read_raw(str(tmp_path / "t.raw")))
+
+
+def test_truncated_raw_fails(tmp_path):
+    raw_file(tmp_path / "t.raw", ["vdd", "in"], [(3.3, 0.0)])
+    text = (tmp_path / "t.raw").read_text().rstrip().rsplit("\n", 1)[0]
+    (tmp_path / "t.raw").write_text(text + "\n")
+    with pytest.raises(MeasureError, match="do not fill"):
+        oxide.read_raw(str(tmp_path / "t.raw"))

@@ -1,0 +1,190 @@
+import math
+
+import pytest
+
+from lambent_idac import measure
+from lambent_idac.measure import MeasureError
+
+LSB = 3.175
+
+
+def ramp(errors=None):
+    errors = errors or {}
+    return [LSB * (code + errors.get(code, 0.0)) for code in range(64)]
+
+
+# linearity
+
+def test_ideal_ramp_has_no_error():
+    dnl, inl = measure.linearity(list(range(64)), ramp())
+    assert measure.worst_abs(dnl) < 1e-9
+    assert measure.worst_abs(inl) < 1e-9
+
+
+def test_gain_and_offset_do_not_count_against_the_end_point_line():
+    currents = [5.0 + 2.0 * value for value in ramp()]
+    dnl, inl = measure.linearity(list(range(64)), currents)
+    assert measure.worst_abs(dnl) < 1e-9
+    assert measure.worst_abs(inl) < 1e-9
+
+
+def test_one_raised_code_gives_known_inl_and_dnl():
+    dnl, inl = measure.linearity(list(range(64)), ramp({32: 0.3}))
+    assert inl[32] == pytest.approx(0.3, abs=1e-9)
+    assert dnl[31] == pytest.approx(0.3, abs=1e-9)
+    assert dnl[32] == pytest.approx(-0.3, abs=1e-9)
+    assert measure.worst_abs(inl) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_bow_against_the_end_points():
+    currents = [code + 0.01 * code * (63 - code) for code in range(64)]
+    _, inl = measure.linearity(list(range(64)), currents)
+    assert measure.worst_abs(inl) == pytest.approx(0.01 * 31 * 32, rel=1e-9)
+    assert inl[0] == pytest.approx(0.0) and inl[63] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [(-0.4, 0.2), (0.4, -0.2), (-0.2, 0.4), (0.2, -0.4)])
+def test_worst_dnl_in_either_order_and_sign(first, second):
+    dnl, _ = measure.linearity(list(range(64)), ramp({10: first, 50: second}))
+    assert measure.worst_abs(dnl) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_gap_in_codes_fails():
+    codes = list(range(64))
+    codes[20] = 21
+    with pytest.raises(MeasureError, match="without gaps"):
+        measure.linearity(codes, ramp())
+
+
+def test_falling_transfer_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.linearity(list(range(64)), [-value for value in ramp()])
+
+
+# ac response
+
+def pole_pair(f0, q, frequencies):
+    out = []
+    for f in frequencies:
+        x = f / f0
+        out.append(1.0 / math.sqrt((1 - x * x) ** 2 + (x / q) ** 2))
+    return out
+
+
+def sweep(start=1e5, stop=3e9, per_decade=200):
+    count = int(per_decade * math.log10(stop / start)) + 1
+    return [start * 10 ** (k / per_decade) for k in range(count)]
+
+
+def test_butterworth_pair_has_bandwidth_f0_and_no_peak():
+    f = sweep()
+    bandwidth, peak = measure.ac_response(f, pole_pair(100e6, 1 / math.sqrt(2), f))
+    assert bandwidth == pytest.approx(100e6, rel=2e-3)
+    assert peak == pytest.approx(0.0, abs=1e-3)
+
+
+def test_pole_pair_with_q_of_one():
+    f = sweep()
+    bandwidth, peak = measure.ac_response(f, pole_pair(100e6, 1.0, f))
+    golden = math.sqrt((1 + math.sqrt(5)) / 2)
+    assert bandwidth == pytest.approx(golden * 100e6, rel=2e-3)
+    assert peak == pytest.approx(20 * math.log10(1 / math.sqrt(0.75)), abs=5e-3)
+
+
+def test_gain_scale_does_not_move_the_figures():
+    f = sweep()
+    scaled = [4.0 * m for m in pole_pair(100e6, 1.0, f)]
+    bandwidth, peak = measure.ac_response(f, scaled)
+    assert bandwidth == pytest.approx(math.sqrt((1 + math.sqrt(5)) / 2) * 100e6, rel=2e-3)
+    assert peak == pytest.approx(1.249, abs=5e-3)
+
+
+def test_response_that_never_falls_fails():
+    f = sweep(stop=1e7)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.ac_response(f, pole_pair(100e6, 0.7, f))
+
+
+def test_unsorted_frequencies_fail():
+    with pytest.raises(MeasureError, match="rise"):
+        measure.ac_response([1e6, 3e6, 2e6], [1.0, 0.9, 0.5])
+
+
+# settling
+
+def exponential(tau, rising, stop=100e-9, step=0.05e-9):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values = [(1 - math.exp(-t / tau)) if rising else math.exp(-t / tau) for t in times]
+    return times, values
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_first_order_settling(rising):
+    times, values = exponential(2e-9, rising)
+    final = 1.0 if rising else 0.0
+    settle = measure.settling_time(times, values, 0.0, 100e-9, 0.01, final=final)
+    assert settle == pytest.approx(2e-9 * math.log(100), rel=0.01)
+
+
+def test_late_excursion_counts():
+    times, values = exponential(1e-9, True)
+    values = [v + (0.05 if 40e-9 <= t <= 41e-9 else 0.0) for t, v in zip(times, values)]
+    settle = measure.settling_time(times, values, 0.0, 100e-9, 0.01, final=1.0)
+    assert settle == pytest.approx(41e-9, abs=0.1e-9)
+
+
+def test_unsettled_signal_fails():
+    times, values = exponential(50e-9, True)
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.settling_time(times, values, 0.0, 100e-9, 0.001, final=1.0)
+
+
+# compliance
+
+def test_drift_over_the_window_only():
+    voltages = [0.02 * k for k in range(151)]
+    currents = [800.0 + (0.0 if v < 2.4 else 100.0) + 4.0 * min(v, 2.3) for v in voltages]
+    drift = measure.drift_percent(voltages, currents, 0.6, 2.3, 800.0)
+    assert drift == pytest.approx(100 * 4.0 * 1.7 / 800.0, rel=1e-6)
+
+
+def test_sweep_short_of_the_window_fails():
+    voltages = [0.8 + 0.02 * k for k in range(50)]
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.drift_percent(voltages, [1.0] * 50, 0.6, 2.3, 800.0)
+
+
+# stepped waveform
+
+def test_stepped_sine_codes_cover_both_ends():
+    codes = measure.stepped_sine_codes()
+    assert len(codes) == 16 and min(codes) == 0 and max(codes) == 63
+    assert codes[4] == 63 and codes[12] == 0
+
+
+def test_step_error_of_half_an_lsb():
+    codes = measure.stepped_sine_codes()
+    levels = [LSB * code + (0.5 * LSB if index == 2 else 0.0) for index, code in enumerate(codes)]
+    errors = measure.step_errors(codes, levels)
+    assert errors[2] == pytest.approx(0.5, abs=1e-9)
+    assert measure.worst_abs(errors) == pytest.approx(0.5, abs=1e-9)
+
+
+# table input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_table(str(tmp_path / "none.dat"), 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data rows"),
+    ("1 2 3\n", "expected 2 columns"),
+    ("1 two\n", "not a number"),
+    ("1 nan\n", "not finite"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_table(str(path), 2)
