@@ -1,5 +1,10 @@
 * lambent-idac testbench fixture: supply, reference, range pin and load
 
+* The driver latches leave stack nodes without a DC path while both series devices are off,
+* and the operating point then fails; 1 Tohm from every node to ground gives them one
+* (3.6 pA at 3.6 V, far below every bias current of the DAC).
+.option rshunt=1e12
+
 * supply, with its own reference supply so that idd is the DAC's alone
 * The startup bench sets supply_from to 0, so the supplies and the reference ramp up.
 .param supply_from=1 supply_ramp=1u
@@ -10,6 +15,10 @@ vaux aux 0 dc {vdd} pwl(0 {vdd*supply_from} {supply_ramp} {vdd})
 * reference current into iref, with a source impedance and pin capacitance
 iref0 aux iref dc {iref_nom} pwl(0 {iref_nom*supply_from} {supply_ramp} {iref_nom})
 rref0 aux iref 50meg
+* A real reference source stops at its supply; without this clamp a DC solution with the
+* input mirror not yet on drives iref to kilovolts and the operating point fails.
+dref0 iref aux dclamp
+.model dclamp d is=1e-15
 cref0 iref 0 2p
 
 * range pin; node hr carries high_range for the .control scripts

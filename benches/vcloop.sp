@@ -5,7 +5,11 @@
 .include benches/fixture.inc
 .include benches/decode.inc
 vcode code 0 {code}
-xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb idac6_core
+* idac6 with its vc loop open: the same instance names as idac6, so probes read xdut.xcore.*
+.subckt idac6_open vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb
+xcore vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb idac6_core
+.ends idac6_open
+xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb idac6_open
 
 * The inductor closes the loop at DC only, and the capacitor injects the test signal above it.
 lbreak vc vfb 1e9
@@ -15,7 +19,7 @@ vinject inject 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-let offset = 1e3 * (v(xdut.nr) - v(isum))
+let offset = 1e3 * (v(xdut.xcore.nr) - v(isum))
 echo "replica_offset_mv = $&offset"
 ac dec 40 1e2 1e10
 let loop = -v(vc) / v(vfb)

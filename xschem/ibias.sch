@@ -147,19 +147,19 @@ C {lab_pin.sym} 2120 100 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 100 0 0 {name=l84 sig_type=std_logic lab=vcp}
 T {M3 copy at 3.8 uA/um, i.e. 300 uA in the output mirror} 2180 90 0 0 0.2 0.2 {}
 T {output sink biases} 2780 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=Mbsc l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=Mbsc l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -530 0 1 {name=l85 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 2820 -470 0 1 {name=l86 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2820 -500 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -500 0 0 {name=l88 sig_type=std_logic lab=vcs}
-T {sink cascode copy} 2880 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=Mbs l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink cascode copy, same density, so the bottom Vds match} 2880 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=Mbs l=4u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -330 0 1 {name=l89 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2820 -270 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -300 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -300 0 0 {name=l92 sig_type=std_logic lab=vbs}
-T {sink bottom copy at 3 Iu, sink unit m=21 gives 63 Iu} 2880 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 100 0 0 {name=Mcs l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink bottom copy at 3 Iu; m=4 against the sink unit's m=84 gives 63 Iu} 2880 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 100 0 0 {name=Mcs l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 70 0 1 {name=l93 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 2820 130 0 1 {name=l94 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 2820 100 0 1 {name=l95 sig_type=std_logic lab=vss}
