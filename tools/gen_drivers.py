@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Type out xschem/drivers.sch: receivers, skewed switch drivers, range drivers, vlow rail.
+
+The six bit drivers differ only in their final widths, so this script writes the
+schematic from the tables below; the reason for each size is in the table and goes
+into the schematic as the comment beside the device. Run it from the project root.
+"""
+from pathlib import Path
+
+OUT = Path("xschem/drivers.sch")
+
+PORTS = [("iopin", "vdd"), ("iopin", "vss")] + [("ipin", f"d{b}") for b in range(6)] + [
+    ("ipin", "range")] + [("opin", f"son{b}") for b in range(6)] + [
+    ("opin", f"soff{b}") for b in range(6)] + [("opin", n) for n in ("rh", "rhb", "rl", "rlb", "vlow")]
+
+# (name, kind, drain, gate, source, bulk, w, l, ng, comment); kind p or n
+VLOW = [
+    ("MPstack1", "p", "mirror_gate", "mirror_gate", "vdd", "vdd", "16u", "1u", 4,
+     "diode near threshold; two of them set vdd - vlow near 1.45 V"),
+    ("MPstack2", "p", "vlow_replica", "vlow_replica", "mirror_gate", "mirror_gate", "16u", "1u", 4,
+     "own well, same as MPstack1"),
+    ("MPreplica", "p", "pass_bias", "pass_bias", "vlow_replica", "vlow_replica", "8u", "1u", 2,
+     "one finger pair of MPsink at its current density"),
+    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "1u", 26,
+     "wide follower: low impedance for the switch gate charge"),
+]
+VLOW_R = [
+    ("Rbias", "rhigh", "pass_bias", "vss", "0.5e-6", "90e-6",
+     "string current, a few uA"),
+    ("Rsource", "rhigh", "vdd", "vlow", "1e-6", "10e-6",
+     "about 110 uA standing in MPsink: a stiff vlow keeps the drivers' DC solution direct"),
+]
+VLOW_C = [
+    ("Cvlow", "vdd", "vlow", "30e-6", "30e-6", 15, "13.7 pF holds vlow through the 31 to 32 step"),
+    ("Cbias", "pass_bias", "vss", "30e-6", "30e-6", 1, "quiet gate for MPsink and the pass devices"),
+]
+
+RANGE = [
+    # low domain: range_low swings vss to vlow
+    ("MNpass_rl", "n", "range", "vlow", "range_low", "vss", "1u", "0.6u", 1,
+     "clamps the pin to vlow - Vth; L 0.6 um, the pin side swings the full supply"),
+    ("MPpull_rl", "p", "range_low", "vss", "vlow", "vlow", "0.3u", "10u", 1,
+     "weak pull-up finishes the high level, under 1 uA"),
+    ("MPlow1", "p", "range_low_b", "range_low", "vlow", "vlow", "0.5u", "0.5u", 1,
+     "minimum; gate swings over 2 V at 3.6 V"),
+    ("MNlow1", "n", "range_low_b", "range_low", "vss", "vss", "0.5u", "0.6u", 1,
+     "minimum; gate swings over 2 V at 3.6 V"),
+    ("MPlow2", "p", "range_low_bb", "range_low_b", "vlow", "vlow", "0.5u", "0.5u", 1, "minimum"),
+    ("MNlow2", "n", "range_low_bb", "range_low_b", "vss", "vss", "0.5u", "0.6u", 1, "minimum"),
+    ("MPlowrl", "p", "rl", "range_low_b", "vlow", "vlow", "2u", "0.5u", 2, "drives the sink's gate switches, static"),
+    ("MNlowrl", "n", "rl", "range_low_b", "vss", "vss", "2u", "0.6u", 2, "drives the sink's gate switches, static"),
+    ("MPlowrlb", "p", "rlb", "range_low_bb", "vlow", "vlow", "2u", "0.5u", 2, "drives the sink's gate switches, static"),
+    ("MNlowrlb", "n", "rlb", "range_low_bb", "vss", "vss", "2u", "0.6u", 2, "drives the sink's gate switches, static"),
+    # high domain: range_high swings vlow to vdd
+    ("MPpass_rh", "p", "range_high", "pass_bias", "range", "vdd", "1u", "0.5u", 1,
+     "stops the pin near vlow; static gate, L 0.5 um for the 2.4 V gate-drain"),
+    ("MNkeep_rh", "n", "range_high", "range_high_b", "vlow", "vss", "0.3u", "1u", 1,
+     "weak keeper, loses to the pass device"),
+    ("MPhigh1", "p", "range_high_b", "range_high", "vdd", "vdd", "0.5u", "0.4u", 1, "minimum"),
+    ("MNhigh1", "n", "range_high_b", "range_high", "vlow", "vss", "0.5u", "0.45u", 1, "minimum"),
+    ("MPhigh2", "p", "range_high_bb", "range_high_b", "vdd", "vdd", "0.5u", "0.4u", 1, "minimum"),
+    ("MNhigh2", "n", "range_high_bb", "range_high_b", "vlow", "vss", "0.5u", "0.45u", 1, "minimum"),
+    ("MPhighrh", "p", "rh", "range_high_b", "vdd", "vdd", "2u", "0.4u", 2, "drives the mirror's cascode gate switches, static"),
+    ("MNhighrh", "n", "rh", "range_high_b", "vlow", "vss", "2u", "0.45u", 2, "drives the mirror's cascode gate switches, static"),
+    ("MPhighrhb", "p", "rhb", "range_high_bb", "vdd", "vdd", "2u", "0.4u", 2, "drives the vcgen switches, static"),
+    ("MNhighrhb", "n", "rhb", "range_high_bb", "vlow", "vss", "2u", "0.45u", 2, "drives the vcgen switches, static"),
+]
+
+
+def fmt(x):
+    return f"{x:.1f}".rstrip("0").rstrip(".") + "u"
+
+
+def bit_devices(b):
+    """Receiver and two skewed paths of bit b; both outputs swing vlow to vdd."""
+    n = 2 ** b
+    wp = round(0.6 + 0.16 * n, 1)      # final PMOS: about 1 ns rise into n units of 2 fF plus wire
+    wn = round(max(0.3, wp / 4), 1)    # final NMOS a quarter: slow fall, so son and soff cross high
+    wpre = round(max(0.5, wp / 3), 1)  # pre-driver, fan-out of three
+    ngp = max(1, round(wp / 2))
+    d = []
+    d.append((f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", "vdd", "2u", "0.5u", 1,
+              "stops the pin near vlow; static gate, L 0.5 um for the 2.4 V gate-drain"))
+    d.append((f"MNkeep{b}", "n", f"high_in{b}", f"high_inb{b}", "vlow", "vss", "0.3u", "1u", 1,
+              "weak keeper, loses to the pass device"))
+    d.append((f"MPin{b}", "p", f"high_inb{b}", f"high_in{b}", "vdd", "vdd", "1u", "0.4u", 1,
+              "receiver inverter, vdd to vlow"))
+    d.append((f"MNin{b}", "n", f"high_inb{b}", f"high_in{b}", "vlow", "vss", "1u", "0.45u", 1,
+              "receiver inverter, vdd to vlow"))
+    d.append((f"MPbuf{b}", "p", f"high_buf{b}", f"high_inb{b}", "vdd", "vdd", "1u", "0.4u", 1, "minimum"))
+    d.append((f"MNbuf{b}", "n", f"high_buf{b}", f"high_inb{b}", "vlow", "vss", "1u", "0.45u", 1, "minimum"))
+    for side, src, mid, out in (("on", f"high_buf{b}", f"on_a{b}", f"son{b}"),
+                                ("off", f"high_inb{b}", f"off_a{b}", f"soff{b}")):
+        d.append((f"MP{side}{b}_1", "p", mid, src, "vdd", "vdd", fmt(wpre), "0.4u", 1,
+                  f"pre-driver, a third of the final {fmt(wp)}"))
+        d.append((f"MN{side}{b}_1", "n", mid, src, "vlow", "vss", fmt(wpre), "0.45u", 1,
+                  "pre-driver"))
+        d.append((f"MP{side}{b}_2", "p", out, mid, "vdd", "vdd", fmt(wp), "0.4u", ngp,
+                  f"fast rise into {n} unit switch gate{'s' if n > 1 else ''} and wire"))
+        d.append((f"MN{side}{b}_2", "n", out, mid, "vlow", "vss", fmt(wn), "0.45u", 1,
+                  "a quarter of the PMOS: slow fall, so son and soff cross high"))
+    return d
+
+
+class Sch:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.nl = 0
+
+    def lab(self, x, y, flip, net):
+        self.nl += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.nl} sig_type=std_logic lab={net}}}")
+
+    def text(self, x, y, s, size=0.2):
+        self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def mos(self, x, y, dev):
+        name, kind, dr, g, s, bk, w, l, ng, note = dev
+        model = "sg13_hv_pmos" if kind == "p" else "sg13_hv_nmos"
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
+                          f"{{name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X}}")
+        # pmos: source on top, drain below; nmos: drain on top, source below
+        top, bot = (s, dr) if kind == "p" else (dr, s)
+        self.lab(x + 20, y - 30, 1, top)
+        self.lab(x - 20, y, 0, g)
+        self.lab(x + 20, y + 30, 1, bot)
+        self.lab(x + 20, y, 1, bk)
+        self.text(x + 90, y - 10, note, 0.16)
+
+    def res(self, x, y, dev):
+        name, model, p, m, w, l, note = dev
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
+                          f"{{name={name} w={w} l={l} model={model} body=vss spiceprefix=X b=0 m=1}}")
+        self.lab(x, y - 30, 1, p)
+        self.lab(x, y + 30, 1, m)
+        self.text(x + 60, y - 10, note, 0.16)
+
+    def cap(self, x, y, dev):
+        name, a, b, w, l, m, note = dev
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+                          f"{{name={name} model=cap_cmim w={w} l={l} m={m} spiceprefix=X}}")
+        self.lab(x, y - 30, 1, a)
+        self.lab(x, y + 30, 1, b)
+        self.text(x + 60, y - 10, note, 0.16)
+
+
+def main():
+    s = Sch()
+    s.text(-400, -1400, "drivers: receivers, skewed switch drivers, range drivers and the vlow rail", 0.4)
+    s.text(-400, -1350, "Generated by tools/gen_drivers.py; edit the script, not this file.", 0.25)
+    for i, (kind, net) in enumerate(PORTS):
+        s.lines.append(f"C {{{kind}.sym}} -400 {-1200 + 30 * i} 0 0 {{name=p{i + 1} lab={net}}}")
+    s.text(0, -1300, "vlow rail, vdd - 1.45 V", 0.3)
+    for i, dev in enumerate(VLOW):
+        s.mos(0, -1200 + 160 * i, dev)
+    for i, dev in enumerate(VLOW_R):
+        s.res(600, -1200 + 160 * i, dev)
+    for i, dev in enumerate(VLOW_C):
+        s.cap(600, -880 + 160 * i, dev)
+    s.text(1300, -1300, "range: low domain (vss to vlow) and high domain (vlow to vdd)", 0.3)
+    for i, dev in enumerate(RANGE):
+        s.mos(1300 + 500 * (i // 5), -1200 + 160 * (i % 5), dev)
+    s.text(-40, -300, "Each bit: pin clamp and receiver, then two paths whose final stages rise fast and fall slowly,", 0.25)
+    s.text(-40, -260, "so son and soff cross high and both switches never turn off together. No latch: the DC solution is unique.", 0.25)
+    for b in range(6):
+        x0 = 600 * b
+        s.text(x0, -180, f"bit {b}, {2 ** b} unit{'s' if b else ''}", 0.3)
+        for i, dev in enumerate(bit_devices(b)):
+            s.mos(x0, -60 + 160 * i, dev)
+    OUT.write_text("\n".join(s.lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
