@@ -4,9 +4,9 @@
 * and the operating point then fails; 1 Tohm from every node to ground gives them one
 * (3.6 pA at 3.6 V, far below every bias current of the DAC).
 .option rshunt=1e12
-* A code step of a .dc sweep flips the driver latches, which takes Newton more than the
-* default 50 iterations from the previous point.
-.option itl2=500
+* A code step of a .dc sweep flips the drivers of up to six bits at once; Newton gets 100
+* iterations from the previous point before ngspice falls back to gmin stepping.
+.option itl2=100
 
 * supply, with its own reference supply so that idd is the DAC's alone
 * The startup bench sets supply_from to 0, so the supplies and the reference ramp up.

@@ -74,12 +74,12 @@ C {lab_pin.sym} 720 130 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 100 0 0 {name=l38 sig_type=std_logic lab=vbn}
 T {unit, 1 Iu for vcq} 780 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=Mnr l=10u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=Mnr l=10u w=2u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l39 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 720 330 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 300 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 300 0 0 {name=l42 sig_type=std_logic lab=vbn}
-T {3 units for the vcp replica, no cascode (headroom at 2.7 V)} 780 290 0 0 0.2 0.2 {}
+T {12 units for the vcp replica, no cascode (headroom at 2.7 V); 38 uA keeps the vcp time constant near 0.3 us} 780 290 0 0 0.2 0.2 {}
 T {PMOS mirror, 1 Iu master} 1380 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -500 0 0 {name=Mpa0 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
@@ -93,30 +93,30 @@ C {lab_pin.sym} 1420 -270 0 1 {name=l48 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 -300 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -300 0 0 {name=l50 sig_type=std_logic lab=vcq}
 T {cascode, master, gate at its cascode drain} 1480 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=Mpa1 l=4u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=Mpa1 l=4u w=8u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -70 0 1 {name=l52 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 1420 -100 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -100 0 0 {name=l54 sig_type=std_logic lab=vbp}
-T {3 x master} 1480 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=Mpc1 l=1u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {12 x master} 1480 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=Mpc1 l=1u w=8u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l55 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 1420 130 0 1 {name=l56 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 1420 100 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 100 0 0 {name=l58 sig_type=std_logic lab=vcq}
-T {cascode, 3 Iu into the vbs stack} 1480 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=Mpa2 l=4u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, 12 Iu into the vbs stack, which carries the sink's 13000 um2 of bottom gates} 1480 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=Mpa2 l=4u w=8u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 330 0 1 {name=l60 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 1420 300 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 300 0 0 {name=l62 sig_type=std_logic lab=vbp}
-T {3 x master} 1480 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=Mpc2 l=1u w=8u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {12 x master} 1480 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=Mpc2 l=1u w=8u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l63 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 1420 530 0 1 {name=l64 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 1420 500 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 500 0 0 {name=l66 sig_type=std_logic lab=vcq}
-T {cascode, 3 Iu into the vcs replica} 1480 490 0 0 0.2 0.2 {}
+T {cascode, 12 Iu into the vcs replica, so vcs settles within 2 us of start-up} 1480 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 700 0 0 {name=Mpa3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 730 0 1 {name=l68 sig_type=std_logic lab=pa3}
@@ -136,82 +136,63 @@ C {lab_pin.sym} 2120 -470 0 1 {name=l76 sig_type=std_logic lab=vcq}
 C {lab_pin.sym} 2120 -500 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -500 0 0 {name=l78 sig_type=std_logic lab=vcq}
 T {narrow diode, holds Mpa about 0.12 V above Vdsat} 2180 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -100 0 0 {name=Rp w=1e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -100 0 0 {name=Rp w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -130 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 -70 0 1 {name=l80 sig_type=std_logic lab=sp}
-T {41 kohm, 0.39 V stands for the M1 drop of the output mirror} 2160 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M3r l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 kohm at 12 Iu, 0.39 V stands for the M1 drop of the output mirror} 2160 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M3r l=0.5u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l81 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2120 130 0 1 {name=l82 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2120 100 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 100 0 0 {name=l84 sig_type=std_logic lab=vcp}
 T {M3 copy at 3.8 uA/um, i.e. 300 uA in the output mirror} 2180 90 0 0 0.2 0.2 {}
 T {output sink biases} 2780 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=Mbsc l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=Mbsc l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -530 0 1 {name=l85 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 2820 -470 0 1 {name=l86 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2820 -500 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -500 0 0 {name=l88 sig_type=std_logic lab=vcs}
 T {sink cascode copy, same density, so the bottom Vds match} 2880 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=Mbs l=4u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=Mbs l=4u w=10u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -330 0 1 {name=l89 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 2820 -270 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -300 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -300 0 0 {name=l92 sig_type=std_logic lab=vbs}
-T {sink bottom copy at 3 Iu; m=4 against the sink unit's m=84 gives 63 Iu} 2880 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 100 0 0 {name=Mcs l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink bottom copy at 12 Iu; m=16 against the sink unit's m=84 gives 63 Iu} 2880 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 100 0 0 {name=Mcs l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 70 0 1 {name=l93 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 2820 130 0 1 {name=l94 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 2820 100 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 100 0 0 {name=l96 sig_type=std_logic lab=vcs}
 T {sink cascode copy at the sink density} 2880 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=Rs w=1e-6 l=92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=Rs w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 270 0 1 {name=l97 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 2800 330 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {24 kohm, puts the sink bottom at about 0.23 V} 2860 290 0 0 0.2 0.2 {}
+T {6 kohm at 12 Iu, puts the sink bottom at about 0.23 V} 2860 290 0 0 0.2 0.2 {}
 T {decoupling (each MIM at most 100 um x 100 um)} -20 1000 0 0 0.3 0.3 {}
-T {vcp to vdd, 45 pF for a 1.0 pC kick} -20 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cvcp0 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+T {vcp to vdd, 20 pF, so a range change moves it under 40 mV} -20 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cvcp0 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1120 0 1 {name=l99 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 0 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cvcp1 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cvcp1 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1120 0 1 {name=l101 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 200 1180 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {} 260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1150 0 0 {name=Cvcp2 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1120 0 1 {name=l103 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 400 1180 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {} 460 1140 0 0 0.2 0.2 {}
-T {vcs to vss, 60 pF for a 1.5 pC kick} 830 1060 0 0 0.2 0.2 {}
+T {vcs to vss, 30 pF, as for vcp} 830 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 1150 0 0 {name=Cvcs0 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 850 1120 0 1 {name=l105 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 850 1180 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {} 910 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1050 1150 0 0 {name=Cvcs1 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 1120 0 1 {name=l107 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 1050 1180 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {} 1110 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 1150 0 0 {name=Cvcs2 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1250 1120 0 1 {name=l109 sig_type=std_logic lab=vcs}
-C {lab_pin.sym} 1250 1180 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {} 1310 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 1150 0 0 {name=Cvcs3 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1450 1120 0 1 {name=l111 sig_type=std_logic lab=vcs}
-C {lab_pin.sym} 1450 1180 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {} 1510 1140 0 0 0.2 0.2 {}
-T {vcn to vss, 15 pF for a 0.3 pC kick} 1880 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 1150 0 0 {name=Cvcn0 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+T {vcn to vss, 4.6 pF; code steps kick it by about 14 fC} 1880 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1150 0 0 {name=Cvcn0 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1120 0 1 {name=l113 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1900 1180 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {} 1960 1140 0 0 0.2 0.2 {}
 T {vbn to vss, 7.35 pF} 2330 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2350 1150 0 0 {name=Cvbn0 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2350 1120 0 1 {name=l115 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2350 1180 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {} 2410 1140 0 0 0.2 0.2 {}
 T {vbs to vss, 7.35 pF} 2780 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1150 0 0 {name=Cvbs0 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1120 0 1 {name=l117 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 2800 1180 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {} 2860 1140 0 0 0.2 0.2 {}
