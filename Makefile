@@ -14,6 +14,9 @@ all: netlist test
 
 netlist: $(NETLISTS) benches/stepped_sine.inc
 
+xschem/drivers.sch: tools/gen_drivers.py
+	$(PYTHON) tools/gen_drivers.py
+
 # xschem exits 0 even when a symbol is missing, so the netlist is checked for its subcircuit line
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -25,6 +28,7 @@ benches/stepped_sine.inc: benches/stepped_sine.py python/lambent_idac/measure.py
 	$(PYTHON) benches/stepped_sine.py
 
 test:
+	$(PYTHON) -c 'import pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 sim: netlist

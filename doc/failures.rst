@@ -19,3 +19,34 @@ The first sink unit (bottom device 10 um / 1 um, m = 21, cascode 10 um / 0.5 um,
 the whole compliance budget. A 2 um cascode fixed the drift but put 4 pF of gate on vcs per unit, which a range change
 would have to charge. The fix is a 4 um bottom device (m = 84) under a 1 um cascode (m = 21): 0.9 uA over 0.6 V at tt
 and ss_hot in the same sweep, with 1 pF of cascode gate per unit.
+
+Sink current 3 % low with a plain bias diode
+--------------------------------------------
+
+A sink biased from a plain diode (gate and drain tied, no cascode) sank about 774 uA in place of 800 uA at tt in a
+sink-only run, because the diode sat at its Vgs while the sink's bottom devices sat at about 0.23 V. The vbs diode in
+ibias now sits under a cascode at the sink's density, with its gate at the cascode's drain, so both bottom devices see
+the same Vds (low-voltage cascode). The whole chain then gives 801.95 uA full scale at tt
+(`signoff sim signoff/idac.toml fullscale --corner tt --samples 0`, schematic).
+
+Operating point failed in the whole chain
+-----------------------------------------
+
+The first joined netlist found no operating point at most codes ("timestep too small", "trouble with node iref") while
+every block converged alone. There were three causes. The reference source in the testbench was an ideal current
+source, so any Newton step with the input mirror off drove iref to kilovolts. It now stops at its supply through a
+diode, as a real source does. The stack nodes between the series devices of the drivers' cross-coupled latches had no
+DC path while both devices were off, which `.option rshunt=1e12` answers. And the latches themselves made every code
+step of a `.dc` sweep fall back to gmin stepping, which took 110 s to 170 s for the 64-code linearity sweep at tt. The
+drivers were redrawn without latches: each output has its own path whose final stage rises fast and falls slowly, so
+son and soff still cross high, and a stiffer vlow (about 110 uA standing) lets Newton follow a code step. The
+linearity sweep now takes about 40 s at tt.
+
+Start-up near the 10 us limit
+-----------------------------
+
+The first ibias charged 60 pF on vcs and 45 pF on vcp from 3 Iu, and the sink's 13000 um2 of bottom gates on vbs from
+3 Iu, so the output took 9.7 us after the end of the supply ramp to come within 1 LSB at tt, with an overshoot to
+1.45 mA on the way. The replicas of vbs, vcs and vcp now carry 12 Iu, and the decaps are 30 pF on vcs and 20 pF on vcp,
+which still keeps a range change under 40 mV on both (38 mV on vcs, 22 mV on vcp at tt in the rangestep bench).
+Start-up is now 2.07 us at tt (`signoff sim signoff/idac.toml startup --corner tt --samples 0`, schematic).
