@@ -50,3 +50,22 @@ The first ibias charged 60 pF on vcs and 45 pF on vcp from 3 Iu, and the sink's 
 1.45 mA on the way. The replicas of vbs, vcs and vcp now carry 12 Iu, and the decaps are 30 pF on vcs and 20 pF on vcp,
 which still keeps a range change under 40 mV on both (38 mV on vcs, 22 mV on vcp at tt in the rangestep bench).
 Start-up is now 2.07 us at tt (`signoff sim signoff/idac.toml startup --corner tt --samples 0`, schematic).
+
+Full-scale error over mismatch, attempt 1
+-----------------------------------------
+
+Figure: worst -3.86 % against the limit of 3 %, 14 of 240 samples outside, at ff_cold in the 200 uA range
+(`signoff sim signoff/idac.toml fullscale`, 30 samples at each corner, schematic). Every corner's nominal run is
+within 0.4 %. The spread is sigma 1.2 % to 1.65 %, against the plan's estimate of about 0.9 % (worst of 30 near 2.6 %).
+
+Cause: the output mirror. Samples of the same seed agree between the ranges (correlation 0.84 at tt), and the 200 uA
+range, which uses one output unit against the 800 uA range's four, is only a little wider (1.53 % against 1.30 % at
+tt), so the error is mostly common to both ranges: M1 against the output units. At about 0.7 uA per square M1 and the
+units run near weak inversion, where gm/I is high, so the kit's threshold mismatch of 4.5 mV um over 100 um2 gives
+about 0.8 % a device. The kit also draws an absolute length error of 3 nm for each instance, which is 0.6 % of the
+current at L = 0.5 um, and which the plan's 0.4 % ratio sigma left out.
+
+Fix: none in this cut. A longer or larger M1 and output units lower both terms, but they add gate capacitance on node
+A and on the gate of M1, and the bandwidth margin is 1.49 times at ss_hot (149 MHz at code 1 in the 800 uA range),
+so the trade of area, overdrive and bandwidth needs its own pass over mirror_core together with its layout. The row
+stays in signoff/pending with this figure.

@@ -24,7 +24,7 @@ C {lab_pin.sym} -280 30 0 1 {name=l5 lab=s1}
 C {lab_pin.sym} -320 60 0 0 {name=l6 lab=vbs}
 C {lab_pin.sym} -280 90 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -280 60 0 1 {name=l8 lab=vss}
-T {21 x the vbs diode at 3 Iu; L = 4 um,
+T {5.25 x the vbs diode at 12 Iu; L = 4 um,
 so the drift over 0.6 V to vdd - 1 V stays small} -250 50 0 0 0.2 0.2 {}
 
 T {units 2 to 4, on in the high range} 100 -150 0 0 0.3 0.3 {}

@@ -48,6 +48,14 @@ Runs: `signoff sim signoff/idac.toml function fullscale ac settle compliance sup
 --corner tt --samples 0` for every row but the last, and `signoff sim signoff/idac.toml oxide --samples 0` (ff_cold)
 for the last. All figures are from the schematics.
 
+Over the corners (ss_hot, ss_cold, ff_cold, one `signoff sim` run of each bench at each corner, schematics) every
+row above still holds. The worst cases are 149 MHz of bandwidth at ss_hot (800 uA range, code 1), 0.95 dB of
+peaking at ff_cold (200 uA range, code 63), 14.0 ns of settling at ss_hot (200 uA range) and 0.71 % of compliance
+drift at ff_cold. Over 30 mismatch samples (`signoff sim signoff/idac.toml linearity --corner tt` and
+`signoff sim signoff/idac.toml fullscale`), DNL is at most 0.17 LSB and INL at most 0.13 LSB at tt, but the
+full-scale error reaches -3.86 % at ff_cold in the 200 uA range, beyond the 3 % limit. That row is pending, with the
+cause in doc/failures.rst.
+
 ## Using it
 
 Two commands do all the set-up, from a fresh clone with the IHP kit in $PDK_ROOT (default /opt/pdk):
@@ -88,16 +96,16 @@ row has them:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| function | 2 | 12.0 |
-| fullscale | 2 | 2.8 |
-| linearity | 1 | 40.7 |
-| ac | 6 | 2.8 |
+| function | 2 | 10.3 |
+| fullscale | 2 | 2.2 |
+| linearity | 1 | 42.4 |
+| ac | 8 | 3.2 |
 | settle | 2 | 6.1 |
-| compliance | 2 | 3.4 |
+| compliance | 2 | 4.5 |
 | supply | 1 | 2.4 |
-| vcloop | 2 | 2.3 |
-| startup | 2 | 4.2 |
-| rangestep | 2 | 4.5 |
-| oxide (ff_cold) | 2 | 9.3 |
+| vcloop | 2 | 2.8 |
+| startup | 2 | 4.4 |
+| rangestep | 2 | 4.9 |
+| oxide (ff_cold) | 2 | 8.8 |
 
 A linearity run is one `.dc` sweep over the 64 codes and takes about 40 s alone, so its 60 mismatch runs dominate CI.
