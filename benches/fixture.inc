@@ -1,9 +1,5 @@
 * lambent-idac testbench fixture: supply, reference, range pin and load
 
-* The driver latches leave stack nodes without a DC path while both series devices are off,
-* and the operating point then fails; 1 Tohm from every node to ground gives them one
-* (3.6 pA at 3.6 V, far below every bias current of the DAC).
-.option rshunt=1e12
 * A code step of a .dc sweep flips the drivers of up to six bits at once; Newton gets 100
 * iterations from the previous point before ngspice falls back to gmin stepping.
 .option itl2=100

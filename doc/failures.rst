@@ -36,11 +36,12 @@ The first joined netlist found no operating point at most codes ("timestep too s
 every block converged alone. There were three causes. The reference source in the testbench was an ideal current
 source, so any Newton step with the input mirror off drove iref to kilovolts. It now stops at its supply through a
 diode, as a real source does. The stack nodes between the series devices of the drivers' cross-coupled latches had no
-DC path while both devices were off, which `.option rshunt=1e12` answers. And the latches themselves made every code
-step of a `.dc` sweep fall back to gmin stepping, which took 110 s to 170 s for the 64-code linearity sweep at tt. The
-drivers were redrawn without latches: each output has its own path whose final stage rises fast and falls slowly, so
-son and soff still cross high, and a stiffer vlow (about 110 uA standing) lets Newton follow a code step. The
-linearity sweep now takes about 40 s at tt.
+DC path while both devices were off, which at first took `.option rshunt=1e12` in the benches. And the latches
+themselves made every code step of a `.dc` sweep fall back to gmin stepping, which took 110 s to 170 s for the
+64-code linearity sweep at tt. The drivers were redrawn without latches.
+Each output now has its own path whose final stage rises fast and falls slowly, so son and soff still cross high, and
+a stiffer vlow (about 110 uA standing) lets Newton follow a code step. The benches no longer need the shunt option,
+and the linearity sweep takes about 40 s at tt.
 
 Start-up near the 10 us limit
 -----------------------------

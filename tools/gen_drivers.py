@@ -35,36 +35,49 @@ VLOW_C = [
     ("Cbias", "pass_bias", "vss", "30e-6", "30e-6", 1, "quiet gate for MPsink and the pass devices"),
 ]
 
+
+def inverter(pname, nname, source, out, wp, wn, notes, rail="vdd", lp="0.4u", ln="0.45u", ngp=1, ngn=1):
+    """PMOS and NMOS of one inverter between rail and the domain's low side."""
+    low = "vlow" if rail == "vdd" else "vss"
+    return [(pname, "p", out, source, rail, rail, wp, lp, ngp, notes[0]),
+            (nname, "n", out, source, low, "vss", wn, ln, ngn, notes[1])]
+
+
+def high_receiver(pass_name, keep_name, pin, node, node_b, wpass):
+    """Pin clamp into the vdd to vlow domain, with a keeper that finishes the low level."""
+    return [(pass_name, "p", node, "pass_bias", pin, "vdd", wpass, "0.5u", 1,
+             "stops the pin near vlow; static gate, L 0.5 um for the 2.4 V gate-drain"),
+            (keep_name, "n", node, node_b, "vlow", "vss", "0.3u", "1u", 1,
+             "weak keeper, loses to the pass device")]
+
+
+SWING = "minimum; gate swings over 2 V at 3.6 V"
+MINIMUM = ("minimum", "minimum")
+
+# low domain: range_low swings vss to vlow
 RANGE = [
-    # low domain: range_low swings vss to vlow
     ("MNpass_rl", "n", "range", "vlow", "range_low", "vss", "1u", "0.6u", 1,
      "clamps the pin to vlow - Vth; L 0.6 um, the pin side swings the full supply"),
     ("MPpull_rl", "p", "range_low", "vss", "vlow", "vlow", "0.3u", "10u", 1,
      "weak pull-up finishes the high level, under 1 uA"),
-    ("MPlow1", "p", "range_low_b", "range_low", "vlow", "vlow", "0.5u", "0.5u", 1,
-     "minimum; gate swings over 2 V at 3.6 V"),
-    ("MNlow1", "n", "range_low_b", "range_low", "vss", "vss", "0.5u", "0.6u", 1,
-     "minimum; gate swings over 2 V at 3.6 V"),
-    ("MPlow2", "p", "range_low_bb", "range_low_b", "vlow", "vlow", "0.5u", "0.5u", 1, "minimum"),
-    ("MNlow2", "n", "range_low_bb", "range_low_b", "vss", "vss", "0.5u", "0.6u", 1, "minimum"),
-    ("MPlowrl", "p", "rl", "range_low_b", "vlow", "vlow", "2u", "0.5u", 2, "drives the sink's gate switches, static"),
-    ("MNlowrl", "n", "rl", "range_low_b", "vss", "vss", "2u", "0.6u", 2, "drives the sink's gate switches, static"),
-    ("MPlowrlb", "p", "rlb", "range_low_bb", "vlow", "vlow", "2u", "0.5u", 2, "drives the sink's gate switches, static"),
-    ("MNlowrlb", "n", "rlb", "range_low_bb", "vss", "vss", "2u", "0.6u", 2, "drives the sink's gate switches, static"),
-    # high domain: range_high swings vlow to vdd
-    ("MPpass_rh", "p", "range_high", "pass_bias", "range", "vdd", "1u", "0.5u", 1,
-     "stops the pin near vlow; static gate, L 0.5 um for the 2.4 V gate-drain"),
-    ("MNkeep_rh", "n", "range_high", "range_high_b", "vlow", "vss", "0.3u", "1u", 1,
-     "weak keeper, loses to the pass device"),
-    ("MPhigh1", "p", "range_high_b", "range_high", "vdd", "vdd", "0.5u", "0.4u", 1, "minimum"),
-    ("MNhigh1", "n", "range_high_b", "range_high", "vlow", "vss", "0.5u", "0.45u", 1, "minimum"),
-    ("MPhigh2", "p", "range_high_bb", "range_high_b", "vdd", "vdd", "0.5u", "0.4u", 1, "minimum"),
-    ("MNhigh2", "n", "range_high_bb", "range_high_b", "vlow", "vss", "0.5u", "0.45u", 1, "minimum"),
-    ("MPhighrh", "p", "rh", "range_high_b", "vdd", "vdd", "2u", "0.4u", 2, "drives the mirror's cascode gate switches, static"),
-    ("MNhighrh", "n", "rh", "range_high_b", "vlow", "vss", "2u", "0.45u", 2, "drives the mirror's cascode gate switches, static"),
-    ("MPhighrhb", "p", "rhb", "range_high_bb", "vdd", "vdd", "2u", "0.4u", 2, "drives the vcgen switches, static"),
-    ("MNhighrhb", "n", "rhb", "range_high_bb", "vlow", "vss", "2u", "0.45u", 2, "drives the vcgen switches, static"),
 ]
+RANGE += inverter("MPlow1", "MNlow1", "range_low", "range_low_b", "0.5u", "0.5u", (SWING, SWING),
+                  rail="vlow", lp="0.5u", ln="0.6u")
+RANGE += inverter("MPlow2", "MNlow2", "range_low_b", "range_low_bb", "0.5u", "0.5u", MINIMUM,
+                  rail="vlow", lp="0.5u", ln="0.6u")
+RANGE += inverter("MPlowrl", "MNlowrl", "range_low_b", "rl", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
+                  rail="vlow", lp="0.5u", ln="0.6u", ngp=2, ngn=2)
+RANGE += inverter("MPlowrlb", "MNlowrlb", "range_low_bb", "rlb", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
+                  rail="vlow", lp="0.5u", ln="0.6u", ngp=2, ngn=2)
+
+# high domain: range_high swings vlow to vdd
+RANGE += high_receiver("MPpass_rh", "MNkeep_rh", "range", "range_high", "range_high_b", "1u")
+RANGE += inverter("MPhigh1", "MNhigh1", "range_high", "range_high_b", "0.5u", "0.5u", MINIMUM)
+RANGE += inverter("MPhigh2", "MNhigh2", "range_high_b", "range_high_bb", "0.5u", "0.5u", MINIMUM)
+RANGE += inverter("MPhighrh", "MNhighrh", "range_high_b", "rh", "2u", "2u",
+                  ("drives the mirror's cascode gate switches, static",) * 2, ngp=2, ngn=2)
+RANGE += inverter("MPhighrhb", "MNhighrhb", "range_high_bb", "rhb", "2u", "2u",
+                  ("drives the vcgen switches, static",) * 2, ngp=2, ngn=2)
 
 
 def fmt(x):
@@ -78,27 +91,17 @@ def bit_devices(b):
     wn = round(max(0.3, wp / 4), 1)    # final NMOS a quarter: slow fall, so son and soff cross high
     wpre = round(max(0.5, wp / 3), 1)  # pre-driver, fan-out of three
     ngp = max(1, round(wp / 2))
-    d = []
-    d.append((f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", "vdd", "2u", "0.5u", 1,
-              "stops the pin near vlow; static gate, L 0.5 um for the 2.4 V gate-drain"))
-    d.append((f"MNkeep{b}", "n", f"high_in{b}", f"high_inb{b}", "vlow", "vss", "0.3u", "1u", 1,
-              "weak keeper, loses to the pass device"))
-    d.append((f"MPin{b}", "p", f"high_inb{b}", f"high_in{b}", "vdd", "vdd", "1u", "0.4u", 1,
-              "receiver inverter, vdd to vlow"))
-    d.append((f"MNin{b}", "n", f"high_inb{b}", f"high_in{b}", "vlow", "vss", "1u", "0.45u", 1,
-              "receiver inverter, vdd to vlow"))
-    d.append((f"MPbuf{b}", "p", f"high_buf{b}", f"high_inb{b}", "vdd", "vdd", "1u", "0.4u", 1, "minimum"))
-    d.append((f"MNbuf{b}", "n", f"high_buf{b}", f"high_inb{b}", "vlow", "vss", "1u", "0.45u", 1, "minimum"))
-    for side, src, mid, out in (("on", f"high_buf{b}", f"on_a{b}", f"son{b}"),
-                                ("off", f"high_inb{b}", f"off_a{b}", f"soff{b}")):
-        d.append((f"MP{side}{b}_1", "p", mid, src, "vdd", "vdd", fmt(wpre), "0.4u", 1,
-                  f"pre-driver, a third of the final {fmt(wp)}"))
-        d.append((f"MN{side}{b}_1", "n", mid, src, "vlow", "vss", fmt(wpre), "0.45u", 1,
-                  "pre-driver"))
-        d.append((f"MP{side}{b}_2", "p", out, mid, "vdd", "vdd", fmt(wp), "0.4u", ngp,
-                  f"fast rise into {n} unit switch gate{'s' if n > 1 else ''} and wire"))
-        d.append((f"MN{side}{b}_2", "n", out, mid, "vlow", "vss", fmt(wn), "0.45u", 1,
-                  "a quarter of the PMOS: slow fall, so son and soff cross high"))
+    d = high_receiver(f"MPpass{b}", f"MNkeep{b}", f"d{b}", f"high_in{b}", f"high_inb{b}", "2u")
+    d += inverter(f"MPin{b}", f"MNin{b}", f"high_in{b}", f"high_inb{b}", "1u", "1u",
+                  ("receiver inverter, vdd to vlow",) * 2)
+    d += inverter(f"MPbuf{b}", f"MNbuf{b}", f"high_inb{b}", f"high_buf{b}", "1u", "1u", MINIMUM)
+    for side, source, mid, out in (("on", f"high_buf{b}", f"on_a{b}", f"son{b}"),
+                                   ("off", f"high_inb{b}", f"off_a{b}", f"soff{b}")):
+        d += inverter(f"MP{side}{b}_1", f"MN{side}{b}_1", source, mid, fmt(wpre), fmt(wpre),
+                      (f"pre-driver, a third of the final {fmt(wp)}", "pre-driver"))
+        d += inverter(f"MP{side}{b}_2", f"MN{side}{b}_2", mid, out, fmt(wp), fmt(wn),
+                      (f"fast rise into {n} unit switch gate{'s' if n > 1 else ''} and wire",
+                       "a quarter of the PMOS: slow fall, so son and soff cross high"), ngp=ngp)
     return d
 
 

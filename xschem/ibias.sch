@@ -177,7 +177,7 @@ C {lab_pin.sym} 0 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cvcp1 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1120 0 1 {name=l101 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 200 1180 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {vcs to vss, 30 pF, as for vcp} 830 1060 0 0 0.2 0.2 {}
+T {vcs to vss, 30 pF, so a range change moves it under 40 mV} 830 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 1150 0 0 {name=Cvcs0 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 850 1120 0 1 {name=l105 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 850 1180 0 1 {name=l106 sig_type=std_logic lab=vss}
