@@ -40,8 +40,9 @@ DC path while both devices were off, which at first took `.option rshunt=1e12` i
 themselves made every code step of a `.dc` sweep fall back to gmin stepping, which took 110 s to 170 s for the
 64-code linearity sweep at tt. The drivers were redrawn without latches.
 Each output now has its own path whose final stage rises fast and falls slowly, so son and soff still cross high, and
-a stiffer vlow (about 110 uA standing) lets Newton follow a code step. The benches no longer need the shunt option,
-and the linearity sweep takes about 40 s at tt.
+a stiffer vlow (about 110 uA standing) lets Newton follow a code step. The linearity sweep now takes about 40 s at tt.
+The shunt option was dropped once the latches were gone, but then 3 of 240 fullscale mismatch runs at ss_cold found
+no operating point in CI, so the benches keep it.
 
 Start-up near the 10 us limit
 -----------------------------
