@@ -109,5 +109,5 @@ row has them:
 | oxide (ff_cold) | 2 | 8.8 |
 
 A linearity run is one `.dc` sweep over the 64 codes and takes about 40 s alone, so its 60 mismatch runs dominate CI.
-The whole of .ci/run took 443 s on 8 cores in a fresh clone with an empty HOME, of which `signoff run
-signoff/idac.toml` took 438 s. It ended in SIGNOFF OPEN, with only the rows of signoff/pending open.
+The whole of .ci/run took 422 s on 8 cores in a fresh clone with an empty HOME, of which `signoff run
+signoff/idac.toml` took 418 s. It ended in SIGNOFF OPEN, with only the rows of signoff/pending open.
