@@ -18,7 +18,9 @@ C {ipin.sym} -400 -200 0 0 {name=p9 lab=rhb}
 
 T {replica currents, unit cells of the array} -400 -120 0 0 0.3 0.3 {}
 T {MRD carries 9 Iu in both ranges: 2 Iu fixed on nr, 5 Iu fixed on nro,
-and 2 Iu steered to nro in the high range and to nr in the low range} -400 -90 0 0 0.2 0.2 {}
+and 2 Iu steered to nro in the low range and to nr in the high range.
+The low range takes the larger MRO current, so its r is 1.18 times lower:
+with the off units on node A it peaks more at the same r} -400 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 60 0 0 {name=MC1 l=1u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 30 0 1 {name=l1 lab=nr}
 C {lab_pin.sym} -320 60 0 0 {name=l2 lab=vcn}
@@ -43,12 +45,12 @@ C {lab_pin.sym} -80 180 0 1 {name=l16 lab=vss}
 T {5 Iu} -50 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -60 0 0 {name=MSA l=0.6u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l17 lab=nro}
-C {lab_pin.sym} 80 -60 0 0 {name=l18 lab=rh}
+C {lab_pin.sym} 80 -60 0 0 {name=l18 lab=rhb}
 C {lab_pin.sym} 120 -30 0 1 {name=l19 lab=s3}
 C {lab_pin.sym} 120 -60 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MSB l=0.6u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=l21 lab=nr}
-C {lab_pin.sym} 280 -60 0 0 {name=l22 lab=rhb}
+C {lab_pin.sym} 280 -60 0 0 {name=l22 lab=rh}
 C {lab_pin.sym} 320 -30 0 1 {name=l23 lab=s3}
 C {lab_pin.sym} 320 -60 0 1 {name=l24 lab=vss}
 T {array switch pair, gates at vdd or vlow} 350 -70 0 0 0.2 0.2 {}
