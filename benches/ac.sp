@@ -11,12 +11,6 @@ iinj 0 isum dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
-op
-* r = R gm1 from the operating point of M1 and of the triode device MT
-let gm1 = @n.xdut.xcore.xmir.xm1.nsg13_hv_pmos[gm]
-let gmt = @n.xdut.xcore.xmir.xmt.nsg13_hv_pmos[gds]
-let ratio = gm1 / gmt
-echo "r_ratio = $&ratio"
 ac dec 40 1e5 3e9
 let gain = mag(i(vsense))
 wrdata ac.dat gain

@@ -1,8 +1,9 @@
 * lambent-idac testbench fixture: supply, reference, range pin and load
 
-* Without 1 Tohm from every node to ground, some mismatch samples at ss_cold find no operating
-* point (3 of 240 fullscale runs); it costs 3.6 pA at 3.6 V, far below every bias current.
-.option rshunt=1e12
+* Some mismatch samples at ss_cold leave NaN in the first Newton iteration from zero, and every
+* later gmin or source step then starts from it; going straight to gmin stepping avoids that and
+* adds nothing to the circuit (doc/failures.rst, operating point without the shunt option).
+.option noopiter
 * A code step of a .dc sweep flips the drivers of up to six bits at once; Newton gets 100
 * iterations from the previous point before ngspice falls back to gmin stepping.
 .option itl2=100

@@ -9,14 +9,17 @@ xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum idac6
 
 .control
 set num_threads=1
-dc vcode 0 63 63
-let iout_ua = i(vsense) * 1e6
-let zero = iout_ua[0]
-let top = iout_ua[1]
-let nominal = 200 + 600 * v(hr)[0]
-let fs_err = 100 * ((top - zero) / nominal - 1)
+* each code from its own operating point; Newton can miss a single jump from code 0 to code 63
+op
+let zero = i(vsense) * 1e6
 echo "zero_ua = $&zero"
-let fs = top - zero
+set zero_ua = "$&zero"
+alter vcode dc = 63
+op
+let top = i(vsense) * 1e6
+let nominal = 200 + 600 * v(hr)
+let fs = top - $zero_ua
+let fs_err = 100 * (fs / nominal - 1)
 echo "fs_ua = $&fs"
 echo "fs_error_pct = $&fs_err"
 .endc

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from . import measure, oxide
+from . import measure, oxide, ratio
 from .measure import MeasureError
 
 FULL_SCALE_UA = {0: 200.0, 1: 800.0}
@@ -129,6 +129,22 @@ def oxide_check():
     emit("max_gate_v", voltage)
 
 
+def ratio_r():
+    folder = run_dir()
+    settings = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CODE"):
+        settings[name] = os.environ.get(name)
+        if not settings[name]:
+            raise MeasureError(f"{name} is not set")
+    root = os.getcwd()
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    value, gm1, gmt = ratio.run(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], root,
+                                high_range(), int(float(settings["SIGNOFF_CODE"])), pdk_root)
+    emit("gm1_ms", gm1)
+    emit("gmt_ms", gmt)
+    emit("r_ratio", value)
+
+
 BENCHES = {
     "linearity": linearity,
     "ac": ac,
@@ -138,6 +154,7 @@ BENCHES = {
     "startup": startup,
     "rangestep": rangestep,
     "oxide": oxide_check,
+    "ratio": ratio_r,
 }
 
 
