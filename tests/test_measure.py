@@ -188,3 +188,46 @@ def test_garbled_file_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         measure.read_table(str(path), 2)
+
+
+def shaped_step(before, after, dip, overshoot):
+    """A step that first moves dip against its direction, then passes its end by overshoot (both shares)."""
+    size = after - before
+    times = [k * 1e-9 for k in range(100)]
+    values = []
+    for t in times:
+        if t < 10e-9:
+            values.append(before)
+        elif t < 12e-9:
+            values.append(before - dip * size)
+        elif t < 20e-9:
+            values.append(after + overshoot * size)
+        else:
+            values.append(after)
+    return times, values
+
+
+@pytest.mark.parametrize("before, after", [(0.0, 800.0), (800.0, 0.0), (-2.0, 198.0)])
+def test_step_shape_known_answer(before, after):
+    times, values = shaped_step(before, after, 0.0725, 0.12)
+    dip, overshoot = measure.step_shape(times, values, 0.0, 99e-9, before, after)
+    assert dip == pytest.approx(7.25)
+    assert overshoot == pytest.approx(12.0)
+
+
+def test_step_shape_clean_step_gives_zero():
+    times, values = shaped_step(0.0, 800.0, 0.0, 0.0)
+    assert measure.step_shape(times, values, 0.0, 99e-9, 0.0, 800.0) == (0.0, 0.0)
+
+
+def test_step_shape_keeps_dip_and_overshoot_apart():
+    times, values = shaped_step(0.0, 800.0, 0.02, 0.20)
+    dip, overshoot = measure.step_shape(times, values, 0.0, 99e-9, 0.0, 800.0)
+    assert (dip, overshoot) == (pytest.approx(2.0), pytest.approx(20.0))
+
+
+@pytest.mark.parametrize("levels, window", [((5.0, 5.0), (0.0, 99e-9)), ((0.0, 800.0), (200e-9, 300e-9))])
+def test_step_shape_bad_input_fails(levels, window):
+    times, values = shaped_step(0.0, 800.0, 0.05, 0.1)
+    with pytest.raises(MeasureError):
+        measure.step_shape(times, values, window[0], window[1], *levels)

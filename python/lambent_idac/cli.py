@@ -70,6 +70,13 @@ def settle():
     emit("settle_fall_ns", fall * 1e9)
     emit("settle_ns", max(rise, fall) * 1e9)
 
+    dip, overshoot = measure.step_shape(times, current, 300e-9, 400e-9, low, high)
+    emit("rise_dip_ua", dip / 100.0 * (high - low))
+    emit("rise_dip_pct", dip)
+    emit("rise_overshoot_pct", overshoot)
+    dip, overshoot = measure.step_shape(times, current, 400e-9, 500e-9, high, low)
+    emit("fall_overshoot_pct", overshoot)
+
 
 def function():
     rows = table("function.dat", 2)

@@ -154,6 +154,25 @@ def settling_time(times, values, start, stop, band, final=None):
     return t0 + share * (t1 - t0) - start
 
 
+def step_shape(times, values, start, stop, before, after):
+    """Dip against the step's direction and overshoot past its end, both in percent of the step.
+
+    The step runs from the level before to the level after, starting at start; the window ends at stop.
+    """
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    if before == after:
+        raise MeasureError("a step needs two different levels")
+    window = [v for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    sign = 1.0 if after > before else -1.0
+    size = abs(after - before)
+    dip = max(0.0, max(sign * (before - v) for v in window))
+    overshoot = max(0.0, max(sign * (v - after) for v in window))
+    return 100.0 * dip / size, 100.0 * overshoot / size
+
+
 # output compliance
 
 def drift_percent(voltages, currents, low, high, full_scale):
