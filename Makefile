@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all netlist test sim check clean
+.PHONY: all netlist test sim check crossings clean
 
 all: netlist test
 
@@ -36,6 +36,10 @@ sim: netlist
 
 check: netlist
 	signoff run signoff/idac.toml
+
+# outside CI: the short benches at the crossings of tools/crossings.toml, into doc/crossings.rst
+crossings: netlist
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
