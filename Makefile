@@ -2,13 +2,15 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := ibias array drivers mirror_core vcgen sink
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all netlist test sim check crossings clean
+.PHONY: all netlist layout layout-png test sim check crossings clean
 
 all: netlist test
 
@@ -17,12 +19,29 @@ netlist: $(NETLISTS) benches/stepped_sine.inc
 xschem/drivers.sch: tools/gen_drivers.py
 	$(PYTHON) tools/gen_drivers.py
 
+xschem/mirror_core.sch: tools/gen_mirror_core.py tools/gen_drivers.py
+	$(PYTHON) tools/gen_mirror_core.py
+
 # xschem exits 0 even when a symbol is missing, so the netlist is checked for its subcircuit line
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; exit 1; }
+
+layout: build/gds/mirror_core.gds
+
+# Magic exits 0 after a Tcl error in the script, so the GDS is removed first and must come back.
+build/gds/mirror_core.gds: layout/mirror_core.tcl tools/gen_mirror_core.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_core.tcl < /dev/null > build/gds/mirror_core.log 2>&1
+	@test -s $@ || { cat build/gds/mirror_core.log; echo "magic wrote no $@"; exit 1; }
+
+layout-png: doc/mirror_core_layout.png
+
+doc/mirror_core_layout.png: build/gds/mirror_core.gds tools/draw_layout.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/draw_layout.py $< $@
 
 benches/stepped_sine.inc: benches/stepped_sine.py python/lambent_idac/measure.py
 	$(PYTHON) benches/stepped_sine.py

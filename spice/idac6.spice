@@ -28,10 +28,9 @@ xvcg vdd vss vbn vcn nr nro vc vfb rh rhb vcgen
 * pedestal sink
 xsnk vss iout vbs vcs rl rlb sink
 
-* wire loads
-* Node A runs from the array to the mirror's gate bus, so it gets the largest estimate.
-xcwna isum vss cparasitic C=60f
-xcwout iout vss cparasitic C=80f
+* wire loads of the routes between blocks; the wiring inside mirror_core comes from its extraction
+xcwna isum vss cparasitic C=30f
+xcwout iout vss cparasitic C=40f
 xcwvbn vbn vss cparasitic C=30f
 xcwvcn vcn vss cparasitic C=30f
 xcwvcp vcp vss cparasitic C=30f

@@ -48,7 +48,7 @@ CASCODES = [
 ]
 
 COMPENSATION = [
-    ("MT", "p", "g1", "vc", "na", "na", "16u", "0.5u", 2,
+    ("MT", "p", "g1", "vc", "na", "na", "20u", "0.5u", 2,
      "triode, no DC current; own n-well on na; W/L 40 at 0.6 V overdrive sets r"),
     ("MRO", "p", "nro", "nro", "nr", "nr", "2u", "0.5u", 1,
      "diode on nr, own n-well like MT; W/L 4 puts its overdrive, and MT's, near 0.6 V"),
