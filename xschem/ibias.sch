@@ -116,7 +116,7 @@ C {lab_pin.sym} 1420 470 0 1 {name=l63 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 1420 530 0 1 {name=l64 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 1420 500 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 500 0 0 {name=l66 sig_type=std_logic lab=vcq}
-T {cascode, 12 Iu into the vcs replica, so vcs settles within 2 us of start-up} 1480 490 0 0 0.2 0.2 {}
+T {cascode, 12 Iu into the vcs replica, which charges its 45 pF at start-up} 1480 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 700 0 0 {name=Mpa3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 730 0 1 {name=l68 sig_type=std_logic lab=pa3}
@@ -165,10 +165,11 @@ C {lab_pin.sym} 2820 130 0 1 {name=l94 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 2820 100 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 100 0 0 {name=l96 sig_type=std_logic lab=vcs}
 T {sink cascode copy at the sink density} 2880 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=Rs w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=Rs w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 270 0 1 {name=l97 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 2800 330 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {6 kohm at 12 Iu, puts the sink bottom at about 0.23 V} 2860 290 0 0 0.2 0.2 {}
+T {8.6 kohm at 12 Iu puts the sink bottom at 0.30 V to 0.37 V, about Vdsat + 0.1 V
+at 125 C, so MB keeps its output resistance at ff_hot} 2860 290 0 0 0.2 0.2 {}
 T {decoupling (each MIM at most 100 um x 100 um)} -20 1000 0 0 0.3 0.3 {}
 T {vcp to vdd, 20 pF, so a range change moves it under 40 mV} -20 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cvcp0 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
@@ -177,13 +178,16 @@ C {lab_pin.sym} 0 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cvcp1 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1120 0 1 {name=l101 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 200 1180 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {vcs to vss, 30 pF, so a range change moves it under 40 mV} 830 1060 0 0 0.2 0.2 {}
+T {vcs to vss, 45 pF, so a range change moves it under 40 mV (28 mV at tt)} 830 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 1150 0 0 {name=Cvcs0 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 850 1120 0 1 {name=l105 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 850 1180 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 1150 0 0 {name=Cvcs1 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 1120 0 1 {name=l107 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 1050 1180 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1250 1150 0 0 {name=Cvcs2 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 1120 0 1 {name=l109 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} 1250 1180 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {vcn to vss, 4.6 pF; code steps kick it by about 14 fC} 1880 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 1150 0 0 {name=Cvcn0 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1120 0 1 {name=l113 sig_type=std_logic lab=vcn}
