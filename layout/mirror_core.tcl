@@ -6,12 +6,12 @@ set unit_l 0.5         ;# rated PMOS length for a 3.3 V gate
 set unit_nf 2          ;# two 10 um fingers share the source, which sets the row height
 
 # cascodes
-set cas_w 80.0         ;# M3 and M4A..M4D, wide for a low overdrive above M1 and the output units
-set cas_l 0.5          ;# short, so the x1 pole stays near 1.5 GHz inside the loop
-set cas_nf 8           ;# 10 um fingers, the height of a unit row
-set mrc_w 8.0          ;# MRC, M3 / 10, so MRD sees the drain voltage of M1
-set mrc_l 0.5          ;# as M3
-set mrc_nf 1           ;# one finger, W is small
+set cas_w 120.0        ;# M3 and M4A..M4D, wide for a low overdrive above M1 and the output units
+set cas_l 0.75         ;# output resistance at ff_hot, with the x1 pole still far above the band
+set cas_nf 12          ;# 10 um fingers, the height of a unit row
+set mrc_w 12.0         ;# MRC, M3 / 10, so MRD sees the drain voltage of M1
+set mrc_l 0.75         ;# as M3
+set mrc_nf 1           ;# one 12 um finger fits above the cascodes
 
 # compensation
 set mt_w 20.0          ;# MT, its W/L at 0.6 V overdrive sets r = R gm1

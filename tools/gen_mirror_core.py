@@ -38,13 +38,13 @@ UNIT_NOTES = {
 
 # (name, kind, drain, gate, source, bulk, w, l, ng, comment)
 CASCODES = [
-    ("M3", "p", "na", "vcp", "x1", "vdd", "80u", "0.5u", 8,
-     "L 0.5 um keeps the x1 pole inside the loop near 1.5 GHz"),
-    ("M4A", "p", "iout", "vcp", "x2a", "vdd", "80u", "0.5u", 8, "copy of M3, always on"),
-    ("M4B", "p", "iout", "cgh", "x2b", "vdd", "80u", "0.5u", 8, "copy of M3, gate switched"),
-    ("M4C", "p", "iout", "cgh", "x2c", "vdd", "80u", "0.5u", 8, "copy of M3, gate switched"),
-    ("M4D", "p", "iout", "cgh", "x2d", "vdd", "80u", "0.5u", 8, "copy of M3, gate switched"),
-    ("MRC", "p", "nr", "vcp", "xr", "vdd", "8u", "0.5u", 1, "M3 / 10, so MRD sees the drain voltage of M1"),
+    ("M3", "p", "na", "vcp", "x1", "vdd", "120u", "0.75u", 12,
+     "L 0.75 um for the output resistance at ff_hot; x1 pole inside the loop stays far above the band"),
+    ("M4A", "p", "iout", "vcp", "x2a", "vdd", "120u", "0.75u", 12, "copy of M3, always on"),
+    ("M4B", "p", "iout", "cgh", "x2b", "vdd", "120u", "0.75u", 12, "copy of M3, gate switched"),
+    ("M4C", "p", "iout", "cgh", "x2c", "vdd", "120u", "0.75u", 12, "copy of M3, gate switched"),
+    ("M4D", "p", "iout", "cgh", "x2d", "vdd", "120u", "0.75u", 12, "copy of M3, gate switched"),
+    ("MRC", "p", "nr", "vcp", "xr", "vdd", "12u", "0.75u", 1, "M3 / 10, so MRD sees the drain voltage of M1"),
 ]
 
 COMPENSATION = [

@@ -140,12 +140,12 @@ C {sg13g2_pr/rppd.sym} 2100 -100 0 0 {name=Rp w=1e-6 l=40e-6 model=rppd body=vss
 C {lab_pin.sym} 2100 -130 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 -70 0 1 {name=l80 sig_type=std_logic lab=sp}
 T {10 kohm at 12 Iu, 0.39 V stands for the M1 drop of the output mirror} 2160 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M3r l=0.5u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=M3r l=0.75u w=15u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l81 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2120 130 0 1 {name=l82 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2120 100 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 100 0 0 {name=l84 sig_type=std_logic lab=vcp}
-T {M3 copy at 3.8 uA/um, i.e. 300 uA in the output mirror} 2180 90 0 0 0.2 0.2 {}
+T {M3 copy at 2.5 uA/um, i.e. 300 uA in the output mirror} 2180 90 0 0 0.2 0.2 {}
 T {output sink biases} 2780 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=Mbsc l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -530 0 1 {name=l85 sig_type=std_logic lab=vbs}
@@ -171,13 +171,16 @@ C {lab_pin.sym} 2800 330 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {8.6 kohm at 12 Iu puts the sink bottom at 0.30 V to 0.37 V, about Vdsat + 0.1 V
 at 125 C, so MB keeps its output resistance at ff_hot} 2860 290 0 0 0.2 0.2 {}
 T {decoupling (each MIM at most 100 um x 100 um)} -20 1000 0 0 0.3 0.3 {}
-T {vcp to vdd, 20 pF, so a range change moves it under 40 mV} -20 1060 0 0 0.2 0.2 {}
+T {vcp to vdd, 30 pF, so a range change moves it under 40 mV with the 0.75 um cascode gates} -20 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cvcp0 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1120 0 1 {name=l99 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 0 1180 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 200 1150 0 0 {name=Cvcp1 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1120 0 1 {name=l101 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 200 1180 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 400 1150 0 0 {name=Cvcp2 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1120 0 1 {name=l111 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 400 1180 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {vcs to vss, 45 pF, so a range change moves it under 40 mV (28 mV at tt)} 830 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 1150 0 0 {name=Cvcs0 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 850 1120 0 1 {name=l105 sig_type=std_logic lab=vcs}
