@@ -10,19 +10,18 @@ xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum idac6
 .control
 set num_threads=1
 set wr_singlescale
-dc vcm -0.3 2.8 0.02
+set appendwrite
+* each sweep starts at the load's 1.2 V, where the operating point is found directly, and runs outwards
+foreach code 0 32 63
+alter vcode dc = $code
+dc vcm 1.2 0 -0.02
 let vout = v(iout)
 let iout_ua = i(vsense) * 1e6
-wrdata compliance_0.dat vout iout_ua
-alter vcode dc = 32
-dc vcm -0.3 2.8 0.02
+wrdata compliance_{$code}.dat vout iout_ua
+dc vcm 1.22 2.8 0.02
 let vout = v(iout)
 let iout_ua = i(vsense) * 1e6
-wrdata compliance_32.dat vout iout_ua
-alter vcode dc = 63
-dc vcm -0.3 2.8 0.02
-let vout = v(iout)
-let iout_ua = i(vsense) * 1e6
-wrdata compliance_63.dat vout iout_ua
+wrdata compliance_{$code}.dat vout iout_ua
+end
 .endc
 .end

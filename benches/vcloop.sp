@@ -21,6 +21,11 @@ set num_threads=1
 op
 let offset = 1e3 * (v(xdut.xcore.nr) - v(isum))
 echo "replica_offset_mv = $&offset"
+* current left in the off side of the range steering pair
+let steer_a = @n.xdut.xcore.xvcg.xmsa.nsg13_hv_nmos[ids]
+let steer_b = @n.xdut.xcore.xvcg.xmsb.nsg13_hv_nmos[ids]
+let leak = 1e6 * (steer_a * v(hr) + steer_b * (1 - v(hr)))
+echo "steer_leak_ua = $&leak"
 ac dec 40 1e2 1e10
 let loop = -v(vc) / v(vfb)
 let loop_mag = mag(loop)

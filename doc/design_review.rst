@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation and without simulation. We keep each finding
-here with the case that fails, its severity, what the design does about it and the test or run that covers it. A
-figure names its run. Every figure below comes from the schematics of the first cut at tt; the other corners, the
-mismatch samples and the extracted core are judged by `signoff run signoff/idac.toml` in CI, and whatever is still
-unmet there is listed in signoff/pending.
+The plan was reviewed before any circuit was drawn, by hand calculation and without simulation. The first cut was
+reviewed again by reading its netlists and rerunning its benches at the corners, at crossings of the specification's
+ranges and over a wider mismatch run (findings 9 to 13). The changes that followed were reviewed once more by a
+reviewer who had no part in them (findings 14 on). We keep each finding here with the case that fails, its severity,
+what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
+schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
+mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
+is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +77,49 @@ unmet there is listed in signoff/pending.
      - linearity is one .dc sweep of a decoded code voltage. Each bench was timed at tt (README), and the drivers
        were made latch-free so that a code step does not fall back to gmin stepping.
      - bench times and the CI time in the README
+   * - 9
+     - Full scale over mismatch misses 3 %: worst -3.86 % at ff_cold in CI, sigma 1.18 % (200 uA) and 0.97 %
+       (800 uA) at tt. The kit draws one length error for each instance, and M1 and each output unit were one
+       20-finger instance.
+     - serious
+     - M1, the output units and MRD are 51 equal unit instances named by their place in the common-centroid array
+       (tools/gen_mirror_core.py), drawn as that array in layout/mirror_core.tcl. FS_REVIEW
+     - locked row full_scale at five corners over 30 samples; own stretch row full_scale_sigma (at most 0.7 %)
+   * - 10
+     - Compliance drift 1.19 % at ff, 3.6 V, 125 C, a point no locked corner reached.
+     - serious
+     - Fifth locked corner ff_hot. Sink bottom moved to Vdsat + 0.1 V (Rs 8.6 kohm), cascodes M3 and M4A..M4D at
+       120 um / 0.75 um, decaps grown to keep range steps under 40 mV (doc/failures.rst, compliance at ff_hot).
+       COMPLIANCE_REVIEW
+     - locked row compliance at ff_hot
+   * - 11
+     - Code 1 gets only 1.37 times the bandwidth of the mirror with MT shorted because r spans 1.63 to 3.25 over the
+       codes; lowest bandwidth 142 MHz at ff, 2.7 V, 125 C before extraction.
+     - moderate
+     - MT and MRO at about 0.6 V overdrive narrow the spread of r; the 200 uA range takes the larger MRO current
+       (doc/failures.rst). BW_REVIEW
+     - locked rows bandwidth_high, bandwidth_low and peaking on the extracted core; own stretch row ratio_r at codes
+       1, 26 and 63 (ratio command bench, which finds M1 and MT in the extracted netlist too); `make crossings`
+       (doc/crossings.rst)
+   * - 12
+     - Every bench set rshunt=1e12 because 3 of 240 fullscale mismatch runs at ss_cold found no operating point.
+     - moderate
+     - No node is weakly defined (1 Tohm against 100 Tohm moves no node by more than 5.3 uV). The first Newton
+       iteration from zero diverges into NaN for a few samples and ngspice starts every fallback from it. The fixture
+       sets noopiter in place of the shunt, and fullscale solves each code from its own operating point.
+     - fullscale at every corner over 30 samples in CI, with no shunt
+   * - 13
+     - A full-scale rising step dips below code 0 and overshoots; no row limits it.
+     - minor
+     - Printed at every corner. The dip is the on switches' gate edge coupled into node A, the overshoot the
+       compensation zero (doc/failures.rst). STEP_REVIEW
+     - own stretch rows step_dip and step_overshoot (settle bench)
+   * - 14
+     - The kit's KLayout deck misses the space between two wide lines (M1.e, Mn.e): on a small test GDS with a
+       wide-to-wide and a wide-to-narrow pair on Metal1 (0.20 um) and Metal2 (0.23 um), only the two wide-to-narrow
+       pairs were reported. Its LU.b check also passes an N+ area whose near edge is close to a tie and whose far
+       corner is not.
+     - moderate
+     - tools/layout_rules.py measures both rules on the drawn GDS itself, with tests on GDS files of their own.
+       mirror_core: 1.24 um to the farthest tie, no wide-line space violation.
+     - own rows latchup_distance and wide_space in signoff/mirror_core.toml

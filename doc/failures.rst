@@ -42,7 +42,23 @@ themselves made every code step of a `.dc` sweep fall back to gmin stepping, whi
 Each output now has its own path whose final stage rises fast and falls slowly, so son and soff still cross high, and
 a stiffer vlow (about 110 uA standing) lets Newton follow a code step. The linearity sweep now takes about 40 s at tt.
 The shunt option was dropped once the latches were gone, but then 3 of 240 fullscale mismatch runs at ss_cold found
-no operating point in CI, so the benches keep it.
+no operating point in CI, so the benches kept it for a while (next section).
+
+Operating point without the shunt option
+----------------------------------------
+
+Figure: without `.option rshunt=1e12`, 3 of 60 fullscale mismatch runs at ss_cold found no operating point, even with
+codes 0 and 63 each solved by its own `op` (`signoff sim signoff/idac.toml fullscale --corner ss_cold`, schematic,
+mirror_core split into units). Every node of the failing sample 11 (200 uA range) was NaN after the last attempt.
+
+Cause: no node is weakly defined. The same sample solved with the shunt at 1 Tohm and at 100 Tohm differs by at most
+5.3 uV on any node, so the circuit's own conductances fix every voltage. The first Newton iteration from zero
+diverges into NaN for a few mismatch draws at -40 C, and ngspice then starts its gmin stepping, source stepping and
+transient operating point from that NaN vector, so each of them fails as well. The same deck converges with
+`noopiter`, with `gmin=1e-15` or with the shunt.
+
+Fix: the fixture sets `.option noopiter`, which goes straight to gmin stepping and adds nothing to the circuit, and
+the shunt option is gone. All 60 runs at ss_cold then converge, in 44 s against 5 min for the failing set.
 
 Start-up near the 10 us limit
 -----------------------------
@@ -70,4 +86,80 @@ current at L = 0.5 um, and which the plan's 0.4 % ratio sigma left out.
 Fix: none in this cut. A longer or larger M1 and output units lower both terms, but they add gate capacitance on node
 A and on the gate of M1, and the bandwidth margin is 1.49 times at ss_hot (149 MHz at code 1 in the 800 uA range),
 so the trade of area, overdrive and bandwidth needs its own pass over mirror_core together with its layout. The row
-stays in signoff/pending with this figure.
+stayed in signoff/pending with this figure.
+
+Full-scale error over mismatch, attempt 2
+-----------------------------------------
+
+Cause, as found in attempt 1: the kit draws one length error and one threshold shift for each instance, so the
+20-finger M1 and each 20-finger output unit carried a single 0.6 % length draw each.
+
+Fix: M1, the four output units and MRD are now 51 equal instances (20 um / 0.5 um, 2 fingers), ten a device and one
+for MRD, named by their place in the common-centroid array of layout/mirror_core.tcl. tools/gen_mirror_core.py types
+them out. The total size and the bias are the same, so the bandwidth is unchanged. The drawn array gives every finger
+its own draw after extraction, which splits the length error further. FULLSCALE_FIGURES
+
+Spread of r over the codes
+--------------------------
+
+Figure: in the first cut r = R gm1 ran from 1.63 at code 1 to 3.25 at code 63 in the 800 uA range at tt, twice over
+the twofold span of the diode current, so code 1 had only 1.37 times the bandwidth of the mirror with MT shorted.
+
+Cause: both factors of r rise with the code. gm1 rises 1.47 times from 200 uA to 400 uA (M1 runs 0.14 V to 0.22 V
+above threshold, close to square law). MT's resistance rises 1.36 times as well, because MT ran only 0.31 V above
+threshold at code 1 and node A falls 84 mV by code 63 while vc stays fixed.
+
+Fix: MRO went from 8 um to 2 um at the same current and MT from 40 um to 20 um, so both run about 0.6 V above
+threshold. Node A's 84 mV now moves MT's conductance by about 15 %. vc then sits near 0.77 V lower, which the
+PMOS-input OTA still follows at ss_cold (2.7 V, -40 C). RATIO_FIGURES
+
+Peaking in the 200 uA range at equal r
+--------------------------------------
+
+Figure: with MT at 14 um and the first cut's steering (7 Iu of MRO current in the 800 uA range, 5 Iu in the 200 uA
+range), the 200 uA range peaked 2.00 dB at ff_cold, code 63 (r = 5.12), against 1.03 dB in the 800 uA range
+(r = 4.22), on the schematic (`signoff sim signoff/idac.toml ac --corner ff_cold`).
+
+Cause: the plan gave the 200 uA range the higher r, reasoning from its larger C_A. The two-pole equation does predict
+less peaking for a larger C_A at the same r, but the whole circuit does the opposite. The cause lies in what the
+equation leaves out, the source node of the diode-side cascode and the off output units whose channels sit in triode
+on node A. We did not separate the two.
+
+Fix: vcgen's steering pair was swapped, so the 200 uA range now takes 7 Iu of MRO current and the 800 uA range 5 Iu.
+r is then 1.18 times lower in the 200 uA range, and both ranges peak least at code 63 by about the same amount.
+
+Compliance at ff_hot
+--------------------
+
+Figure: 1.19 % drift at ff_hot (ff, 3.6 V, 125 C), code 63, in both ranges, against the limit of 1 %. Each output
+unit lost 1.38 uA and each sink unit gained 1.03 uA over 0.6 V to 2.6 V in a bench that forces the output and reads
+the two sides apart.
+
+Cause: at 125 C with fast resistors both stacks were at their knees. The sink bias Rs put the sink's bottom devices
+at 0.206 V against a saturation voltage of 0.200 V, so their output resistance was 13 kohm to 17 kohm. On the PMOS
+side, Rp gave M1 and the output units only 0.31 V against 0.243 V of saturation voltage, and the 0.5 um cascodes had
+an intrinsic gain of 48 at the top of the window.
+
+Fix: Rs went from 6 kohm to 8.6 kohm (sink bottom at 0.30 V to 0.37 V), with a third 15 pF MIM capacitor on vcs so
+that a range change still moves vcs by less than 40 mV. The cascodes M3 and M4A..M4D went to 120 um / 0.75 um
+(12 fingers) with MRC at 12 um / 0.75 um and the vcp copy M3r in ibias at 15 um / 0.75 um, and vcp got a third
+10 pF capacitor. Cascodes of 1 um length would have halved the drift again but peaked 2.26 dB at ff_cold, and
+lengthening only the output cascodes moved x2 away from x1 and cost 1 % to 2 % of full scale. COMPLIANCE_FIGURES
+
+Dip and overshoot of a full-scale step
+--------------------------------------
+
+Figure: a full-scale rising step in the 800 uA range first dips DIP_FIGURES below the code-0 current and then
+overshoots (settle bench, stretch rows step_dip and step_overshoot).
+
+Cause of the dip, a fault of the switches: the on switches' gates rise from vlow to vdd in about half a nanosecond,
+and their gate-drain overlap couples that edge into node A before the cell currents have moved. Node A rises by
+about 12 mV at tt, so the output units, whose gates are on node A, lose about 50 uA for about a nanosecond.
+
+Cause of the overshoot: the zero at 1 / (R C1). The output units follow node A at once while M1's gate lags behind
+MT, so the output runs ahead of the diode side. A larger r gives more overshoot: 23.5 % at tt with MT at 16 um, against
+OVERSHOOT_FIGURE with MT at 20 um.
+
+Fix: none yet for the dip. A slower son edge or a charge-cancelling dummy switch on node A would cut it; both change
+the drivers and the settling, and no row limits the dip, so it is printed at every corner. The overshoot was reduced
+by the choice of MT at 20 um, which still leaves the bandwidth at code 1 above twice its limit.

@@ -23,7 +23,7 @@ xarr vdd vss vbn vcn isum
 xmir vdd vss isum iout vcp vc rh nr nro mirror_core
 
 * replica vc loop
-xvcg vdd vss vbn vcn nr nro vc vfb rh rhb vcgen
+xvcg vdd vss vbn vcn nr nro vc vfb rl rlb vcgen
 
 * pedestal sink
 xsnk vss iout vbs vcs rl rlb sink

@@ -13,8 +13,8 @@ C {iopin.sym} -400 -320 0 0 {name=p5 lab=nr}
 C {iopin.sym} -400 -290 0 0 {name=p6 lab=nro}
 C {opin.sym} -400 -260 0 0 {name=p7 lab=vc}
 C {ipin.sym} -400 -245 0 0 {name=p10 lab=vfb}
-C {ipin.sym} -400 -230 0 0 {name=p8 lab=rh}
-C {ipin.sym} -400 -200 0 0 {name=p9 lab=rhb}
+C {ipin.sym} -400 -230 0 0 {name=p8 lab=rl}
+C {ipin.sym} -400 -200 0 0 {name=p9 lab=rlb}
 
 T {replica currents, unit cells of the array} -400 -120 0 0 0.3 0.3 {}
 T {MRD carries 9 Iu in both ranges: 2 Iu fixed on nr, 5 Iu fixed on nro,
@@ -45,15 +45,16 @@ C {lab_pin.sym} -80 180 0 1 {name=l16 lab=vss}
 T {5 Iu} -50 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -60 0 0 {name=MSA l=0.6u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l17 lab=nro}
-C {lab_pin.sym} 80 -60 0 0 {name=l18 lab=rhb}
+C {lab_pin.sym} 80 -60 0 0 {name=l18 lab=rlb}
 C {lab_pin.sym} 120 -30 0 1 {name=l19 lab=s3}
 C {lab_pin.sym} 120 -60 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MSB l=0.6u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=l21 lab=nr}
-C {lab_pin.sym} 280 -60 0 0 {name=l22 lab=rh}
+C {lab_pin.sym} 280 -60 0 0 {name=l22 lab=rl}
 C {lab_pin.sym} 320 -30 0 1 {name=l23 lab=s3}
 C {lab_pin.sym} 320 -60 0 1 {name=l24 lab=vss}
-T {array switch pair, gates at vdd or vlow} 350 -70 0 0 0.2 0.2 {}
+T {array switch pair, gates at vss or vlow: s3 sits near nro (0.4 V to 1.4 V),
+so a gate at vlow would not turn the off side off} 350 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 60 0 0 {name=MC3 l=1u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l25 lab=s3}
 C {lab_pin.sym} 80 60 0 0 {name=l26 lab=vcn}
