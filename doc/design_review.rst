@@ -23,16 +23,18 @@ is listed in signoff/pending.
      - Peaking at code 63 exceeds 2 dB when r = R gm1 is near 3 at code 26, because r grows to about 1.5 times its
        code-26 value at code 63 and C_A / C1 is only about 4.3 in the 800 uA range.
      - serious
-     - r is set per range through the replica current: MRO 8 um / 0.5 um, I_MRO 7 Iu in the 800 uA range and 5 Iu in
-       the 200 uA range. The ac bench gives r = 2.25 and 2.72 at code 26 and at most 0.96 dB of peaking over codes 1,
-       32 and 63 in both ranges.
-     - locked row peaking at every corner; own row ratio_r (ac bench, code 26);
-       `signoff sim signoff/idac.toml ac --corner tt --samples 0`
+     - r is set per range through the replica current. The first cut had MRO 8 um / 0.5 um with I_MRO 7 Iu in the
+       800 uA range and 5 Iu in the 200 uA range. Since findings 11 and 15, MRO is 2 um / 0.5 um, MT 20 um / 0.5 um,
+       and the 200 uA range takes 7 Iu, because it peaks more than the 800 uA range at the same r (doc/failures.rst).
+       PEAK_REVIEW
+     - locked row peaking at every corner on the extracted core; own stretch row ratio_r (ratio bench, codes 1, 26
+       and 63)
    * - 2
      - The two-pole equation leaves out the source node of the diode-side cascode, which sits inside the loop through
        MT and M1 and can add 0.5 dB to 1.5 dB of peaking.
      - serious
-     - Cascodes M3 and M4 at L = 0.5 um. r was chosen on the whole circuit's ac bench, never from the equation.
+     - Cascodes M3 and M4 first at L = 0.5 um, now 0.75 um for compliance (finding 10); the extracted core shows no
+       sign of that pole in its response. r was chosen on the whole circuit's ac bench, never from the equation.
      - locked row peaking; locked row model_agreement is pending until the Verilog-A model exists
    * - 3
      - Gate oxide above the 3.3 V rating at ff_cold (3.6 V) on the drivers, the receivers of d0..d5 and range, and on
@@ -46,24 +48,23 @@ is listed in signoff/pending.
    * - 4
      - The formula for r misses the slope factor n, so an MT sized from it lands 30 % low.
      - moderate
-     - MT (40 um / 0.5 um, own n-well on node A) and MRO were sized on the whole circuit's ac bench, which prints r
-       from the operating point of M1 and MT at code 26.
+     - MT (now 20 um / 0.5 um, own n-well on node A) and MRO were sized on the whole circuit's ac bench. The ratio
+       bench prints r from the operating point of M1 and MT, found by their connections, so it also reads the
+       extracted core.
      - own row ratio_r at every corner in CI
    * - 5
      - The MRO current flows through MRD, so MRD runs at the wrong current and r is 14 % low, and moves again with
        the range.
      - moderate
      - vcgen feeds nr with I_g + I_MRO and steers 2 Iu between nr and nro with the range, so MRD carries exactly 9
-       Iu in both ranges.
-     - own row replica_offset (vcloop bench): the replica node sits 1.36 mV below node A at code 26 at tt in both
-       ranges
+       Iu in both ranges (finding 15 for the steering pair's drive).
+     - own stretch row replica_offset (vcloop bench): REPLICA_REVIEW
    * - 6
      - A range change while running collapses node A: the gate charge of units 2 to 4 lands on vcp and turns every
        cascode off, while the sink units turn on at once.
      - moderate
-     - MIM decaps of 20 pF on vcp and 30 pF on vcs, with 12 Iu in each replica so they also settle quickly at
-       start-up. The rangestep bench at code 63 gives steps of 22 mV on vcp and 38 mV on vcs and recovery within 1
-       LSB in 392 ns (200 uA to 800 uA) and 432 ns (800 uA to 200 uA) at tt.
+     - MIM decaps, first 20 pF on vcp and 30 pF on vcs, now 30 pF and 45 pF after the cascodes and the sink bias
+       changed (finding 10), with 12 Iu in each replica so they also settle quickly at start-up. RANGE_REVIEW
      - own row range_recovery (rangestep bench, reported, no limit); the step sizes are printed by the same bench
    * - 7
      - C_A differs between ranges, and a model that takes C_A from mirror_core alone comes out 9 % to 12 % fast.
@@ -123,3 +124,29 @@ is listed in signoff/pending.
      - tools/layout_rules.py measures both rules on the drawn GDS itself, with tests on GDS files of their own.
        mirror_core: 1.24 um to the farthest tie, no wide-line space violation.
      - own rows latchup_distance and wide_space in signoff/mirror_core.toml
+   * - 15
+     - The range steering pair in vcgen no longer turned off. Its NMOS devices had their gates at vdd or vlow, and
+       with MRO at 0.6 V overdrive their common source s3 sits near nro (0.70 V at ss_hot), so the off side, with
+       its gate at vlow, still conducted: 2.43 uA of the 6.35 uA steered current at ss_hot in the 200 uA range, which
+       left I_MRO at 6.2 Iu instead of 7 Iu and r(low) / r(high) at 1.125 instead of 1.18. Found by the review of
+       the changes.
+     - moderate
+     - The pair is driven from rl and rlb (vss to vlow), so the off gate sits at 0 V, below s3 at every corner. The
+       off side then carries under 1 pA at ss_hot, ss_cold, tt, ff_hot and at the crossings ff_low_hot and
+       ss_hot_fast_passives, and the on side 6.22 uA to 6.36 uA (vcloop bench on those corners, schematic).
+     - own row steer_leak (vcloop bench, at most 0.06 uA) at every corner
+   * - 16
+     - The overshoot of the full-scale rising step grew with the changes: 20.2 % (800 uA) and 19.0 % (200 uA) at tt
+       on the extracted core, 27.6 % and 24.7 % at ss_cold. With the cascodes back at 80 um / 0.5 um it is 16.9 % and
+       12.3 % at tt, so the 0.75 um cascodes add 2 to 5 points. The small-signal peaking stays under 0.4 dB, so the
+       ac rows do not bound it. Found by the review of the changes.
+     - minor
+     - Kept. The 0.75 um cascodes bring compliance at ff_hot from 0.85 % to 0.48 %, a margin on a locked row, while
+       no row limits the overshoot and settling stays within 14 ns. The cause is in doc/failures.rst.
+     - own stretch rows step_overshoot and step_dip at every corner
+   * - 17
+     - The documents lagged the changes: a failure note that the fixture cites was missing, and rows 1, 2 and 4 to 6
+       of this table still gave the first cut's sizes. Found by the review of the changes.
+     - minor
+     - Both documents were brought up to date with the changes.
+     - this table and doc/failures.rst

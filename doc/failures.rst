@@ -163,3 +163,34 @@ OVERSHOOT_FIGURE with MT at 20 um.
 Fix: none yet for the dip. A slower son edge or a charge-cancelling dummy switch on node A would cut it; both change
 the drivers and the settling, and no row limits the dip, so it is printed at every corner. The overshoot was reduced
 by the choice of MT at 20 um, which still leaves the bandwidth at code 1 above twice its limit.
+
+Range steering pair left on
+---------------------------
+
+Figure: in the 200 uA range at ss_hot, code 26, the off side of vcgen's steering pair (MSB) carried 2.43 uA of the
+6.35 uA it should have steered away, so MRO ran at 6.2 Iu instead of 7 Iu and r(low) / r(high) fell from 1.18 to
+1.125 (operating point on the extracted core, and the ratio bench at ss_hot).
+
+Cause: MRO's larger overdrive (spread of r, above) moved nro from about 1.0 V down to 0.7 V at 2.7 V. The pair's
+common source s3 follows nro, and its NMOS gates swung between vdd and vlow, so the off gate at vlow was still
+0.84 V above s3.
+
+Fix: the pair is driven from rl and rlb, which swing between vss and vlow. The off gate then sits at 0 V, and the off
+side carries under 1 pA at every corner tried, while the on side still passes 6.22 uA to 6.36 uA with s3 at 0.38 V
+(ss_cold) to 1.40 V (ff_hot). The vcloop bench prints that off current as the row steer_leak.
+
+Compliance sweep without an operating point
+-------------------------------------------
+
+Figure: at ss_cold the compliance bench's `.dc` sweep of the load's return (from -0.3 V) found its first point only by
+ngspice's transient operating point, which signoff notes as a possible floating or unsettled node. At the crossing
+ss, 3.6 V, -40 C the same first point was not found at all ("trouble with dclamp-instance dref0"), even with the sweep
+started at the load's 1.2 V, while an `op` at that point converged by gmin stepping.
+
+Cause: we did not find why the first point of a `.dc` sweep fails where an `op` of the same circuit converges. A
+sweep made of one `op` a point converged everywhere, but took 1.85 s a point at that crossing, 3.5 min for two codes.
+
+Fix: the load's return now ramps in a transient, from 1.2 V down to 0 V and then up to 2.8 V at 0.1 V/us, and the
+post script reads the rising ramp. The transient's own operating point converges at every corner and crossing tried,
+a run takes about 35 s, and the output's own capacitance draws a nearly constant 0.05 uA from the ramp. At ff_hot the
+drift reads 0.491 % against 0.483 % from the old `.dc` sweep, and at ss_cold 0.154 % against 0.158 % (extracted core).

@@ -55,7 +55,9 @@ def test_settle_takes_the_slower_edge(run, capsys, tau_rise, tau_fall):
 @pytest.mark.parametrize("slopes", [(1.0, 6.0, 2.0), (6.0, 1.0, 2.0), (2.0, 1.0, 6.0)])
 def test_compliance_takes_the_worst_code(run, capsys, slopes):
     for code, slope in zip((0, 32, 63), slopes):
-        rows = [(k * 0.02, k * 0.02, code * 12.7 + slope * k * 0.02) for k in range(140)]
+        falling = [(k * 0.1e-6, 1.2 - k * 0.02, code * 12.7 - 50.0) for k in range(60)]
+        rising = [(15e-6 + k * 0.2e-6, k * 0.02, code * 12.7 + slope * k * 0.02) for k in range(140)]
+        rows = falling + rising
         write_rows(run / f"compliance_{code}.dat", rows)
     assert cli.main(["compliance"]) == 0
     assert figures(capsys)["drift_pct"] == pytest.approx(100 * 6.0 * 1.7 / 800, rel=1e-3)

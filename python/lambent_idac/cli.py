@@ -8,6 +8,8 @@ from .measure import MeasureError
 
 FULL_SCALE_UA = {0: 200.0, 1: 800.0}
 STEPS = 63
+# the compliance bench's load return rises from 0 V to 2.8 V from here on
+RISING_RAMP_S = 15e-6
 
 
 def run_dir():
@@ -95,7 +97,9 @@ def compliance():
     top = supply() - 1.0
     worst = []
     for code in (0, 32, 63):
-        rows = table(f"compliance_{code}.dat", 3)
+        rows = [row for row in table(f"compliance_{code}.dat", 3) if row[0] >= RISING_RAMP_S]
+        if not rows:
+            raise MeasureError(f"compliance_{code}.dat holds nothing of the rising ramp")
         drift = measure.drift_percent(measure.column(rows, 1), measure.column(rows, 2), 0.6, top, full_scale)
         emit(f"drift_code{code}_pct", drift)
         worst.append(drift)
