@@ -50,14 +50,15 @@ test:
 	$(PYTHON) -c 'import pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/idac.toml $(BENCH) --corner $(CORNER)
 
-check: netlist
+check: netlist layout
+	signoff run signoff/mirror_core.toml
 	signoff run signoff/idac.toml
 
 # outside CI: the short benches at the crossings of tools/crossings.toml, into doc/crossings.rst
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) tools/crossings.py
 
 clean:

@@ -22,48 +22,37 @@ little over the codes, and a sink of 1x or 4x the pedestal takes the pedestal ba
 
 ## Results
 
-The first cut is every block at transistor level, from its schematic with estimated wire loads. Nothing is drawn
-yet, so no figure below comes from an extracted layout, and there is no Verilog-A model yet. Each figure is the worst
-of the run named under the table, on the schematics at tt (3.3 V, 27 C). `signoff run signoff/idac.toml` judges
-every row at every corner and over mismatch in CI; signoff/pending lists what it does not meet yet.
+mirror_core (the output mirror, MT and the replica devices) is drawn in Magic as a common-centroid array and every row
+of the whole DAC simulates its extracted netlist. The other blocks are simulated from their schematics with estimated
+wire loads on the routes between blocks. There is no Verilog-A model yet. The table gives, for each row of the
+specification and the rows of our own, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot)
+and both ranges, and over 30 mismatch samples where the row has them. Every figure comes from one run,
+`signoff run signoff/idac.toml` RESULTS_RUN, with mirror_core extracted and the other blocks from their schematics.
 
-| Row | Limit | tt, 800 uA range | tt, 200 uA range | Unit |
-|---|---|---|---|---|
-| function (stepped sine, worst step error) | at most 1 | 0.022 | 0.025 | LSB |
-| full-scale error | within 3 | 0.24 | 0.33 | % |
-| code-0 current | reported | 0.10 | 0.03 | uA |
-| bandwidth, worst of codes 1, 32, 63 | 100 (800 uA), 40 (200 uA) | 173 | 193 | MHz |
-| peaking, worst of codes 1, 32, 63 | at most 2 | 0.05 | 0.96 | dB |
-| settling to 1 LSB | 25 (800 uA), 60 (200 uA) | 6.1 | 7.6 | ns |
-| compliance, 0.6 V to vdd - 1.0 V | at most 1 | 0.55 | 0.55 | % |
-| supply current, code 63 | at most 4.5 | 2.30 | | mA |
-| vc loop phase margin | at least 60 | 87 | 87 | deg |
-| start-up after the supply ramp | at most 10 | 2.05 | 2.07 | us |
-| r = R gm1 at code 26 | reported | 2.25 | 2.72 | |
-| replica node against node A, code 26 | reported | -1.36 | -1.36 | mV |
-| recovery after a range change at code 63 | reported | 432 (to 200 uA) | 392 (to 800 uA) | ns |
-| largest gate oxide voltage, ff_cold | at most 3.3 | 2.48 | 2.48 | V |
+RESULTS_TABLE
 
-Runs: `signoff sim signoff/idac.toml function fullscale ac settle compliance supply vcloop startup rangestep
---corner tt --samples 0` for every row but the last, and `signoff sim signoff/idac.toml oxide --samples 0` (ff_cold)
-for the last. All figures are from the schematics.
+Rows marked stretch are printed and gate nothing. signoff/pending lists what is not met or not built yet: the
+Verilog-A model, its agreement row, the planted fault that must move a figure of the model, and the datasheet.
 
-Over the corners (ss_hot, ss_cold, ff_cold, one `signoff sim` run of each bench at each corner, schematics) every
-row above still holds. The worst cases are 149 MHz of bandwidth at ss_hot (800 uA range, code 1), 0.95 dB of
-peaking at ff_cold (200 uA range, code 63), 14.0 ns of settling at ss_hot (200 uA range) and 0.71 % of compliance
-drift at ff_cold. Over 30 mismatch samples (`signoff sim signoff/idac.toml linearity --corner tt` and
-`signoff sim signoff/idac.toml fullscale`), DNL is at most 0.17 LSB and INL at most 0.13 LSB at tt, but the
-full-scale error reaches -3.86 % at ff_cold in the 200 uA range, beyond the 3 % limit. That row is pending, with the
-cause in doc/failures.rst.
+mirror_core alone is signed off by `signoff run signoff/mirror_core.toml` (kind analog): no DRC error in the kit's
+deck, an LVS match of its 61 devices, its current ratio on the extracted netlist at tt, ss_hot and ff_cold, and two of
+the kit's rules measured by tools/layout_rules.py on the drawn GDS. MIRROR_RESULTS
+
+![mirror_core layout](doc/mirror_core_layout.png)
+
+The supply, temperature and passive crossings that no locked corner reaches are run outside CI by `make crossings`,
+which writes doc/crossings.rst. CROSSINGS_RESULTS
 
 ## Using it
 
 Two commands do all the set-up, from a fresh clone with the IHP kit in $PDK_ROOT (default /opt/pdk):
 
-    make sim     # the main job: netlists every schematic and runs the function bench at tt
-    make test    # the tests of the measurement code; .ci/run calls this
+    make sim     # the main job: netlists every schematic, draws mirror_core and runs the function bench at tt
+    make test    # the tests of the measurement and layout-rule code; .ci/run calls this
 
-`make sim BENCH=ac CORNER=ss_hot` runs another bench or corner, and `make check` runs the whole sign-off. The project
+`make sim BENCH=ac CORNER=ss_hot` runs another bench or corner, `make check` runs the whole sign-off of both
+configurations, `make crossings` runs the short benches at the crossings and `make layout-png` draws the layout
+picture. The project
 needs the `signoff` command, which judges every row of the specification through the benches in signoff/idac.toml.
 Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on what
 signoff/pending lists.
@@ -83,11 +72,17 @@ signoff/pending lists.
 |---|---|
 | xschem/ | one leaf schematic a block: ibias, array, drivers, mirror_core, vcgen, sink |
 | tools/gen_drivers.py | types out xschem/drivers.sch, whose six bit drivers differ only in width |
-| spice/idac6.spice | hand-written top level with the wire loads between blocks |
+| tools/gen_mirror_core.py | types out xschem/mirror_core.sch, whose 51 unit devices follow the common-centroid array |
+| layout/mirror_core.tcl | Magic script that draws mirror_core; CI builds build/gds/mirror_core.gds from it |
+| tools/layout_rules.py | LU.b distance and wide-line spaces measured on the drawn GDS with KLayout |
+| tools/crossings.toml, tools/crossings.py | the crossings and the script behind `make crossings` |
+| tools/draw_layout.py | draws doc/mirror_core_layout.png from the GDS |
+| spice/idac6.spice | hand-written top level with the wire loads of the routes between blocks |
 | benches/ | ngspice decks, a shared fixture (supply, reference, range pin, load) and the code decoder |
-| python/lambent_idac/ | measurement code the benches' post scripts call, tested in tests/ |
-| signoff/ | idac.toml, the locked limits copy, and pending |
-| doc/ | design_review.rst and failures.rst |
+| python/lambent_idac/ | measurement code the benches' post scripts call, and the ratio command bench, tested in tests/ |
+| signoff/ | idac.toml, mirror_core.toml, the locked limits copy, and pending |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| doc/ | design_review.rst, failures.rst, crossings.rst (generated) and the layout picture |
 
 ## Bench run times
 
