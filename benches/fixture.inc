@@ -4,9 +4,10 @@
 * later gmin or source step then starts from it; going straight to gmin stepping avoids that and
 * adds nothing to the circuit (doc/failures.rst, operating point without the shunt option).
 .option noopiter
-* A code step of a .dc sweep flips the drivers of up to six bits at once; Newton gets 100
-* iterations from the previous point before ngspice falls back to gmin stepping.
-.option itl2=100
+* Newton from the previous point of the linearity sweep seldom converges, however many iterations
+* it gets, so each code step ends in gmin stepping; 20 iterations before it took the sweep from
+* 101 s (100 iterations) to 51 s at tt, with the same currents to 0.2 pA.
+.option itl2=20
 
 * supply, with its own reference supply so that idd is the DAC's alone
 * The startup bench sets supply_from to 0, so the supplies and the reference ramp up.

@@ -194,3 +194,17 @@ Fix: the load's return now ramps in a transient, from 1.2 V down to 0 V and then
 post script reads the rising ramp. The transient's own operating point converges at every corner and crossing tried,
 a run takes about 35 s, and the output's own capacitance draws a nearly constant 0.05 uA from the ramp. At ff_hot the
 drift reads 0.491 % against 0.483 % from the old `.dc` sweep, and at ss_cold 0.154 % against 0.158 % (extracted core).
+
+Linearity sweep slower with the extracted core
+----------------------------------------------
+
+Figure: one linearity run (64 codes, one `.dc` sweep) took 101 s at tt on the extracted core, against about 40 s in
+the first cut, and 146 s a run in a whole `signoff run` on 8 cores, where the 60 mismatch runs took most of its 20
+minutes.
+
+Cause: at every code step Newton from the previous point fails and ngspice falls back to gmin stepping (72 fallbacks
+in 64 steps), so most of the time went into the 100 failed iterations allowed before each fallback. Sweeping the codes
+in Gray order, one bit a step, did not help (100 fallbacks, 107 s), and 400 iterations took 186 s.
+
+Fix: the fixture allows 20 iterations (`itl2=20`), which took the run to 51 s with the same currents to 0.2 pA; 8
+iterations took 68 s.
