@@ -23,10 +23,11 @@ is listed in signoff/pending.
      - Peaking at code 63 exceeds 2 dB when r = R gm1 is near 3 at code 26, because r grows to about 1.5 times its
        code-26 value at code 63 and C_A / C1 is only about 4.3 in the 800 uA range.
      - serious
-     - r is set per range through the replica current. The first cut had MRO 8 um / 0.5 um with I_MRO 7 Iu in the
-       800 uA range and 5 Iu in the 200 uA range. Since findings 11 and 15, MRO is 2 um / 0.5 um, MT 20 um / 0.5 um,
-       and the 200 uA range takes 7 Iu, because it peaks more than the 800 uA range at the same r (doc/failures.rst).
-       PEAK_REVIEW
+     - r is set per range through the replica current. The first cut had MRO 8 um / 0.5 um with I_MRO 7 Iu in the 800
+       uA range and 5 Iu in the 200 uA range. Since findings 11 and 15, MRO is 2 um / 0.5 um, MT 20 um / 0.5 um, and
+       the 200 uA range takes 7 Iu, because it peaks more than the 800 uA range at the same r (doc/failures.rst).
+       Worst peaking 0.39 dB at ff_cold, code 63, 800 uA range (CI run of .ci/run on a fresh clone of commit 5e030be,
+       extracted core); 0.47 dB at the crossing ff_cold_slow_passives (doc/crossings.rst).
      - locked row peaking at every corner on the extracted core; own stretch row ratio_r (ratio bench, codes 1, 26
        and 63)
    * - 2
@@ -43,8 +44,9 @@ is listed in signoff/pending.
      - Switch gates swing between vdd and vlow (about vdd - 1.45 V). The pins reach the logic through clamps (a PMOS
        pass device with its gate on a bias near vlow, and an NMOS pass device with its gate on vlow for the low
        domain), with L of at least 0.5 um (PMOS) and 0.6 um (NMOS) where a gate or channel sees more than 2 V.
-     - own row oxide at ff_cold: 2.48 V worst in both ranges
-       (`signoff sim signoff/idac.toml oxide --samples 0`)
+     - own row oxide at ff_cold: 2.83 V worst, gate to drain of vcgen's steering device MSB, whose gate now swings
+       from vss (finding 15) (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core); at most 2.84 V at
+       the crossings (doc/crossings.rst)
    * - 4
      - The formula for r misses the slope factor n, so an MT sized from it lands 30 % low.
      - moderate
@@ -58,13 +60,16 @@ is listed in signoff/pending.
      - moderate
      - vcgen feeds nr with I_g + I_MRO and steers 2 Iu between nr and nro with the range, so MRD carries exactly 9
        Iu in both ranges (finding 15 for the steering pair's drive).
-     - own stretch row replica_offset (vcloop bench): REPLICA_REVIEW
+     - own stretch row replica_offset (vcloop bench): nr sits 0.50 mV to 1.61 mV below node A at code 26 over the five
+       corners (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core).
    * - 6
      - A range change while running collapses node A: the gate charge of units 2 to 4 lands on vcp and turns every
        cascode off, while the sink units turn on at once.
      - moderate
      - MIM decaps, first 20 pF on vcp and 30 pF on vcs, now 30 pF and 45 pF after the cascodes and the sink bias
-       changed (finding 10), with 12 Iu in each replica so they also settle quickly at start-up. RANGE_REVIEW
+       changed (finding 10), with 12 Iu in each replica so they also settle quickly at start-up. Recovery 375 ns (200
+       uA range) and 436 ns (800 uA range) at tt (CI run of .ci/run on a fresh clone of commit 5e030be, extracted
+       core).
      - own row range_recovery (rangestep bench, reported, no limit); the step sizes are printed by the same bench
    * - 7
      - C_A differs between ranges, and a model that takes C_A from mirror_core alone comes out 9 % to 12 % fast.
@@ -84,21 +89,26 @@ is listed in signoff/pending.
        20-finger instance.
      - serious
      - M1, the output units and MRD are 51 equal unit instances named by their place in the common-centroid array
-       (tools/gen_mirror_core.py), drawn as that array in layout/mirror_core.tcl. FS_REVIEW
+       (tools/gen_mirror_core.py), drawn as that array in layout/mirror_core.tcl. Worst error 1.58 % (ff_cold,
+       800 uA range, sample 24), sigma 0.31 % to 0.40 % over 30 samples at each corner, no sample outside ±3 %
+       (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core).
      - locked row full_scale at five corners over 30 samples; own stretch row full_scale_sigma (at most 0.7 %)
    * - 10
      - Compliance drift 1.19 % at ff, 3.6 V, 125 C, a point no locked corner reached.
      - serious
-     - Fifth locked corner ff_hot. Sink bottom moved to Vdsat + 0.1 V (Rs 8.6 kohm), cascodes M3 and M4A..M4D at
-       120 um / 0.75 um, decaps grown to keep range steps under 40 mV (doc/failures.rst, compliance at ff_hot).
-       COMPLIANCE_REVIEW
+     - Fifth locked corner ff_hot. Sink bottom moved to Vdsat + 0.1 V (Rs 8.6 kohm), cascodes M3 and M4A..M4D at 120
+       um / 0.75 um, decaps grown to keep range steps under 40 mV (doc/failures.rst, compliance at ff_hot). 0.49 % at
+       ff_hot in both ranges (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core); at most 0.34 % at
+       the six crossings (doc/crossings.rst).
      - locked row compliance at ff_hot
    * - 11
      - Code 1 gets only 1.37 times the bandwidth of the mirror with MT shorted because r spans 1.63 to 3.25 over the
        codes; lowest bandwidth 142 MHz at ff, 2.7 V, 125 C before extraction.
      - moderate
      - MT and MRO at about 0.6 V overdrive narrow the spread of r; the 200 uA range takes the larger MRO current
-       (doc/failures.rst). BW_REVIEW
+       (doc/failures.rst). Lowest code-1 bandwidth 197.8 MHz (200 uA range) and 200.8 MHz (800 uA range), both at
+       ff_hot (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core); 196.6 MHz at the crossing
+       ff_low_hot; r from 2.03 (code 1) to 3.55 (code 63) in the 800 uA range at tt.
      - locked rows bandwidth_high, bandwidth_low and peaking on the extracted core; own stretch row ratio_r at codes
        1, 26 and 63 (ratio command bench, which finds M1 and MT in the extracted netlist too); `make crossings`
        (doc/crossings.rst)
@@ -113,7 +123,8 @@ is listed in signoff/pending.
      - A full-scale rising step dips below code 0 and overshoots; no row limits it.
      - minor
      - Printed at every corner. The dip is the on switches' gate edge coupled into node A, the overshoot the
-       compensation zero (doc/failures.rst). STEP_REVIEW
+       compensation zero (doc/failures.rst). Dip 4.0 % to 11.9 % and overshoot 10.0 % to 27.6 % of the step over the
+       five corners (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core).
      - own stretch rows step_dip and step_overshoot (settle bench)
    * - 14
      - The kit's KLayout deck misses the space between two wide lines (M1.e, Mn.e): on a small test GDS with a

@@ -97,7 +97,10 @@ Cause, as found in attempt 1: the kit draws one length error and one threshold s
 Fix: M1, the four output units and MRD are now 51 equal instances (20 um / 0.5 um, 2 fingers), ten a device and one
 for MRD, named by their place in the common-centroid array of layout/mirror_core.tcl. tools/gen_mirror_core.py types
 them out. The total size and the bias are the same, so the bandwidth is unchanged. The drawn array gives every finger
-its own draw after extraction, which splits the length error further. FULLSCALE_FIGURES
+its own draw after extraction, which splits the length error further. In the CI run of .ci/run on a fresh clone of
+commit 5e030be (mirror_core extracted, the other blocks from their schematics), 30 samples at each of the five corners
+gave a worst error of 1.58 % (ff_cold, 800 uA range, sample 24) and a sigma of 0.31 % to 0.40 %, with no sample
+outside ±3 %. The row is met and left signoff/pending.
 
 Spread of r over the codes
 --------------------------
@@ -111,7 +114,12 @@ threshold at code 1 and node A falls 84 mV by code 63 while vc stays fixed.
 
 Fix: MRO went from 8 um to 2 um at the same current and MT from 40 um to 20 um, so both run about 0.6 V above
 threshold. Node A's 84 mV now moves MT's conductance by about 15 %. vc then sits near 0.77 V lower, which the
-PMOS-input OTA still follows at ss_cold (2.7 V, -40 C). RATIO_FIGURES
+PMOS-input OTA still follows at ss_cold (2.7 V, -40 C). In the CI run of .ci/run on a fresh clone of commit 5e030be
+(mirror_core extracted, the other blocks from their schematics), r runs from 2.03 at code 1 to 3.55 at code 63 in the
+800 uA range at tt (1.75 times) and from 1.74 to 2.94 in the 200 uA range (1.70 times). The lowest bandwidth at code 1
+is 197.8 MHz at ff_hot in the 200 uA range and 200.8 MHz in the 800 uA range, twice the 100 MHz limit; `make
+crossings` found 196.6 MHz at ff, 2.7 V, 125 C (doc/crossings.rst). The bandwidth with MT shorted was not run again on
+the extracted core.
 
 Peaking in the 200 uA range at equal r
 --------------------------------------
@@ -141,24 +149,28 @@ side, Rp gave M1 and the output units only 0.31 V against 0.243 V of saturation 
 an intrinsic gain of 48 at the top of the window.
 
 Fix: Rs went from 6 kohm to 8.6 kohm (sink bottom at 0.30 V to 0.37 V), with a third 15 pF MIM capacitor on vcs so
-that a range change still moves vcs by less than 40 mV. The cascodes M3 and M4A..M4D went to 120 um / 0.75 um
-(12 fingers) with MRC at 12 um / 0.75 um and the vcp copy M3r in ibias at 15 um / 0.75 um, and vcp got a third
-10 pF capacitor. Cascodes of 1 um length would have halved the drift again but peaked 2.26 dB at ff_cold, and
-lengthening only the output cascodes moved x2 away from x1 and cost 1 % to 2 % of full scale. COMPLIANCE_FIGURES
+that a range change still moves vcs by less than 40 mV. The cascodes M3 and M4A..M4D went to 120 um / 0.75 um (12
+fingers) with MRC at 12 um / 0.75 um and the vcp copy M3r in ibias at 15 um / 0.75 um, and vcp got a third 10 pF
+capacitor. Cascodes of 1 um length would have halved the drift again but peaked 2.26 dB at ff_cold, and lengthening
+only the output cascodes moved x2 away from x1 and cost 1 % to 2 % of full scale. In the CI run of .ci/run on a fresh
+clone of commit 5e030be (mirror_core extracted, the other blocks from their schematics), the drift at ff_hot is 0.49 %
+in both ranges, and at most 0.34 % at the crossings of `make crossings`.
 
 Dip and overshoot of a full-scale step
 --------------------------------------
 
-Figure: a full-scale rising step in the 800 uA range first dips DIP_FIGURES below the code-0 current and then
-overshoots (settle bench, stretch rows step_dip and step_overshoot).
+Figure: a full-scale rising step in the 800 uA range first dips by 7.8 % of the step at tt and by up to 10.5 % at
+ff_cold (11.9 % in the 200 uA range at ff_cold) below the code-0 current and then overshoots (settle bench, stretch
+rows step_dip and step_overshoot).
 
 Cause of the dip, a fault of the switches: the on switches' gates rise from vlow to vdd in about half a nanosecond,
 and their gate-drain overlap couples that edge into node A before the cell currents have moved. Node A rises by
 about 12 mV at tt, so the output units, whose gates are on node A, lose about 50 uA for about a nanosecond.
 
-Cause of the overshoot: the zero at 1 / (R C1). The output units follow node A at once while M1's gate lags behind
-MT, so the output runs ahead of the diode side. A larger r gives more overshoot: 23.5 % at tt with MT at 16 um, against
-OVERSHOOT_FIGURE with MT at 20 um.
+Cause of the overshoot: the zero at 1 / (R C1). The output units follow node A at once while M1's gate lags behind MT,
+so the output runs ahead of the diode side. A larger r gives more overshoot: 23.5 % at tt with MT at 16 um, against
+20.2 % (800 uA range) and 19.0 % (200 uA range) at tt, up to 27.6 % at ss_cold, in the CI run of .ci/run on a fresh
+clone of commit 5e030be (mirror_core extracted, the other blocks from their schematics), with MT at 20 um.
 
 Fix: none yet for the dip. A slower son edge or a charge-cancelling dummy switch on node A would cut it; both change
 the drivers and the settling, and no row limits the dip, so it is printed at every corner. The overshoot was reduced

@@ -25,23 +25,60 @@ little over the codes, and a sink of 1x or 4x the pedestal takes the pedestal ba
 mirror_core (the output mirror, MT and the replica devices) is drawn in Magic as a common-centroid array and every row
 of the whole DAC simulates its extracted netlist. The other blocks are simulated from their schematics with estimated
 wire loads on the routes between blocks. There is no Verilog-A model yet. The table gives, for each row of the
-specification and the rows of our own, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot)
-and both ranges, and over 30 mismatch samples where the row has them. Every figure comes from one run,
-`signoff run signoff/idac.toml` RESULTS_RUN, with mirror_core extracted and the other blocks from their schematics.
+specification and the project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold,
+ff_hot) and both ranges, and over 30 mismatch samples where the row has them. Every figure comes from one run,
+`signoff run signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 5e030be with an empty HOME.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Corners, samples |
+|---|---|---|---|---|
+| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | ff_hot, 200 uA | five corners |
+| full_scale | within ±3 % | 1.58 % | ff_cold, 800 uA, sample 24 | five corners, 30 samples |
+| full_scale_sigma (own, stretch) | at most 0.7 % | 0.40 % | ff_cold, 800 uA | five corners, 30 samples |
+| zero_code (stretch) | reported | -0.16 uA to 0.99 uA | | five corners |
+| dnl | at most 0.5 LSB | 0.142 LSB | 800 uA, sample 29 | tt, 30 samples |
+| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.121 LSB | 200 uA, sample 29 | tt, 30 samples |
+| bandwidth_high | at least 100 MHz | 200.8 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 |
+| bandwidth_low | at least 40 MHz | 197.8 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 |
+| peaking | at most 2 dB | 0.39 dB | ff_cold, code 63, 800 uA | five corners, codes 1, 32, 63 |
+| settling_high | at most 25 ns | 13.1 ns | ss_hot | five corners |
+| settling_low | at most 60 ns | 13.9 ns | ss_hot | five corners |
+| compliance | at most 1 % | 0.49 % | ff_hot, 200 uA | five corners |
+| supply_current | at most 4.5 mA | 2.30 mA | tt, 800 uA, code 63 | tt |
+| vc_loop_stability | at least 60 deg | 85.4 deg | ff_cold, 800 uA | five corners |
+| startup | at most 10 us | 2.78 us | ss_hot, 800 uA | five corners |
+| model_agreement | within ±15 % | not measured | | pending: no model yet |
+| oxide (own) | at most 3.3 V | 2.83 V | ff_cold, vcgen's MSB gate to drain | ff_cold |
+| steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | ss_hot, 200 uA | five corners |
+| range_recovery (own, stretch) | reported | 375 ns to 436 ns | tt | tt |
+| ratio_r (own, stretch) | reported | 1.63 to 3.69 | ff_hot code 1 to ss_cold code 63 | five corners, codes 1, 26, 63 |
+| step_dip (own, stretch) | reported | 4.0 % to 11.9 % | largest at ff_cold, 200 uA | five corners |
+| step_overshoot (own, stretch) | reported | 10.0 % to 27.6 % | largest at ss_cold, 800 uA | five corners |
+| replica_offset (own, stretch) | reported | -1.61 mV to -0.50 mV | | five corners |
 
-Rows marked stretch are printed and gate nothing. signoff/pending lists what is not met or not built yet: the
-Verilog-A model, its agreement row, the planted fault that must move a figure of the model, and the datasheet.
+Every figure in the table comes from the whole DAC with mirror_core's extracted netlist and the other five blocks
+from their schematics (signoff's status column calls this "on the schematic", since not every block is extracted).
+
+The planted circuit fault of the same configuration (tests/faults/mro_four_times_wide.patch, MRO four times too wide)
+was caught in that run by the peaking row: 5.14 dB at ff_cold, code 63, 800 uA range. Rows marked stretch are printed
+and gate nothing. signoff/pending lists what is not met or not built yet: the Verilog-A model, its agreement row, the
+planted fault that must move a figure of the model, and the datasheet.
 
 mirror_core alone is signed off by `signoff run signoff/mirror_core.toml` (kind analog): no DRC error in the kit's
-deck, an LVS match of its 61 devices, its current ratio on the extracted netlist at tt, ss_hot and ff_cold, and two of
-the kit's rules measured by tools/layout_rules.py on the drawn GDS. MIRROR_RESULTS
+deck, an LVS match (61 devices in the schematic, 25 once netgen combines parallel units), its current ratio on the
+extracted netlist at tt, ss_hot and ff_cold, and two of the kit's rules measured by tools/layout_rules.py on the drawn
+GDS. In the same CI run it ended in SIGNOFF PASS: zero DRC errors, LVS matched, current ratio 4.0036 with rh at vdd
+(limit 3.92 to 4.08) and 1.0009 with rh at vdd - 1.45 V (limit 0.98 to 1.02), worst at ss_hot on the extracted
+netlist, 1.24 um from the farthest N+ area to a substrate tie (LU.b, at most 20 um), no space beside a wide line below
+the rule, 8846 um² of area, and its planted layout fault (MT's well tied to vdd) caught by LVS.
 
 ![mirror_core layout](doc/mirror_core_layout.png)
 
 The supply, temperature and passive crossings that no locked corner reaches are run outside CI by `make crossings`,
-which writes doc/crossings.rst. CROSSINGS_RESULTS
+which writes doc/crossings.rst. At commit 5e030be (`make crossings`, 176 s on 8 cores, mirror_core extracted, the
+other blocks from their schematics) every row run there was met at all six crossings: the lowest bandwidth 196.6 MHz
+(ff, 2.7 V, 125 C, code 1, 800 uA range), peaking at most 0.47 dB, settling at most 12.8 ns, compliance at most 0.34
+%, phase margin at least 85.6 deg, start-up at most 2.75 us and gate voltages at most 2.84 V. Rows judged over
+mismatch samples (full_scale, dnl, inl) are not run there.
 
 ## Using it
 
@@ -86,23 +123,26 @@ signoff/pending lists.
 
 ## Bench run times
 
-Wall time of `signoff sim signoff/idac.toml BENCH --corner tt --samples 0 -j 8` on 8 cores, both ranges where the
-row has them:
+Wall time of `signoff sim signoff/idac.toml BENCH --corner tt --samples 0 -j 8` on 8 cores at commit 5e030be, with
+mirror_core extracted, both ranges where the row has them:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| function | 2 | 10.3 |
-| fullscale | 2 | 2.2 |
-| linearity | 1 | 42.4 |
-| ac | 8 | 3.2 |
-| settle | 2 | 6.1 |
-| compliance | 2 | 4.5 |
-| supply | 1 | 2.4 |
-| vcloop | 2 | 2.8 |
-| startup | 2 | 4.4 |
-| rangestep | 2 | 4.9 |
-| oxide (ff_cold) | 2 | 8.8 |
+| function | 2 | 28.4 |
+| fullscale | 2 | 3.9 |
+| linearity | 1 | 53.9 |
+| ac | 6 | 6.6 |
+| ratio | 6 | 5.0 |
+| settle | 2 | 15.6 |
+| compliance | 2 | 20.1 |
+| supply | 1 | 6.6 |
+| vcloop | 2 | 5.8 |
+| startup | 2 | 14.6 |
+| rangestep | 2 | 13.7 |
+| oxide (ff_cold) | 2 | 17.2 |
 
-A linearity run is one `.dc` sweep over the 64 codes and takes about 40 s alone, so its 60 mismatch runs dominate CI.
-The whole of .ci/run took 422 s on 8 cores in a fresh clone with an empty HOME, of which `signoff run
-signoff/idac.toml` took 418 s. It ended in SIGNOFF OPEN, with only the rows of signoff/pending open.
+Each time includes the extraction of mirror_core that signoff runs first. A linearity run is one `.dc` sweep over the
+64 codes, so its 60 mismatch runs dominate CI. The whole of .ci/run took 725 s (12 min 5 s) on 8 cores in a fresh
+clone of commit 5e030be with an empty HOME, of which `signoff run signoff/idac.toml` took 698 s (its spec check 684 s)
+and `signoff run signoff/mirror_core.toml` 11 s. The first ended in SIGNOFF OPEN, with only the rows of
+signoff/pending open, the second in SIGNOFF PASS.
