@@ -1,33 +1,36 @@
 # mirror_core layout, written to build/gds/mirror_core.gds
 
-# unit of M1, the output units and MRD
-set unit_w 20.0        ;# ten units give an output unit its 100 um2 for 0.4 % ratio sigma
-set unit_l 0.5         ;# rated PMOS length for a 3.3 V gate
-set unit_nf 2          ;# two 10 um fingers share the source, which sets the row height
+# Device sizes come from the schematic generator, which gives each with its reason, so that the
+# drawing and the schematic cannot drift apart. What each size means for the drawing:
+#   unit: two fingers share the source, and a finger's width sets the row height
+#   M3 (cascodes M4A..M4D drawn alike): fingers as tall as a unit row
+#   MRC: one finger that fits above the cascodes
+#   MT: source and well on na in the middle, g1 on both sides
+#   MRO, MSP, MSU: one finger each, W is small
+set source [open tools/gen_mirror_core.py]
+set generator [read $source]
+close $source
 
-# cascodes
-set cas_w 120.0        ;# M3 and M4A..M4D, wide for a low overdrive above M1 and the output units
-set cas_l 0.75         ;# output resistance at ff_hot, with the x1 pole still far above the band
-set cas_nf 12          ;# 10 um fingers, the height of a unit row
-set mrc_w 12.0         ;# MRC, M3 / 10, so MRD sees the drain voltage of M1
-set mrc_l 0.75         ;# as M3
-set mrc_nf 1           ;# one 12 um finger fits above the cascodes
-
-# compensation
-set mt_w 20.0          ;# MT, its W/L at 0.6 V overdrive sets r = R gm1
-set mt_l 0.5           ;# rated PMOS length for a 3.3 V gate
-set mt_nf 2            ;# source and well on na in the middle, g1 on both sides
-set mro_w 2.0          ;# MRO, W/L 4 puts its overdrive, and MT's, near 0.6 V
-set mro_l 0.5          ;# rated PMOS length for a 3.3 V gate
-set mro_nf 1           ;# one finger, W is small
-
-# range switch
-set msp_w 4.0          ;# MSP, pass to vcp, loaded only by the gates of M4B..M4D
-set msp_l 0.6          ;# rated NMOS length for a 3.3 V gate
-set msp_nf 1           ;# one finger, W is small
-set msu_w 2.0          ;# MSU, pull-up of the same gates to vdd
-set msu_l 0.5          ;# rated PMOS length for a 3.3 V gate
-set msu_nf 1           ;# one finger, W is small
+# W, L (um) and fingers of one device of the generator's tables, as floats and an integer
+proc size_of {name} {
+    global generator
+    set pattern [format {\("%s", "[pn]", "[^"]*", "[^"]*", "[^"]*", "[^"]*", "([0-9.]+)u", "([0-9.]+)u", ([0-9]+),} $name]
+    if {![regexp $pattern $generator -> w l nf]} {
+        error "no size of $name in tools/gen_mirror_core.py"
+    }
+    return [list [expr {double($w)}] [expr {double($l)}] $nf]
+}
+if {![regexp {UNIT_W, UNIT_L, UNIT_NG = "([0-9.]+)u", "([0-9.]+)u", ([0-9]+)} $generator -> unit_w unit_l unit_nf]} {
+    error "no unit size in tools/gen_mirror_core.py"
+}
+set unit_w [expr {double($unit_w)}]
+set unit_l [expr {double($unit_l)}]
+lassign [size_of M3] cas_w cas_l cas_nf
+lassign [size_of MRC] mrc_w mrc_l mrc_nf
+lassign [size_of MT] mt_w mt_l mt_nf
+lassign [size_of MRO] mro_w mro_l mro_nf
+lassign [size_of MSP] msp_w msp_l msp_nf
+lassign [size_of MSU] msu_w msu_l msu_nf
 
 # routing
 set strap 1.0          ;# Metal3 signal strap
@@ -44,10 +47,7 @@ if {$mt_w / $mt_nf < 3.6 || min($mro_w / $mro_nf, $msu_w / $msu_nf) < 1.6 || $ms
 
 # Placement of M1 (1), the output units (A..D), MRD (R) and dummies (-) comes from the
 # schematic generator so that the array and the unit instance names cannot drift apart.
-set source [open tools/gen_mirror_core.py]
-set text [read $source]
-close $source
-if {![regexp {ROWS = \[([^\]]*)\]} $text -> body]} {
+if {![regexp {ROWS = \[([^\]]*)\]} $generator -> body]} {
     error "no ROWS in tools/gen_mirror_core.py"
 }
 set rows {}
