@@ -76,7 +76,7 @@ def settle():
     emit("rise_dip_ua", dip / 100.0 * (high - low))
     emit("rise_dip_pct", dip)
     emit("rise_overshoot_pct", overshoot)
-    dip, overshoot = measure.step_shape(times, current, 400e-9, 500e-9, high, low)
+    _, overshoot = measure.step_shape(times, current, 400e-9, 500e-9, high, low)
     emit("fall_overshoot_pct", overshoot)
 
 
