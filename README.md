@@ -27,7 +27,9 @@ of the whole DAC simulates its extracted netlist. The other blocks are simulated
 wire loads on the routes between blocks. There is no Verilog-A model yet. The table gives, for each row of the
 specification and the project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold,
 ff_hot) and both ranges, and over 30 mismatch samples where the row has them. Every figure comes from one run,
-`signoff run signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 5e030be with an empty HOME.
+`signoff run signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 5e030be with an empty HOME. The last CI
+run, on commit 2030337 (the layout script reads its sizes from the generator and draws the same GDS), printed the same
+worst figures; the notes in doc/ name the run at 5e030be.
 
 | Row | Limit | Worst | Where | Corners, samples |
 |---|---|---|---|---|
@@ -142,7 +144,7 @@ mirror_core extracted, both ranges where the row has them:
 | oxide (ff_cold) | 2 | 17.2 |
 
 Each time includes the extraction of mirror_core that signoff runs first. A linearity run is one `.dc` sweep over the
-64 codes, so its 60 mismatch runs dominate CI. The whole of .ci/run took 725 s (12 min 5 s) on 8 cores in a fresh
-clone of commit 5e030be with an empty HOME, of which `signoff run signoff/idac.toml` took 698 s (its spec check 684 s)
-and `signoff run signoff/mirror_core.toml` 11 s. The first ended in SIGNOFF OPEN, with only the rows of
-signoff/pending open, the second in SIGNOFF PASS.
+64 codes, so its 60 mismatch runs dominate CI. The whole of .ci/run took 661 s (11 min 1 s) on 8 cores in a fresh
+clone of commit 2030337 with an empty HOME, of which `signoff run signoff/idac.toml` took 636 s (its spec check 625 s)
+and `signoff run signoff/mirror_core.toml` 10 s; the run at 5e030be took 725 s. The first ended in SIGNOFF OPEN, with
+only the rows of signoff/pending open, the second in SIGNOFF PASS.
