@@ -10,9 +10,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all netlist layout layout-png test sim check crossings clean
+.PHONY: all netlist layout layout-png model test sim check crossings clean
 
-all: netlist test
+all: netlist model test
 
 netlist: $(NETLISTS) benches/stepped_sine.inc
 
@@ -43,6 +43,16 @@ layout-png: doc/mirror_core_layout.png
 doc/mirror_core_layout.png: build/gds/mirror_core.gds tools/draw_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/draw_layout.py $< $@
 
+# the Verilog-A model, compiled for ngspice by OpenVAF
+model: build/model/idac6_model.osdi
+
+model/idac6_model.va: tools/gen_model.py
+	$(PYTHON) tools/gen_model.py
+
+build/model/idac6_model.osdi: model/idac6_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 benches/stepped_sine.inc: benches/stepped_sine.py python/lambent_idac/measure.py
 	$(PYTHON) benches/stepped_sine.py
 
@@ -50,10 +60,10 @@ test:
 	$(PYTHON) -c 'import pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-sim: netlist layout
+sim: netlist layout model
 	signoff sim signoff/idac.toml $(BENCH) --corner $(CORNER)
 
-check: netlist layout
+check: netlist layout model
 	signoff run signoff/mirror_core.toml
 	signoff run signoff/idac.toml
 

@@ -220,3 +220,26 @@ in Gray order, one bit a step, did not help (100 fallbacks, 107 s), and 400 iter
 
 Fix: the fixture allows 20 iterations (`itl2=20`), which took the run to 51 s with the same currents to 0.2 pA; 8
 iterations took 68 s.
+
+Model bandwidth off by more than 15 %
+-------------------------------------
+
+The locked row model_agreement compares the model's bandwidth at code 32 with the transistors' (mirror_core
+extracted, the other blocks from their schematics). Three versions of the model were run at tt, 800 uA range, where
+the transistors give 309.4 MHz. The figures of the first two come from development runs of the same characterisation
+decks with the model's later parts left out, the third from `signoff sim signoff/idac.toml model --corner tt`.
+
+Attempt 1, the two-pole mirror alone: 395 MHz, +27.7 %. The model had node A, M1's gate and MT, with gm1 = 2.43 mS,
+R = 1150 ohm, C1 = 0.372 pF and C_A = 1.54 pF from the DAC's operating point and node admittances, and its output
+current went straight into the load. Its node voltages followed the transistors' to 1 % up to 300 MHz, but the
+transistors lose part of the output current before it reaches the load. The output node carries 0.69 pF of cascode
+drains, sink and wiring beside the load's 1 pF, so at 200 MHz a fifth of the current stays there.
+
+Attempt 2, with C_out at the output: 255 MHz, -17.6 %. The output now lost as much as the transistors' did, but node A
+of the transistors peaks where the model's does not (|v(A)| / i is 513 ohm at 200 MHz against the model's 409 ohm).
+The cause is the source node x1 of the diode-side cascode, which lies inside the loop through MT and M1 (design
+review, finding 2): 0.376 pF against 2.32 mS, a pole near 980 MHz that lowers the loop's damping.
+
+Attempt 3, with node x1 as a third internal node: 329.1 MHz, +6.4 % (200 uA range: -4.1 %). C_x and g_x are read the
+same way as the other nodes, from the admittance at x1 with node A, g1 and the output held, so nothing is fitted. The
+model keeps the two-pole equations of the mirror and adds the cascode pole and the output capacitance beside them.

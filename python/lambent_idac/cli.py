@@ -3,7 +3,7 @@
 import os
 import sys
 
-from . import measure, oxide, ratio
+from . import measure, model, oxide, ratio
 from .measure import MeasureError
 
 FULL_SCALE_UA = {0: 200.0, 1: 800.0}
@@ -156,6 +156,24 @@ def ratio_r():
     emit("r_ratio", value)
 
 
+def command_settings(names):
+    settings = {}
+    for name in names:
+        settings[name] = os.environ.get(name)
+        if not settings[name]:
+            raise MeasureError(f"{name} is not set")
+    return settings
+
+
+def model_bench():
+    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    figures = model.bench(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], os.getcwd(),
+                          high_range(), pdk_root)
+    for name, value in figures:
+        emit(name, value)
+
+
 BENCHES = {
     "linearity": linearity,
     "ac": ac,
@@ -166,6 +184,7 @@ BENCHES = {
     "rangestep": rangestep,
     "oxide": oxide_check,
     "ratio": ratio_r,
+    "model": model_bench,
 }
 
 
