@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all netlist layout layout-png model test sim check crossings clean
+.PHONY: all netlist layout layout-png model test sim check crossings spectrum clean
 
 all: netlist model test
 
@@ -70,6 +70,10 @@ check: netlist layout model
 # outside CI: the short benches at the crossings of tools/crossings.toml, into doc/crossings.rst
 crossings: netlist layout
 	$(PYTHON) tools/crossings.py
+
+# outside CI: harmonics of the stepped sine through the Verilog-A model, into doc/spectrum.rst
+spectrum: netlist layout model
+	$(PYTHON) tools/spectrum.py
 
 clean:
 	rm -rf build
