@@ -9,8 +9,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= function
+SPEC ?= build/signoff/idac/spec
+RUN ?= `signoff run signoff/idac.toml` at commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all netlist layout layout-png model test sim check crossings spectrum clean
+.PHONY: all netlist layout layout-png model test sim check crossings spectrum plots mt-short clean
 
 all: netlist model test
 
@@ -74,6 +76,16 @@ crossings: netlist layout
 # outside CI: harmonics of the stepped sine through the Verilog-A model, into doc/spectrum.rst
 spectrum: netlist layout model
 	$(PYTHON) tools/spectrum.py
+
+# the datasheet's figures in doc/plots, from the spec folder of a whole run and the copy that make mt-short leaves
+plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	test -f build/mt_short/source.txt || $(MAKE) mt-short
+	$(PYTHON) tools/plots.py $(SPEC) --run '$(RUN)'
+
+# a copy of the tree under build/mt_short with MT shorted, simulated by the ac bench at tt; no product file changes
+mt-short:
+	$(PYTHON) tools/mt_short.py
 
 clean:
 	rm -rf build
