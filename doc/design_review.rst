@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by hand calculation and without simulation. The first cut was
 reviewed again by reading its netlists and rerunning its benches at the corners, at crossings of the specification's
 ranges and over a wider mismatch run (findings 9 to 13). The changes that followed were reviewed once more by a
-reviewer who had no part in them (findings 14 on). We keep each finding here with the case that fails, its severity,
+reviewer who had no part in them (findings 14 to 17), and the Verilog-A model and its bench by another (findings 18
+to 26). We keep each finding here with the case that fails, its severity,
 what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
@@ -34,9 +35,11 @@ is listed in signoff/pending.
      - The two-pole equation leaves out the source node of the diode-side cascode, which sits inside the loop through
        MT and M1 and can add 0.5 dB to 1.5 dB of peaking.
      - serious
-     - Cascodes M3 and M4 first at L = 0.5 um, now 0.75 um for compliance (finding 10); the extracted core shows no
-       sign of that pole in its response. r was chosen on the whole circuit's ac bench, never from the equation.
-     - locked row peaking; locked row model_agreement is pending until the Verilog-A model exists
+     - Cascodes M3 and M4 first at L = 0.5 um, now 0.75 um for compliance (finding 10). r was chosen on the whole
+       circuit's ac bench, never from the equation. The pole is near 980 MHz at tt (0.38 pF against 2.3 mS), and the
+       model carries that node, read from the DAC like the others. Without it the model was 17.6 % slow at tt in the
+       800 uA range (doc/failures.rst).
+     - locked rows peaking and model_agreement
    * - 3
      - Gate oxide above the 3.3 V rating at ff_cold (3.6 V) on the drivers, the receivers of d0..d5 and range, and on
        every off array switch if its gate went to 0 V.
@@ -74,8 +77,10 @@ is listed in signoff/pending.
    * - 7
      - C_A differs between ranges, and a model that takes C_A from mirror_core alone comes out 9 % to 12 % fast.
      - moderate
-     - r is set per range (finding 1). The model bench is not built yet.
-     - locked row model_agreement, pending with the model
+     - r is set per range (finding 1). The model bench takes C1 and C_A at their nodes in the whole DAC of each range,
+       with the extracted core, the switch drains and the wire loads: C_A is 1.64 pF in the 200 uA range and 1.51 pF
+       in the 800 uA range at tt (`signoff sim signoff/idac.toml model --corner tt`).
+     - locked row model_agreement in both ranges
    * - 8
      - The CI time budget rested on a cost per run that the plan never gave; 64 separate operating points per sample
        could need over 1000 runs.
@@ -161,3 +166,70 @@ is listed in signoff/pending.
      - minor
      - Both documents were brought up to date with the changes.
      - this table and doc/failures.rst
+   * - 18
+     - The planted fault mt_four_times_long moved no figure of the model in CI. Its row is the transistors' peaking,
+       so signoff never ran the model bench under it, and no row judged a figure of the model other than its
+       bandwidth error. Applied to a copy, the fault took the model's Q from 0.59 and 0.66 to 1.32 and 1.49 and its
+       peaking from 0 dB to 8.8 and 10.7 dB at ff_cold, while model_agreement stayed met (+2.9 % and +9.4 %).
+     - serious
+     - A project row model_peaking holds the model's peaking to the specification's 2 dB, and a second fault entry,
+       mt_four_times_long_model, applies the same patch, rebuilds the model and must fail it. At tt, the model bench
+       on the faulty copy gave Q 1.32 and 1.47 (normal 0.59 and 0.66), f0 139 MHz and 131 MHz (normal 332 MHz and
+       315 MHz) and model peaking 8.9 dB and 10.7 dB (normal 0 dB), for the 200 uA and 800 uA ranges.
+     - fault mt_four_times_long_model on row model_peaking; mt_four_times_long on row peaking
+   * - 19
+     - The model was 4 % to 12 % fast in the 800 uA range because the gate node cgh of the three switched output
+       cascodes reached vcp only through MSP (0.31 mS at ff_hot, 0.58 mS at tt), so above about 55 MHz cgh followed
+       the cascodes' sources. Holding cgh raised the transistors' bandwidth at code 32 by 1.6 % to 6.9 % over the
+       five corners.
+     - moderate
+     - MSP went from 4 um to 10 um, as wide as a finger of MT, which recovers 4.0 % of the 4.9 % at tt (309.4 MHz to
+       321.8 MHz). The model's worst error fell from +14.1 % to +10.0 % at ff_hot (doc/failures.rst).
+     - locked row model_agreement; bandwidth rows; mirror_core's own configuration (DRC, LVS, ratio)
+   * - 20
+     - Holding the neighbours of each node drops the couplings between them: M1's Cgd and transcapacitance between
+       g1 and x1, M3's between x1 and node A, and MT's well junction between node A and g1. With the measured
+       couplings the 200 uA range's error moved from -3.9 % to -5.1 % to about +1 %.
+     - moderate
+     - Kept out of the model, which stays the mirror's equations with two named extra nodes. The remaining error is
+       within the row at every corner, and doc/datasheet.rst states what the model leaves out.
+     - locked row model_agreement in both ranges
+   * - 21
+     - A model parameter with a wrong name only draws a warning from ngspice, which then runs the module's default
+       silently (ca_high for ca_hi gave 336.0 MHz against 329.1 MHz).
+     - moderate
+     - The bench fails on "unrecognized parameter" and "model issue" in any log, and a test checks that every
+       parameter that the bench writes is declared in the module.
+     - tests/test_model.py (unknown parameter, every parameter declared)
+   * - 22
+     - The model's tests missed a factor of 2 on C_x, N = 2 in the 800 uA range and the 200 uA range reading
+       the 800 uA range's C_A.
+     - moderate
+     - The compiled model is compared in both ranges, with unlike parameter sets, with the magnitude and phase of its
+       node equations at four frequencies, and with its DC table entry and low-frequency gain N.
+     - tests/test_model.py (compiled model against its node equations)
+   * - 23
+     - The stated reason for 10 MHz was false: C_A moved 7.9 % between 2.9 MHz and 29 MHz with vcp free, and the
+       model's bandwidth moved 17 % to 29 % over the span.
+     - minor
+     - vcp is held too, and every capacitance is read at 10 MHz and 30 MHz and must agree within 2 %.
+     - model bench at every corner
+   * - 24
+     - No row judged the model's code table: a table scaled by 2 would have passed.
+     - minor
+     - Project row model_table holds the model's DC output at code 32 within 0.3 uA (0.1 LSB of the 200 uA range) of
+       the transistors'.
+     - own row model_table at every corner
+   * - 25
+     - The reference pin sat at viref + riref iref_cal, not at viref as its comment said, and nothing said that the
+       model's response does not follow iref.
+     - minor
+     - The pin now carries iref_cal at viref, and the model's header says that only its DC output follows iref.
+     - tests/test_model.py (DC output against the pin's current)
+   * - 26
+     - model_f0_mhz, model_q and model_zero_mhz are the plain two-pole figures, not those of the model with its
+       extra nodes, and README.md and findings 2 and 7 of this table still called the model pending.
+     - minor
+     - The figures are printed as two_pole_f0_mhz, two_pole_q and two_pole_zero_mhz, and the documents name the
+       model as built.
+     - this table, README.md

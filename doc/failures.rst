@@ -243,3 +243,16 @@ review, finding 2): 0.376 pF against 2.32 mS, a pole near 980 MHz that lowers th
 Attempt 3, with node x1 as a third internal node: 329.1 MHz, +6.4 % (200 uA range: -4.1 %). C_x and g_x are read the
 same way as the other nodes, from the admittance at x1 with node A, g1 and the output held, so nothing is fitted. The
 model keeps the two-pole equations of the mirror and adds the cascode pole and the output capacitance beside them.
+Over the five corners the error then ran from -5.1 % to +11.6 % (`signoff sim signoff/idac.toml model --corner C`
+at each corner, working tree of commit 0ea5eda).
+
+The review of the model (design review, findings 18 to 26) then showed two more things. The capacitances had been read
+at 10 MHz on the slope that vcp's decoupling leaves below a few MHz, 1 % to 2 % high. With vcp held as well, as its
+30 pF of MIM capacitors hold it at the mirror's frequencies, they are flat to 0.5 % between 10 MHz and 30 MHz, and the
+bench now fails where any of them moves by more than 2 %. That made the model faster, +14.1 % at ff_hot in the 800 uA
+range. The rest of that error was in the transistors. The gate node cgh of the three switched output cascodes reached
+vcp only through MSP (4 um / 0.6 um, 0.31 mS at ff_hot), so above about 55 MHz it followed the cascodes' sources and
+took part of the output current. MSP is now 10 um, as wide as a finger of MT, so that it fits the top strip of the
+layout unchanged. The transistors' bandwidth at code 32 in the 800 uA range rose from 309.4 MHz to 321.8 MHz at tt,
+and the model's error at ff_hot fell to +10.0 % (`signoff sim`, model and ac benches at tt, ff_cold and ff_hot,
+extracted core).

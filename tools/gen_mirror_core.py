@@ -55,7 +55,8 @@ COMPENSATION = [
 ]
 
 SWITCHES = [
-    ("MSP", "n", "cgh", "rh", "vcp", "vss", "4u", "0.6u", 1, "NMOS pass: body effect keeps it off with rh at vlow"),
+    ("MSP", "n", "cgh", "rh", "vcp", "vss", "10u", "0.6u", 1,
+     "NMOS pass, off by body effect with rh at vlow; as wide as a finger of MT, so that cgh follows vcp at the mirror's frequencies"),
     ("MSU", "p", "cgh", "rh", "vdd", "vdd", "2u", "0.5u", 1, "pulls the off cascodes to vdd"),
 ]
 

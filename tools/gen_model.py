@@ -38,8 +38,9 @@ HEAD = """\
 // gm1, R, C1, C_A, C_x, g_x, C_out, vsg1, vx1 and id1 come from the operating point and the node
 // admittances of the whole DAC at code 32 in each range (python/lambent_idac/model.py). iped, the
 // pedestal that the sink removes, is id1 less the table's code-32 current over N, so that the DC
-// output is the table's entry at every code. The output scales with the current into iref against
-// iref_cal, the reference current of the sweep that filled the table.
+// output is the table's entry at every code. The DC output scales with the current into iref against
+// iref_cal, the reference current of the sweep that filled the table; the response stays that of
+// the calibration current, since gm1 and the capacitances do not follow iref.
 //
 // Continuous-time constructs only: the code is read from the pin voltages in every evaluation.
 
@@ -75,7 +76,7 @@ MIRROR = """
     parameter real id1_lo = 300e-6 from (0:inf);    // drain current of M1, A
     parameter real id1_hi = 300e-6 from (0:inf);
 
-    // reference pin: a resistance to viref; the output follows the pin's current, whatever riref is
+    // reference pin: iref_cal at viref, riref about it; the output follows the pin's current
     parameter real iref_cal = 50.79e-6 from (0:inf);    // reference current of the table's sweep, A
     parameter real viref = 1.18;                        // pin voltage at iref_cal, V
     parameter real riref = 1.0e3 from (0:inf);          // ohm
@@ -111,8 +112,8 @@ BODY = """
         iped = id1 - tab32 / n;
 
         // reference pin
-        I(iref, vss) <+ (V(iref, vss) - viref) / riref;
-        scale = (V(iref, vss) - viref) / riref / iref_cal;
+        I(iref, vss) <+ iref_cal + (V(iref, vss) - viref) / riref;
+        scale = 1.0 + (V(iref, vss) - viref) / riref / iref_cal;
 
         // node A: the table current (with the pedestal) leaves, C_A and MT load it
         I(isum, vss) <+ scale * tab / n + iped;

@@ -12,15 +12,19 @@ from .measure import MeasureError
 CODE = 32
 CODES = 64
 RANGE_TAG = {0: "lo", 1: "hi"}
-# Between the bias nodes' slow poles (below 4 MHz) and the mirror's own (above 100 MHz) every node
-# admittance is flat: C_A moves 0.1 % from 4 MHz to 40 MHz at tt (doc/failures.rst, the model).
+# With vcp held, as its decoupling holds it at the mirror's frequencies, the node admittances are flat
+# between the other bias nodes' slow poles and the mirror's own; the bench reads them at two frequencies
+# and fails where a capacitance moves by more than FLAT between them.
 MEASURE_HZ = 10e6
+CHECK_HZ = 30e6
+FLAT = 0.02
 # a held node's source must carry no DC current, or it would move the operating point
 HOLD_LEAK_A = 1e-6
 # Each node's capacitance is read with its neighbours held at their DC voltages by sources that carry no
 # DC current, so the operating point stays that of the DAC. Node A is the port isum; g1 and x1 lie inside
 # mirror_core and keep their names in the extracted netlist.
 NODES = {"a": "isum", "g": "xdut.xcore.xmir.g1", "x": "xdut.xcore.xmir.x1", "out": "iout"}
+BIAS_HELD = {"vcp": "xdut.xcore.vcp"}
 OSDI = os.path.join("build", "model", "idac6_model.osdi")
 KIT_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 AC_SWEEP = "ac dec 40 1e5 3e9"
@@ -137,6 +141,7 @@ let a_v = v({NODES["a"]})
 let g_v = v({NODES["g"]})
 let x_v = v({NODES["x"]})
 let out_v = v({NODES["out"]})
+let vcp_v = v({BIAS_HELD["vcp"]})
 let iref_a = i(vmref)
 let iref_v = v(irefp)
 let iout_a = i(vsense)
@@ -148,6 +153,7 @@ echo "a_v = $&a_v"
 echo "g_v = $&g_v"
 echo "x_v = $&x_v"
 echo "out_v = $&out_v"
+echo "vcp_v = $&vcp_v"
 echo "iref_a = $&iref_a"
 echo "iref_v = $&iref_v"
 echo "iout_a = $&iout_a"
@@ -159,29 +165,32 @@ wrdata transistor_ac.dat gain
 """
 
 
-OPERATING_FIGURES = ("gm1_s", "gmt_s", "id1_a", "vdd_v", "a_v", "g_v", "x_v", "out_v", "iref_a", "iref_v",
-                     "iout_a")
+OPERATING_FIGURES = ("gm1_s", "gmt_s", "id1_a", "vdd_v", "a_v", "g_v", "x_v", "out_v", "vcp_v", "iref_a",
+                     "iref_v", "iout_a")
 # driven node, figure of its capacitance; x1 also gives its conductance
 DRIVEN = (("a", "ca_f"), ("g", "c1_f"), ("x", "cx_f"), ("out", "cout_f"))
 
 
 def admittance_deck(header, netlist, root, high_range, operating):
-    holds = "\n".join(f"vh{key} {NODES[key]} 0 dc {operating[key + '_v']:.9g} ac 0" for key, _ in DRIVEN)
+    held = [(key, NODES[key], operating[key + "_v"]) for key, _ in DRIVEN]
+    held += [(key, node, operating[key + "_v"]) for key, node in BIAS_HELD.items()]
+    holds = "\n".join(f"vh{key} {node} 0 dc {voltage:.9g} ac 0" for key, node, voltage in held)
+    leaks = "\n".join(f'let leak_{key} = abs(i(vh{key}))\necho "leak_{key} = $&leak_{key}"' for key, _, _ in held)
     runs = []
     for key, figure in DRIVEN:
         lines = [f"alter vh{other} acmag={1 if other == key else 0}" for other, _ in DRIVEN]
-        lines.append(f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}")
-        # the current that the source delivers into the node; at the output the load's share is
-        # taken off, since it reaches the load through vsense
-        delivered = f"-i(vh{key})" + (" - i(vsense)" if key == "out" else "")
-        lines.append(f"let y = {delivered}")
-        lines.append(f"let {figure} = imag(y) / (2 * pi * {MEASURE_HZ:g})")
-        lines.append(f'echo "{figure} = $&{figure}"')
-        if key == "x":
-            lines.append("let gx_s = real(y)")
-            lines.append('echo "gx_s = $&gx_s"')
+        for suffix, frequency in (("", MEASURE_HZ), ("_check", CHECK_HZ)):
+            lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+            # the current that the source delivers into the node; at the output the load's share is
+            # taken off, since it reaches the load through vsense
+            delivered = f"-i(vh{key})" + (" - i(vsense)" if key == "out" else "")
+            lines.append(f"let y = {delivered}")
+            lines.append(f"let {figure}{suffix} = imag(y) / (2 * pi * {frequency:g})")
+            lines.append(f'echo "{figure}{suffix} = $&{figure}{suffix}"')
+            if key == "x" and not suffix:
+                lines.append("let gx_s = real(y)")
+                lines.append('echo "gx_s = $&gx_s"')
         runs.append("\n".join(lines))
-    leaks = "\n".join(f'let leak_{key} = abs(i(vh{key}))\necho "leak_{key} = $&leak_{key}"' for key, _ in DRIVEN)
     return f"""* lambent-idac model bench: node admittances at code {CODE}, neighbours held
 {PREAMBLE.format(header=header, netlist=netlist, root=root, high_range=high_range, code=CODE)}
 {holds}
@@ -194,6 +203,15 @@ op
 .endc
 .end
 """
+
+
+def check_flat(admittances):
+    """Each capacitance must read the same, within FLAT, at both frequencies."""
+    for _, figure in DRIVEN:
+        low, high = admittances[figure], admittances[figure + "_check"]
+        if not (low > 0 and high > 0) or abs(high / low - 1) > FLAT:
+            raise MeasureError(f"{figure} is {low:.4g} at {MEASURE_HZ:g} Hz and {high:.4g} at {CHECK_HZ:g} Hz: "
+                               f"not a capacitance over that span")
 
 
 def table_deck(header, netlist, root, high_range):
@@ -252,6 +270,9 @@ def run_deck(folder, name, text):
         handle.write(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, flags=re.MULTILINE | re.IGNORECASE):
         raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
+    # ngspice only warns about a model parameter that the module does not have, and then uses its default
+    if re.search(r"unrecognized parameter|model issue", log, flags=re.IGNORECASE):
+        raise MeasureError(f"ngspice ignored a parameter of {name}.sp, see {name}.log")
     return log
 
 
@@ -263,11 +284,13 @@ def characterise(folder, header, netlist, root, high_range, pdk_root):
     log = run_deck(folder, "operating", operating_deck(header, netlist, root, high_range, diode, triode))
     operating = ratio.read_figures(log, OPERATING_FIGURES)
     log = run_deck(folder, "admittance", admittance_deck(header, netlist, root, high_range, operating))
-    leaks = ratio.read_figures(log, tuple(f"leak_{key}" for key, _ in DRIVEN))
+    leaks = ratio.read_figures(log, tuple(f"leak_{key}" for key in [key for key, _ in DRIVEN] + list(BIAS_HELD)))
     for name, value in leaks.items():
         if value > HOLD_LEAK_A:
             raise MeasureError(f"{name}: a held node carries {value:.3g} A, so the operating point moved")
-    admittances = ratio.read_figures(log, ("gx_s",) + tuple(figure for _, figure in DRIVEN))
+    admittances = ratio.read_figures(log, ("gx_s",) + tuple(figure + suffix for _, figure in DRIVEN
+                                                           for suffix in ("", "_check")))
+    check_flat(admittances)
     run_deck(folder, "table", table_deck(header, netlist, root, high_range))
     table = read_code_table(os.path.join(folder, "table.dat"))
     return operating, admittances, table
@@ -303,9 +326,9 @@ def bench(folder, header, netlist, root, high_range, pdk_root):
         ("cx_pf", values[f"cx_{tag}"] * 1e12),
         ("gx_ms", values[f"gx_{tag}"] * 1e3),
         ("cout_pf", values[f"cout_{tag}"] * 1e12),
-        ("model_f0_mhz", f0 / 1e6),
-        ("model_q", q),
-        ("model_zero_mhz", zero / 1e6),
+        ("two_pole_f0_mhz", f0 / 1e6),
+        ("two_pole_q", q),
+        ("two_pole_zero_mhz", zero / 1e6),
         ("model_dc_error_ua", (model_dc - operating["iout_a"]) * 1e6),
         ("model_peak_db", model_peak),
         ("transistor_peak_db", transistor_peak),
