@@ -9,10 +9,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= function
+JOBS ?= 2
 SPEC ?= build/signoff/idac/spec
 RUN ?= `signoff run signoff/idac.toml` at commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all netlist layout layout-png model test sim check crossings spectrum plots mt-short clean
+.PHONY: all netlist layout layout-png model test sim check crossings spectrum linearity-yield plots mt-short clean
 
 all: netlist model test
 
@@ -76,6 +77,10 @@ crossings: netlist layout
 # outside CI: harmonics of the stepped sine through the Verilog-A model, into doc/spectrum.rst
 spectrum: netlist layout model
 	$(PYTHON) tools/spectrum.py
+
+# outside CI: DNL and INL yield of 10,000 DACs drawn from the tt mismatch samples, into doc/linearity_yield.rst
+linearity-yield: netlist layout model
+	$(PYTHON) tools/linearity_yield.py --run -j $(JOBS)
 
 # the datasheet's figures in doc/plots, from the spec folder of a whole run and the copy that make mt-short leaves
 plots:

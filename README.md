@@ -91,7 +91,10 @@ Two commands do all the set-up, from a fresh clone with the IHP kit in $PDK_ROOT
 
 `make sim BENCH=ac CORNER=ss_hot` runs another bench or corner, `make check` runs the whole sign-off of both
 configurations, `make crossings` runs the short benches at the crossings and `make layout-png` draws the layout
-picture. The project
+picture. `make model` compiles the Verilog-A model with OpenVAF, and `make sim BENCH=model` characterises it from the
+transistors and compares it with them. The long records run outside CI: `make spectrum` (doc/spectrum.rst) and
+`make linearity-yield` (doc/linearity_yield.rst) use the model, `make mt-short` simulates a copy with MT shorted,
+and `make plots SPEC=folder` draws the datasheet's figures from the spec folder of a whole `signoff run`. The project
 needs the `signoff` command, which judges every row of the specification through the benches in signoff/idac.toml.
 Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on what
 signoff/pending lists.
@@ -105,6 +108,9 @@ signoff/pending lists.
 | iout | out | output current, compliance 0.6 V to vdd - 1.0 V |
 | isum | test | node A, left open in use |
 
+lambent-idac has no logic, since its receivers and switch drivers are transistors in the analog path and nothing in
+it is clocked, so the logic bench, the reset test, the OpenROAD flow and the logic fault do not apply.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -117,11 +123,14 @@ signoff/pending lists.
 | tools/crossings.toml, tools/crossings.py | the crossings and the script behind `make crossings` |
 | tools/draw_layout.py | draws doc/mirror_core_layout.png from the GDS |
 | spice/idac6.spice | hand-written top level with the wire loads of the routes between blocks |
+| tools/gen_model.py, model/idac6_model.va | the Verilog-A model and the script that types out its 128 table parameters |
 | benches/ | ngspice decks, a shared fixture (supply, reference, range pin, load) and the code decoder |
-| python/lambent_idac/ | measurement code the benches' post scripts call, and the ratio command bench, tested in tests/ |
+| python/lambent_idac/ | measurement code the benches' post scripts call, the ratio and model command benches, and the analysis of the long records, tested in tests/ |
+| tools/spectrum.py, tools/linearity_yield.py | the long records through the model, into doc/ |
+| tools/plots.py, tools/mt_short.py, tools/datasheet_table.py | the datasheet's figures, the copy with MT shorted and the characteristics table |
 | signoff/ | idac.toml, mirror_core.toml, the locked limits copy, and pending |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | design_review.rst, failures.rst, crossings.rst (generated) and the layout picture |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, the records spectrum.rst, linearity_yield.rst and crossings.rst (generated), plots/ and the layout picture |
 
 ## Bench run times
 
