@@ -194,7 +194,7 @@ def test_garbled_sample_file_fails(tmp_path):
 
 def test_short_sample_file_fails(tmp_path):
     path = write_sweep(tmp_path / "linearity.dat", ramp()[:40])
-    with pytest.raises(MeasureError, match="64 codes"):
+    with pytest.raises(MeasureError, match="40 codes, not 64"):
         ly.read_sweep(path)
 
 
@@ -203,7 +203,7 @@ def test_codes_out_of_order_fail(tmp_path):
     lines = path.read_text().splitlines()
     lines[3], lines[4] = lines[4], lines[3]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="expected 3"):
+    with pytest.raises(MeasureError, match="not 3"):
         ly.read_sweep(path)
 
 

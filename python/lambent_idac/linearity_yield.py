@@ -21,13 +21,7 @@ DRAW_SEED = 6463
 
 def read_sweep(path):
     """Output current (uA) at codes 0..63 from a linearity.dat of the linearity bench."""
-    rows = measure.read_table(path, 2)
-    if len(rows) != CODES:
-        raise MeasureError(f"{path}: expected {CODES} codes, found {len(rows)}")
-    for index, row in enumerate(rows):
-        if abs(row[0] - index) > 1e-6:
-            raise MeasureError(f"{path}: code {row[0]:g} in row {index + 1}, expected {index}")
-    return [row[1] for row in rows]
+    return measure.read_sweep(path, CODES)
 
 
 def read_model_table(path, high_range):

@@ -37,6 +37,17 @@ def read_table(path, columns):
     return rows
 
 
+def read_sweep(path, codes=64):
+    """Currents of a wrdata file of one code sweep, which must run 0, 1, ... codes - 1."""
+    rows = read_table(path, 2)
+    if len(rows) != codes:
+        raise MeasureError(f"{path}: {len(rows)} codes, not {codes}")
+    for index, row in enumerate(rows):
+        if abs(row[0] - index) > 1e-6:
+            raise MeasureError(f"{path}: code {row[0]:g} in row {index + 1}, not {index}")
+    return [row[1] for row in rows]
+
+
 def column(rows, index):
     return [row[index] for row in rows]
 

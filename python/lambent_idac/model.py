@@ -54,13 +54,7 @@ def error_percent(model, transistors):
 
 def read_code_table(path):
     """Output current (A) at codes 0..63 from the sweep's wrdata file (code, current in A)."""
-    rows = measure.read_table(path, 2)
-    if len(rows) != CODES:
-        raise MeasureError(f"{path}: {len(rows)} codes, not {CODES}")
-    for index, row in enumerate(rows):
-        if abs(row[0] - index) > 1e-6:
-            raise MeasureError(f"{path}: code {row[0]} at position {index}")
-    currents = [row[1] for row in rows]
+    currents = measure.read_sweep(path, CODES)
     if not currents[-1] > currents[0]:
         raise MeasureError(f"{path}: the current at code 63 is not above code 0's")
     return currents
@@ -110,15 +104,7 @@ def model_card(name, values):
 
 # decks
 
-PREAMBLE = """.include {header}
-.include {netlist}
-.param high_range={high_range} code={code} iref_nom=50.79u vcm_level=1.2
-.option method=gear reltol=1e-4
-.include {root}/spice/idac6.spice
-.include {root}/benches/fixture.inc
-.include {root}/benches/decode.inc
-vcode code 0 {code}
-* vmref reads the current into the reference pin
+PREAMBLE = ratio.PREAMBLE + """* vmref reads the current into the reference pin
 vmref iref irefp 0
 xdut vdd vss irefp d0 d1 d2 d3 d4 d5 range iout isum idac6
 """

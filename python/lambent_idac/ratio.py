@@ -44,10 +44,8 @@ def probe_sum(names, quantity):
     return " + ".join(f"@n.{MIRROR_PATH}.{name}.n{PMOS}[{quantity}]" for name in names)
 
 
-def deck(header, netlist, root, high_range, code, diode, triode):
-    """The deck that solves the operating point and prints gm1, the conductance of MT and r."""
-    return f"""* lambent-idac ratio: r = R gm1 at one code
-.include {header}
+# the whole DAC in the benches' fixture, at one code
+PREAMBLE = """.include {header}
 .include {netlist}
 .param high_range={high_range} code={code} iref_nom=50.79u vcm_level=1.2
 .option method=gear reltol=1e-4
@@ -55,6 +53,13 @@ def deck(header, netlist, root, high_range, code, diode, triode):
 .include {root}/benches/fixture.inc
 .include {root}/benches/decode.inc
 vcode code 0 {code}
+"""
+
+
+def deck(header, netlist, root, high_range, code, diode, triode):
+    """The deck that solves the operating point and prints gm1, the conductance of MT and r."""
+    return f"""* lambent-idac ratio: r = R gm1 at one code
+{PREAMBLE.format(header=header, netlist=netlist, root=root, high_range=high_range, code=code)}
 xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum idac6
 
 .control
