@@ -27,8 +27,8 @@ is listed in signoff/pending.
      - r is set per range through the replica current. The first cut had MRO 8 um / 0.5 um with I_MRO 7 Iu in the 800
        uA range and 5 Iu in the 200 uA range. Since findings 11 and 15, MRO is 2 um / 0.5 um, MT 20 um / 0.5 um, and
        the 200 uA range takes 7 Iu, because it peaks more than the 800 uA range at the same r (doc/failures.rst).
-       Worst peaking 0.39 dB at ff_cold, code 63, 800 uA range (CI run of .ci/run on a fresh clone of commit 5e030be,
-       extracted core); 0.47 dB at the crossing ff_cold_slow_passives (doc/crossings.rst).
+       Worst peaking 0.60 dB at ff_hot, code 63, 800 uA range (CI run of .ci/run on a fresh clone of commit 3bd7e60,
+       extracted core); 0.55 dB at the crossing ss_high_hot (doc/crossings.rst).
      - locked row peaking at every corner on the extracted core; own stretch row ratio_r (ratio bench, codes 1, 26
        and 63)
    * - 2
@@ -47,8 +47,8 @@ is listed in signoff/pending.
      - Switch gates swing between vdd and vlow (about vdd - 1.45 V). The pins reach the logic through clamps (a PMOS
        pass device with its gate on a bias near vlow, and an NMOS pass device with its gate on vlow for the low
        domain), with L of at least 0.5 um (PMOS) and 0.6 um (NMOS) where a gate or channel sees more than 2 V.
-     - own row oxide at ff_cold: 2.83 V worst, gate to drain of vcgen's steering device MSB, whose gate now swings
-       from vss (finding 15) (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core); at most 2.84 V at
+     - own row oxide at ff_cold: 2.82 V worst, gate to drain of vcgen's steering device MSB, whose gate now swings
+       from vss (finding 15) (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted core); at most 2.84 V at
        the crossings (doc/crossings.rst)
    * - 4
      - The formula for r misses the slope factor n, so an MT sized from it lands 30 % low.
@@ -64,14 +64,14 @@ is listed in signoff/pending.
      - vcgen feeds nr with I_g + I_MRO and steers 2 Iu between nr and nro with the range, so MRD carries exactly 9
        Iu in both ranges (finding 15 for the steering pair's drive).
      - own stretch row replica_offset (vcloop bench): nr sits 0.50 mV to 1.61 mV below node A at code 26 over the five
-       corners (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core).
+       corners (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted core).
    * - 6
      - A range change while running collapses node A: the gate charge of units 2 to 4 lands on vcp and turns every
        cascode off, while the sink units turn on at once.
      - moderate
      - MIM decaps, first 20 pF on vcp and 30 pF on vcs, now 30 pF and 45 pF after the cascodes and the sink bias
        changed (finding 10), with 12 Iu in each replica so they also settle quickly at start-up. Recovery 375 ns (200
-       uA range) and 436 ns (800 uA range) at tt (CI run of .ci/run on a fresh clone of commit 5e030be, extracted
+       uA range) and 436 ns (800 uA range) at tt (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted
        core).
      - own row range_recovery (rangestep bench, reported, no limit); the step sizes are printed by the same bench
    * - 7
@@ -94,16 +94,16 @@ is listed in signoff/pending.
        20-finger instance.
      - serious
      - M1, the output units and MRD are 51 equal unit instances named by their place in the common-centroid array
-       (tools/gen_mirror_core.py), drawn as that array in layout/mirror_core.tcl. Worst error 1.58 % (ff_cold,
-       800 uA range, sample 24), sigma 0.31 % to 0.40 % over 30 samples at each corner, no sample outside ±3 %
-       (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core).
+       (tools/gen_mirror_core.py), drawn as that array in layout/mirror_core.tcl. Worst error 1.61 % (ff_hot,
+       200 uA range, sample 24), sigma 0.31 % to 0.44 % over 30 samples at each corner, no sample outside ±3 %
+       (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted core).
      - locked row full_scale at five corners over 30 samples; own stretch row full_scale_sigma (at most 0.7 %)
    * - 10
      - Compliance drift 1.19 % at ff, 3.6 V, 125 C, a point no locked corner reached.
      - serious
      - Fifth locked corner ff_hot. Sink bottom moved to Vdsat + 0.1 V (Rs 8.6 kohm), cascodes M3 and M4A..M4D at 120
        um / 0.75 um, decaps grown to keep range steps under 40 mV (doc/failures.rst, compliance at ff_hot). 0.49 % at
-       ff_hot in both ranges (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core); at most 0.34 % at
+       ff_hot in both ranges (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted core); at most 0.34 % at
        the six crossings (doc/crossings.rst).
      - locked row compliance at ff_hot
    * - 11
@@ -111,9 +111,9 @@ is listed in signoff/pending.
        codes; lowest bandwidth 142 MHz at ff, 2.7 V, 125 C before extraction.
      - moderate
      - MT and MRO at about 0.6 V overdrive narrow the spread of r; the 200 uA range takes the larger MRO current
-       (doc/failures.rst). Lowest code-1 bandwidth 197.8 MHz (200 uA range) and 200.8 MHz (800 uA range), both at
-       ff_hot (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core); 196.6 MHz at the crossing
-       ff_low_hot; r from 2.03 (code 1) to 3.55 (code 63) in the 800 uA range at tt.
+       (doc/failures.rst). Lowest code-1 bandwidth 197.8 MHz (200 uA range) and 209.4 MHz (800 uA range), both at
+       ff_hot (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted core); 197.6 MHz and 204.2 MHz at the crossing
+       ff_low_hot (doc/crossings.rst); r from 2.03 (code 1) to 3.55 (code 63) in the 800 uA range at tt.
      - locked rows bandwidth_high, bandwidth_low and peaking on the extracted core; own stretch row ratio_r at codes
        1, 26 and 63 (ratio command bench, which finds M1 and MT in the extracted netlist too); `make crossings`
        (doc/crossings.rst)
@@ -128,8 +128,8 @@ is listed in signoff/pending.
      - A full-scale rising step dips below code 0 and overshoots; no row limits it.
      - minor
      - Printed at every corner. The dip is the on switches' gate edge coupled into node A, the overshoot the
-       compensation zero (doc/failures.rst). Dip 4.0 % to 11.9 % and overshoot 10.0 % to 27.6 % of the step over the
-       five corners (CI run of .ci/run on a fresh clone of commit 5e030be, extracted core).
+       compensation zero (doc/failures.rst). Dip 4.1 % to 11.9 % and overshoot 10.0 % to 28.5 % of the step over the
+       five corners (CI run of .ci/run on a fresh clone of commit 3bd7e60, extracted core).
      - own stretch rows step_dip and step_overshoot (settle bench)
    * - 14
      - The kit's KLayout deck misses the space between two wide lines (M1.e, Mn.e): on a small test GDS with a
@@ -173,9 +173,10 @@ is listed in signoff/pending.
        peaking from 0 dB to 8.8 and 10.7 dB at ff_cold, while model_agreement stayed met (+2.9 % and +9.4 %).
      - serious
      - A project row model_peaking holds the model's peaking to the specification's 2 dB, and a second fault entry,
-       mt_four_times_long_model, applies the same patch, rebuilds the model and must fail it. At tt, the model bench
-       on the faulty copy gave Q 1.32 and 1.47 (normal 0.59 and 0.66), f0 139 MHz and 131 MHz (normal 332 MHz and
-       315 MHz) and model peaking 8.9 dB and 10.7 dB (normal 0 dB), for the 200 uA and 800 uA ranges.
+       mt_four_times_long_model, applies the same patch, rebuilds the model and must fail it. In the CI run of .ci/run
+       on a fresh clone of commit 3bd7e60 the model bench under the fault gave at tt Q 1.32 and 1.48 (normal 0.59
+       and 0.66), f0 139 MHz and 132 MHz (normal 332 MHz and 317 MHz) and model peaking 8.9 dB and 10.8 dB (normal
+       0 dB), for the 200 uA and 800 uA ranges, and the row caught it at every corner, at worst 11.14 dB (ff_hot).
      - fault mt_four_times_long_model on row model_peaking; mt_four_times_long on row peaking
    * - 19
      - The model was 4 % to 12 % fast in the 800 uA range because the gate node cgh of the three switched output

@@ -236,8 +236,8 @@ transistors lose part of the output current before it reaches the load. The outp
 drains, sink and wiring beside the load's 1 pF, so at 200 MHz a fifth of the current stays there.
 
 Attempt 2, with C_out at the output: 255 MHz, -17.6 %. The output now lost as much as the transistors' did, but node A
-of the transistors peaks where the model's does not (|v(A)| / i is 513 ohm at 200 MHz against the model's 409 ohm).
-The cause is the source node x1 of the diode-side cascode, which lies inside the loop through MT and M1 (design
+of the transistors peaks where the model's does not (the magnitude of v(A) over i is 513 ohm at 200 MHz against 409
+ohm in the model). The cause is the source node x1 of the diode-side cascode, which lies inside the loop through MT and M1 (design
 review, finding 2): 0.376 pF against 2.32 mS, a pole near 980 MHz that lowers the loop's damping.
 
 Attempt 3, with node x1 as a third internal node: 329.1 MHz, +6.4 % (200 uA range: -4.1 %). C_x and g_x are read the

@@ -103,7 +103,7 @@ def summary(rows, values):
             numbers = [entry[3] for entry in part]
             typical = [entry[3] for entry in part if entry[1] == "tt"]
             corners = [corner for corner in CORNERS if any(entry[1] == corner for entry in part)]
-            lines.append((name, RANGE_NAME.get(tag, "both"), limit_text(row), min(numbers),
+            lines.append((name, RANGE_NAME.get(tag, "-"), limit_text(row), min(numbers),
                           nearest_limit(row, typical) if typical else None, max(numbers),
                           row.get("unit", part[0][4]), len(corners), source(row)))
     return lines

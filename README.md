@@ -24,46 +24,56 @@ little over the codes, and a sink of 1x or 4x the pedestal takes the pedestal ba
 
 mirror_core (the output mirror, MT and the replica devices) is drawn in Magic as a common-centroid array and every row
 of the whole DAC simulates its extracted netlist. The other blocks are simulated from their schematics with estimated
-wire loads on the routes between blocks. There is no Verilog-A model yet. The table gives, for each row of the
-specification and the project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold,
-ff_hot) and both ranges, and over 30 mismatch samples where the row has them. Every figure comes from one run,
-`signoff run signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 5e030be with an empty HOME. The last CI
-run, on commit 2030337 (the layout script reads its sizes from the generator and draws the same GDS), printed the same
-worst figures; the notes in doc/ name the run at 5e030be.
+wire loads on the routes between blocks. The Verilog-A model (model/idac6_model.va) takes its parameters from the
+whole DAC at each corner and is compared with it. The table gives, for each row of the specification and the
+project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
+and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
+signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 3bd7e60 with an empty HOME, which ended in SIGNOFF
+PASS. doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
 
-| Row | Limit | Worst | Where | Corners, samples |
-|---|---|---|---|---|
-| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | ff_hot, 200 uA | five corners |
-| full_scale | within ±3 % | 1.58 % | ff_cold, 800 uA, sample 24 | five corners, 30 samples |
-| full_scale_sigma (own, stretch) | at most 0.7 % | 0.40 % | ff_cold, 800 uA | five corners, 30 samples |
-| zero_code (stretch) | reported | -0.16 uA to 0.99 uA | | five corners |
-| dnl | at most 0.5 LSB | 0.142 LSB | 800 uA, sample 29 | tt, 30 samples |
-| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.121 LSB | 200 uA, sample 29 | tt, 30 samples |
-| bandwidth_high | at least 100 MHz | 200.8 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 |
-| bandwidth_low | at least 40 MHz | 197.8 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 |
-| peaking | at most 2 dB | 0.39 dB | ff_cold, code 63, 800 uA | five corners, codes 1, 32, 63 |
-| settling_high | at most 25 ns | 13.1 ns | ss_hot | five corners |
-| settling_low | at most 60 ns | 13.9 ns | ss_hot | five corners |
-| compliance | at most 1 % | 0.49 % | ff_hot, 200 uA | five corners |
-| supply_current | at most 4.5 mA | 2.30 mA | tt, 800 uA, code 63 | tt |
-| vc_loop_stability | at least 60 deg | 85.4 deg | ff_cold, 800 uA | five corners |
-| startup | at most 10 us | 2.78 us | ss_hot, 800 uA | five corners |
-| model_agreement | within ±15 % | not measured | | pending: no model yet |
-| oxide (own) | at most 3.3 V | 2.83 V | ff_cold, vcgen's MSB gate to drain | ff_cold |
-| steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | ss_hot, 200 uA | five corners |
-| range_recovery (own, stretch) | reported | 375 ns to 436 ns | tt | tt |
-| ratio_r (own, stretch) | reported | 1.63 to 3.69 | ff_hot code 1 to ss_cold code 63 | five corners, codes 1, 26, 63 |
-| step_dip (own, stretch) | reported | 4.0 % to 11.9 % | largest at ff_cold, 200 uA | five corners |
-| step_overshoot (own, stretch) | reported | 10.0 % to 27.6 % | largest at ss_cold, 800 uA | five corners |
-| replica_offset (own, stretch) | reported | -1.61 mV to -0.50 mV | | five corners |
+| Row | Limit | Worst | Where | Corners, samples | Source |
+|---|---|---|---|---|---|
+| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | ff_hot, 200 uA | five corners | transistors |
+| full_scale | within ±3 % | 1.61 % | ff_hot, 200 uA, sample 24 | five corners, 30 samples | transistors |
+| full_scale_sigma (own, stretch) | at most 0.7 % | 0.44 % | ff_cold, 200 uA | five corners, 30 samples | transistors |
+| zero_code (stretch) | reported | -0.16 uA to 0.99 uA | | five corners | transistors |
+| dnl | at most 0.5 LSB | 0.142 LSB | 800 uA, sample 29 | tt, 30 samples | transistors |
+| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.127 LSB | 200 uA, sample 29 | tt, 30 samples | transistors |
+| bandwidth_high | at least 100 MHz | 209.4 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 | transistors |
+| bandwidth_low | at least 40 MHz | 197.8 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 | transistors |
+| peaking | at most 2 dB | 0.60 dB | ff_hot, code 63, 800 uA | five corners, codes 1, 32, 63 | transistors |
+| settling_high | at most 25 ns | 13.1 ns | ss_hot | five corners | transistors |
+| settling_low | at most 60 ns | 13.9 ns | ss_hot | five corners | transistors |
+| compliance | at most 1 % | 0.49 % | ff_hot, 200 uA | five corners | transistors |
+| supply_current | at most 4.5 mA | 2.30 mA | tt, 800 uA, code 63 | tt | transistors |
+| vc_loop_stability | at least 60 deg | 85.4 deg | ff_cold, 800 uA | five corners | transistors |
+| startup | at most 10 us | 2.78 us | ss_hot, 800 uA | five corners | transistors |
+| model_agreement | within ±15 % | +10.0 % (from -4.9 % to +10.0 %) | ff_hot, 800 uA | five corners | model against transistors |
+| model_peaking (own) | at most 2 dB | 0.008 dB | ff_hot, 800 uA | five corners | model |
+| model_table (own) | within ±0.3 uA | -0.001 uA | | five corners | model against transistors |
+| oxide (own) | at most 3.3 V | 2.82 V | ff_cold, 800 uA, vcgen's MSB gate to drain | ff_cold | transistors |
+| steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | ss_hot, 200 uA | five corners | transistors |
+| range_recovery (own, stretch) | reported | 375 ns to 436 ns | tt | tt | transistors |
+| ratio_r (own, stretch) | reported | 1.63 to 3.69 | ff_hot code 1 to ss_cold code 63 | five corners, codes 1, 26, 63 | transistors |
+| step_dip (own, stretch) | reported | 4.1 % to 11.9 % | largest at ff_cold, 200 uA | five corners | transistors |
+| step_overshoot (own, stretch) | reported | 10.0 % to 28.5 % | largest at ss_cold, 800 uA | five corners | transistors |
+| replica_offset (own, stretch) | reported | -1.61 mV to -0.50 mV | | five corners | transistors |
 
-Every figure in the table comes from the whole DAC with mirror_core's extracted netlist and the other five blocks
-from their schematics (signoff's status column calls this "on the schematic", since not every block is extracted).
+"Transistors" is the whole DAC with mirror_core's extracted netlist and the other five blocks from their schematics
+(signoff's status column calls this "on the schematic", since not every block is extracted). "Model against
+transistors" compares the Verilog-A model, with the parameters that the model bench took from that netlist at the
+same corner, with the same netlist at code 32.
 
-The planted circuit fault of the same configuration (tests/faults/mro_four_times_wide.patch, MRO four times too wide)
-was caught in that run by the peaking row: 5.14 dB at ff_cold, code 63, 800 uA range. Rows marked stretch are printed
-and gate nothing. signoff/pending lists what is not met or not built yet: the Verilog-A model, its agreement row, the
-planted fault that must move a figure of the model, and the datasheet.
+The three planted circuit faults were caught in that run: mro_four_times_wide (MRO four times too wide) by the
+peaking row at 5.20 dB, mt_four_times_long (MT four times too long) by the peaking row at 10.72 dB, both at ff_cold,
+code 63, 800 uA range, and the same MT fault by the model's own row model_peaking at 11.14 dB at ff_hot, 800 uA range,
+where the model peaks 8.4 dB to 11.1 dB against 0.008 dB at most without the fault. Rows marked stretch are printed
+and gate nothing. signoff/pending is empty: every row of the specification is built and met.
+
+The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
+the model over 64 periods (doc/spectrum.rst), and `make linearity-yield` the DNL and INL of 10,000 DACs drawn around
+the model's table from the bits' spread over the transistors' mismatch samples, all 10,000 within every limit in
+both ranges (doc/linearity_yield.rst).
 
 mirror_core alone is signed off by `signoff run signoff/mirror_core.toml` (kind analog): no DRC error in the kit's
 deck, an LVS match (61 devices in the schematic, 25 once netgen combines parallel units), its current ratio on the
@@ -76,10 +86,11 @@ the rule, 8846 um² of area, and its planted layout fault (MT's well tied to vdd
 ![mirror_core layout](doc/mirror_core_layout.png)
 
 The supply, temperature and passive crossings that no locked corner reaches are run outside CI by `make crossings`,
-which writes doc/crossings.rst. At commit 5e030be (`make crossings`, 176 s on 8 cores, mirror_core extracted, the
-other blocks from their schematics) every row run there was met at all six crossings: the lowest bandwidth 196.6 MHz
-(ff, 2.7 V, 125 C, code 1, 800 uA range), peaking at most 0.47 dB, settling at most 12.8 ns, compliance at most 0.34
-%, phase margin at least 85.6 deg, start-up at most 2.75 us and gate voltages at most 2.84 V. Rows judged over
+which writes doc/crossings.rst. On the working tree of commit 3bd7e60 (`make crossings`, about 5 minutes on 8 cores,
+mirror_core extracted, the other blocks from their schematics) every row run there was met at all six crossings: the
+lowest bandwidth 197.6 MHz (ff, 2.7 V, 125 C, code 1, 200 uA range) and 204.2 MHz in the 800 uA range, peaking at
+most 0.55 dB, settling at most 12.8 ns, compliance at most 0.34 %, phase margin at least 85.6 deg, start-up at most
+2.75 us and gate voltages at most 2.84 V. Rows judged over
 mismatch samples (full_scale, dnl, inl) are not run there.
 
 ## Using it
@@ -151,9 +162,13 @@ mirror_core extracted, both ranges where the row has them:
 | startup | 2 | 14.6 |
 | rangestep | 2 | 13.7 |
 | oxide (ff_cold) | 2 | 17.2 |
+| model | 2 | 64 |
+
+The model bench's time is that of `signoff sim signoff/idac.toml model --corner tt -j 2` on the working tree of
+commit 0ea5eda, where its code sweep takes most of it.
 
 Each time includes the extraction of mirror_core that signoff runs first. A linearity run is one `.dc` sweep over the
-64 codes, so its 60 mismatch runs dominate CI. The whole of .ci/run took 661 s (11 min 1 s) on 8 cores in a fresh
-clone of commit 2030337 with an empty HOME, of which `signoff run signoff/idac.toml` took 636 s (its spec check 625 s)
-and `signoff run signoff/mirror_core.toml` 10 s; the run at 5e030be took 725 s. The first ended in SIGNOFF OPEN, with
-only the rows of signoff/pending open, the second in SIGNOFF PASS.
+64 codes, so its 60 mismatch runs dominate CI, and the model bench's 10 runs and the fault that reruns them come next.
+The whole of .ci/run took 1177 s (19 min 37 s) on 8 cores in a fresh clone of commit 3bd7e60 with an empty HOME, of
+which `signoff run signoff/idac.toml` took 1149 s (its spec check 767 s, its faults 382 s) and `signoff run
+signoff/mirror_core.toml` 10 s. Both ended in SIGNOFF PASS.
