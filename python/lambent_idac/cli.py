@@ -140,22 +140,6 @@ def oxide_check():
     emit("max_gate_v", voltage)
 
 
-def ratio_r():
-    folder = run_dir()
-    settings = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CODE"):
-        settings[name] = os.environ.get(name)
-        if not settings[name]:
-            raise MeasureError(f"{name} is not set")
-    root = os.getcwd()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    value, gm1, gmt = ratio.run(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], root,
-                                high_range(), int(float(settings["SIGNOFF_CODE"])), pdk_root)
-    emit("gm1_ms", gm1)
-    emit("gmt_ms", gmt)
-    emit("r_ratio", value)
-
-
 def command_settings(names):
     settings = {}
     for name in names:
@@ -163,6 +147,16 @@ def command_settings(names):
         if not settings[name]:
             raise MeasureError(f"{name} is not set")
     return settings
+
+
+def ratio_r():
+    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CODE"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    value, gm1, gmt = ratio.run(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], os.getcwd(),
+                                high_range(), int(float(settings["SIGNOFF_CODE"])), pdk_root)
+    emit("gm1_ms", gm1)
+    emit("gmt_ms", gmt)
+    emit("r_ratio", value)
 
 
 def model_bench():
