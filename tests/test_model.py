@@ -1,4 +1,5 @@
 import cmath
+import json
 import math
 import os
 import re
@@ -263,3 +264,15 @@ op
 """
     with pytest.raises(MeasureError, match="ignored a parameter"):
         model.run_deck(str(tmp_path), "unknown", deck)
+
+
+def test_bench_writes_what_readers_ask_for(tmp_path):
+    table = [code * 12.7e-6 for code in range(64)]
+    for high_range in (0, 1):
+        values = model.parameters(high_range, OPERATING, ADMITTANCES, table)
+        assert sorted(values) == sorted(model.model_names(high_range))
+        path = tmp_path / f"high_range_{high_range}.json"
+        path.write_text(json.dumps({"high_range": high_range, "parameters": values}))
+        assert model.read_parameters(str(path), high_range, model.model_names(high_range)) == values
+        with pytest.raises(MeasureError, match="high_range"):
+            model.read_parameters(str(path), 1 - high_range, model.table_names(1 - high_range))

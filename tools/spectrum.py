@@ -2,7 +2,6 @@
 """Harmonics of the stepped sine through the Verilog-A model in each range, into doc/spectrum.rst."""
 
 import argparse
-import json
 import os
 import subprocess
 import sys
@@ -24,8 +23,6 @@ CORNER = "tt"
 BENCH = ["signoff", "sim", "signoff/idac.toml", "model", "--corner", CORNER, "--out", "build/spectrum/signoff",
          "-j", "2"]
 RANGES = (0, 1)
-# each range's parameters in model/idac6_model.va, less the _lo or _hi ending
-RANGE_PARAMETERS = ("gm1", "rt", "c1", "ca", "cx", "gx", "cout", "vsg1", "vx1", "id1")
 RANGE_NAME = {0: "200 uA", 1: "800 uA"}
 # as the function bench: one code every 100 ns from 300 ns, 0.5 ns edges, reference and load of the fixture
 START = 300e-9
@@ -78,20 +75,7 @@ def corner_supply():
 # parameters
 
 def read_parameters(path, high_range):
-    try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {os.path.relpath(path, ROOT)}: {getattr(error, 'strerror', None) or error}") from None
-    if data.get("high_range") != high_range or not isinstance(data.get("parameters"), dict):
-        raise MeasureError(f"{path} is not the parameters of high_range={high_range}")
-    values = data["parameters"]
-    tag = model.RANGE_TAG[high_range]
-    needed = [f"{name}_{tag}" for name in RANGE_PARAMETERS]
-    needed += [f"i_{tag}_{code}" for code in range(model.CODES)] + ["iref_cal", "viref"]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing[:4])}")
-    return values
+    return model.read_parameters(path, high_range, model.model_names(high_range))
 
 
 def card(both, high_range):

@@ -1,16 +1,14 @@
 """Linearity yield: bit spreads from mismatch samples, drawn around the model's code table."""
 
-import json
 import math
 
 import numpy
 
-from . import measure
+from . import measure, model
 from .measure import MeasureError
 
 BITS = 6
 CODES = 2 ** BITS
-RANGE_TAG = {0: "lo", 1: "hi"}
 PERCENTILES = (50.0, 90.0, 99.0, 99.9)
 OWN_FLOOR = 1e-6
 # every draw starts from numpy's default generator seeded with [DRAW_SEED, high_range]
@@ -26,26 +24,8 @@ def read_sweep(path):
 
 def read_model_table(path, high_range):
     """The model's code-to-current table (uA) of one range from a model_params.json."""
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
-    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
-        raise MeasureError(f"{path}: no parameters")
-    if data.get("high_range") != high_range:
-        raise MeasureError(f"{path}: high_range is {data.get('high_range')!r}, expected {high_range}")
-    parameters = data["parameters"]
-    tag = RANGE_TAG[high_range]
-    table = []
-    for code in range(CODES):
-        value = parameters.get(f"i_{tag}_{code}")
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasureError(f"{path}: i_{tag}_{code} is missing or not a finite number")
-        table.append(value * 1e6)
-    return table
+    values = model.read_parameters(path, high_range, model.table_names(high_range))
+    return [values[name] * 1e6 for name in model.table_names(high_range)]
 
 
 # bit currents and their spread

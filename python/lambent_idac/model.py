@@ -12,6 +12,8 @@ from .measure import MeasureError
 CODE = 32
 CODES = 64
 RANGE_TAG = {0: "lo", 1: "hi"}
+# the mirror's parameters of one range in model/idac6_model.va, less the _lo or _hi ending
+RANGE_PARAMETERS = ("gm1", "rt", "c1", "ca", "cx", "gx", "cout", "vsg1", "vx1", "id1")
 # With vcp held, as its decoupling holds it at the mirror's frequencies, the node admittances are flat
 # between the other bias nodes' slow poles and the mirror's own; the bench reads them at two frequencies
 # and fails where a capacitance moves by more than FLAT between them.
@@ -87,6 +89,38 @@ def parameters(high_range, operating, admittances, table):
     out["iref_cal"] = operating["iref_a"]
     out["viref"] = operating["iref_v"]
     return out
+
+
+def table_names(high_range):
+    tag = RANGE_TAG[high_range]
+    return [f"i_{tag}_{code}" for code in range(CODES)]
+
+
+def model_names(high_range):
+    """Every parameter that the model bench writes for one range."""
+    tag = RANGE_TAG[high_range]
+    return [f"{name}_{tag}" for name in RANGE_PARAMETERS] + table_names(high_range) + ["iref_cal", "viref"]
+
+
+def read_parameters(path, high_range, names):
+    """The named parameters of one range from a model_params.json that the model bench wrote."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
+        raise MeasureError(f"{path}: no parameters")
+    if data.get("high_range") != high_range:
+        raise MeasureError(f"{path}: high_range is {data.get('high_range')!r}, not {high_range}")
+    values = data["parameters"]
+    for name in names:
+        value = values.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is missing or not a finite number")
+    return {name: values[name] for name in names}
 
 
 def model_card(name, values):
