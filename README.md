@@ -172,5 +172,5 @@ Each time includes the extraction of mirror_core that signoff runs first. A line
 The whole of .ci/run took 1177 s (19 min 37 s) on 8 cores in a fresh clone of commit 3bd7e60 with an empty HOME, of
 which `signoff run signoff/idac.toml` took 1149 s (its spec check 767 s, its faults 382 s) and `signoff run
 signoff/mirror_core.toml` 10 s. Both ended in SIGNOFF PASS. The last run of .ci/run, on a fresh clone of commit
-3b96678 (the datasheet, its plots and these notes, and a smaller reading of the ratio bench's settings), took 1131 s
-(18 min 51 s), ended in SIGNOFF PASS for both configurations and wrote the same values.csv as the run at 3bd7e60.
+d6c35bd (the datasheet, its plots and these notes, and shared readers of the model's parameters), took 1155 s
+(19 min 15 s), ended in SIGNOFF PASS for both configurations and wrote the same values.csv as the run at 3bd7e60.
