@@ -7,7 +7,7 @@ xcore vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vc idac6_core
 * The vc loop closes through vfb, so the vcloop bench can break it here.
 .subckt idac6_core vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb
 
-* bias and reference mirror
+* cascode biases and bias currents
 xbias vdd vss iref vbn vcn vcp vbs vcs ibias
 
 * receivers and switch drivers
@@ -15,8 +15,8 @@ xdrv vdd vss d0 d1 d2 d3 d4 d5 range
 + son0 son1 son2 son3 son4 son5 soff0 soff1 soff2 soff3 soff4 soff5
 + rh rhb rl rlb vlow drivers
 
-* current cells and pedestal into node A (isum)
-xarr vdd vss vbn vcn isum
+* reference diode, current cells and pedestal into node A (isum)
+xarr vdd vss iref vbn vcn isum
 + son0 son1 son2 son3 son4 son5 soff0 soff1 soff2 soff3 soff4 soff5 array
 
 * compensated output mirror and its replica devices
@@ -25,7 +25,7 @@ xmir vdd vss isum iout vcp vc rh nr nro mirror_core
 * replica vc loop
 xvcg vdd vss vbn vcn nr nro vc vfb rl rlb vcgen
 
-* pedestal sink
+* pedestal sink and its bias copy
 xsnk vss iout vbs vcs rl rlb sink
 
 * wire loads of the routes between blocks; the wiring inside mirror_core comes from its extraction

@@ -6,7 +6,8 @@ S {}
 E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -540 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -400 -630 0 0 {name=p18 lab=iref}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -400 -510 0 0 {name=p4 lab=vcn}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=na}
 C {ipin.sym} -400 -450 0 0 {name=p6 lab=son0}
@@ -192,3 +193,16 @@ C {lab_pin.sym} 3860 280 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {same unit as the bits} 3950 260 0 0 0.2 0.2 {}
 T {vcn must be decoupled at the bias block. With na near vdd - 1.35 V a full-scale step moves
 about 14 fC onto vcn, and an undecoupled diode bias turns that into a 10 ns settling tail.} -400 420 0 0 0.3 0.3 {}
+T {reference diode of the input mirror, matched to the cells} -60 -920 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -800 0 0 {name=Minc l=1u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 -830 0 1 {name=lr1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -40 -770 0 1 {name=lr2 sig_type=std_logic lab=nin}
+C {lab_pin.sym} -40 -800 0 1 {name=lr3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -800 0 0 {name=lr4 sig_type=std_logic lab=vcn}
+T {unit cascode x16, same density as the array} 20 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -600 0 0 {name=Min l=10u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 -630 0 1 {name=lr5 sig_type=std_logic lab=nin}
+C {lab_pin.sym} -40 -570 0 1 {name=lr6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -40 -600 0 1 {name=lr7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -600 0 0 {name=lr8 sig_type=std_logic lab=vbn}
+T {16 unit source devices, sets vbn for 16 Iu} 20 -610 0 0 0.2 0.2 {}

@@ -7,25 +7,13 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=iref}
-C {opin.sym} -400 -510 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=vbn}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=vcn}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=vcp}
 C {opin.sym} -400 -420 0 0 {name=p7 lab=vbs}
 C {opin.sym} -400 -390 0 0 {name=p8 lab=vcs}
 T {ibias: reference mirror and bias rails of the current-steering DAC} -400 -700 0 0 0.35 0.35 {}
 T {input mirror and vcn} -20 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=Minc l=1u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 20 -470 0 1 {name=l2 sig_type=std_logic lab=nin}
-C {lab_pin.sym} 20 -500 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 -500 0 0 {name=l4 sig_type=std_logic lab=vcn}
-T {unit cascode x16, same density as the array} 80 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=Min l=10u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=nin}
-C {lab_pin.sym} 20 -270 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -300 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 -300 0 0 {name=l8 sig_type=std_logic lab=vbn}
-T {16 unit source devices, sets vbn for 16 Iu} 80 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=Rref w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l9 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -70 0 1 {name=l10 sig_type=std_logic lab=vbn}
@@ -146,30 +134,6 @@ C {lab_pin.sym} 2120 130 0 1 {name=l82 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2120 100 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 100 0 0 {name=l84 sig_type=std_logic lab=vcp}
 T {M3 copy at 2.5 uA/um, i.e. 300 uA in the output mirror} 2180 90 0 0 0.2 0.2 {}
-T {output sink biases} 2780 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=Mbsc l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -530 0 1 {name=l85 sig_type=std_logic lab=vbs}
-C {lab_pin.sym} 2820 -470 0 1 {name=l86 sig_type=std_logic lab=nbs}
-C {lab_pin.sym} 2820 -500 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -500 0 0 {name=l88 sig_type=std_logic lab=vcs}
-T {sink cascode copy, same density, so the bottom Vds match} 2880 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -300 0 0 {name=Mbs l=4u w=10u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 1 {name=l89 sig_type=std_logic lab=nbs}
-C {lab_pin.sym} 2820 -270 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820 -300 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -300 0 0 {name=l92 sig_type=std_logic lab=vbs}
-T {sink bottom copy at 12 Iu; m=16 against the sink unit's m=84 gives 63 Iu} 2880 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 100 0 0 {name=Mcs l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 70 0 1 {name=l93 sig_type=std_logic lab=vcs}
-C {lab_pin.sym} 2820 130 0 1 {name=l94 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} 2820 100 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 100 0 0 {name=l96 sig_type=std_logic lab=vcs}
-T {sink cascode copy at the sink density} 2880 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=Rs w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 270 0 1 {name=l97 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} 2800 330 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {8.6 kohm at 12 Iu puts the sink bottom at 0.30 V to 0.37 V, about Vdsat + 0.1 V
-at 125 C, so MB keeps its output resistance at ff_hot} 2860 290 0 0 0.2 0.2 {}
 T {decoupling (each MIM at most 100 um x 100 um)} -20 1000 0 0 0.3 0.3 {}
 T {vcp to vdd, 30 pF, so a range change moves it under 40 mV with the 0.75 um cascode gates} -20 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1150 0 0 {name=Cvcp0 model=cap_cmim w=81e-6 l=81e-6 m=1 spiceprefix=X}

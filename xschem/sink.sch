@@ -78,3 +78,27 @@ C {lab_pin.sym} 780 260 0 0 {name=l42 lab=rlb}
 C {lab_pin.sym} 820 290 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 820 260 0 1 {name=l44 lab=vss}
 T {holds the off cascodes at vss} 850 250 0 0 0.2 0.2 {}
+T {output sink biases} -820 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 0 0 0 {name=Mbsc l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -30 0 1 {name=lb85 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} -780 30 0 1 {name=lb86 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -780 0 0 1 {name=lb87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -820 0 0 0 {name=lb88 sig_type=std_logic lab=vcs}
+T {sink cascode copy, same density, so the bottom Vds match} -720 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 200 0 0 {name=Mbs l=4u w=10u ng=2 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 170 0 1 {name=lb89 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -780 230 0 1 {name=lb90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 200 0 1 {name=lb91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -820 200 0 0 {name=lb92 sig_type=std_logic lab=vbs}
+T {sink bottom copy at 12 Iu; m=16 against the sink unit's m=84 gives 63 Iu} -720 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 600 0 0 {name=Mcs l=1u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 570 0 1 {name=lb93 sig_type=std_logic lab=vcs}
+C {lab_pin.sym} -780 630 0 1 {name=lb94 sig_type=std_logic lab=ncs}
+C {lab_pin.sym} -780 600 0 1 {name=lb95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -820 600 0 0 {name=lb96 sig_type=std_logic lab=vcs}
+T {sink cascode copy at the sink density} -720 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -800 800 0 0 {name=Rs w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -800 770 0 1 {name=lb97 sig_type=std_logic lab=ncs}
+C {lab_pin.sym} -800 830 0 1 {name=lb98 sig_type=std_logic lab=vss}
+T {8.6 kohm at 12 Iu puts the sink bottom at 0.30 V to 0.37 V, about Vdsat + 0.1 V
+at 125 C, so MB keeps its output resistance at ff_hot} 2860 290 0 0 0.2 0.2 {}
