@@ -17,7 +17,7 @@ RUN ?= `signoff run signoff/idac.toml` at commit $(shell git rev-parse --short H
 
 all: netlist model test
 
-netlist: $(NETLISTS) benches/stepped_sine.inc
+netlist: $(NETLISTS) benches/stepped_sine.inc benches/glitch_codes.inc
 
 xschem/drivers.sch: tools/gen_drivers.py
 	$(PYTHON) tools/gen_drivers.py
@@ -56,8 +56,8 @@ build/model/idac6_model.osdi: model/idac6_model.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-benches/stepped_sine.inc: benches/stepped_sine.py python/lambent_idac/measure.py
-	$(PYTHON) benches/stepped_sine.py
+benches/stepped_sine.inc benches/glitch_codes.inc &: benches/code_sources.py python/lambent_idac/measure.py
+	$(PYTHON) benches/code_sources.py
 
 test:
 	$(PYTHON) -c 'import pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest

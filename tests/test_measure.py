@@ -231,3 +231,47 @@ def test_step_shape_bad_input_fails(levels, window):
     times, values = shaped_step(0.0, 800.0, 0.05, 0.1)
     with pytest.raises(MeasureError):
         measure.step_shape(times, values, window[0], window[1], *levels)
+
+
+# glitch
+
+def test_glitch_area_of_a_rectangle_and_a_triangle():
+    times = [0.0, 1.0, 1.5, 2.0, 3.0, 4.0]
+    values = [5.0, 5.0, 7.0, 7.0, 5.0, 5.0]
+    # above the final value 5: a rise of 0.5, a 2 x 0.5 rectangle and a fall of 1
+    assert measure.glitch_area(times, values, 0.0, 4.0, 5.0) == pytest.approx(2.5)
+    assert measure.glitch_area(times, values, 1.5, 2.0, 5.0) == pytest.approx(1.0)
+    assert measure.glitch_area(times, values, 1.5, 2.5, 5.0) == pytest.approx(1.75)
+
+
+def test_glitch_area_counts_both_sides_of_the_final_value():
+    times = [0.0, 1.0, 2.0]
+    values = [-1.0, 1.0, 1.0]
+    # falls through zero at 0.5: two triangles of 0.25, then nothing past t = 1 against final 1
+    assert measure.glitch_area(times, values, 0.0, 1.0, 0.0) == pytest.approx(0.5)
+    assert measure.glitch_area(times, values, 0.0, 2.0, 1.0) == pytest.approx(1.0)
+
+
+def test_glitch_area_is_the_same_for_a_rising_and_a_falling_step():
+    times = [0.0, 1.0, 3.0]
+    up = measure.glitch_area(times, [0.0, 2.0, 2.0], 0.0, 3.0, 2.0)
+    down = measure.glitch_area(times, [2.0, 0.0, 0.0], 0.0, 3.0, 0.0)
+    assert up == pytest.approx(1.0)
+    assert down == pytest.approx(1.0)
+
+
+def test_glitch_area_needs_the_whole_window():
+    with pytest.raises(MeasureError):
+        measure.glitch_area([0.0, 1.0], [0.0, 1.0], 0.0, 2.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.glitch_area([0.0, 2.0, 1.0], [0.0, 1.0, 1.0], 0.0, 1.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.glitch_area([0.0, 1.0], [0.0], 0.0, 1.0, 1.0)
+
+
+def test_glitch_edges_are_the_six_major_transitions():
+    names = [name for name, _, _ in measure.glitch_edges()]
+    assert names == ["up_15_16", "down_15_16", "up_31_32", "down_31_32", "up_47_48", "down_47_48"]
+    _, edge, end = measure.glitch_edges()[2]
+    assert edge == pytest.approx(700e-9)
+    assert end == pytest.approx(800e-9)

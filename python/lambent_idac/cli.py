@@ -80,6 +80,22 @@ def settle():
     emit("fall_overshoot_pct", overshoot)
 
 
+def glitch():
+    rows = table("glitch.dat", 2)
+    times, current = measure.column(rows, 0), measure.column(rows, 1)
+    lsb = FULL_SCALE_UA[high_range()] / STEPS
+    window = measure.GLITCH_WINDOW_NS * 1e-9
+    worst = {"carry": 0.0, "minor": 0.0}
+    for name, edge, end in measure.glitch_edges():
+        final = measure.final_value(times, current, edge, end, tail=0.1)
+        area = measure.glitch_area(times, current, edge, edge + window, final) / lsb * 1e9
+        emit(f"glitch_{name}_lsbns", area)
+        kind = "carry" if name.endswith("_31_32") else "minor"
+        worst[kind] = max(worst[kind], area)
+    emit("carry_lsbns", worst["carry"])
+    emit("minor_lsbns", worst["minor"])
+
+
 def function():
     rows = table("function.dat", 2)
     times, current = measure.column(rows, 0), measure.column(rows, 1)
@@ -173,6 +189,7 @@ BENCHES = {
     "ac": ac,
     "settle": settle,
     "function": function,
+    "glitch": glitch,
     "compliance": compliance,
     "startup": startup,
     "rangestep": rangestep,

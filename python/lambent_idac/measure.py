@@ -201,6 +201,62 @@ def drift_percent(voltages, currents, low, high, full_scale):
     return 100.0 * (max(inside) - min(inside)) / full_scale
 
 
+# glitch at the major transitions
+
+# Codes of the glitch bench, one every 100 ns; code k applies from GLITCH_START_NS + k * 100 ns, and
+# the pairs 15/16, 31/32 and 47/48 are each stepped up and back down.
+GLITCH_CODES = (15, 16, 15, 31, 32, 31, 47, 48, 47)
+GLITCH_START_NS = 300
+GLITCH_STEP_NS = 100
+GLITCH_WINDOW_NS = 40
+
+
+def glitch_edges():
+    """(name, edge time in s, step end in s) of every measured transition of the glitch bench."""
+    edges = []
+    for index in range(1, len(GLITCH_CODES)):
+        before, after = GLITCH_CODES[index - 1], GLITCH_CODES[index]
+        if abs(after - before) != 1:
+            continue
+        low = min(before, after)
+        name = f"{'up' if after > before else 'down'}_{low}_{low + 1}"
+        edge = (GLITCH_START_NS + index * GLITCH_STEP_NS) * 1e-9
+        edges.append((name, edge, edge + GLITCH_STEP_NS * 1e-9))
+    return edges
+
+
+def glitch_area(times, values, start, stop, final):
+    """Area between values and final from start to stop (trapezoids, the crossings split), in value x s."""
+    if len(times) != len(values):
+        raise MeasureError("times and values differ in length")
+    if not stop > start:
+        raise MeasureError("the window must have a positive length")
+    for left, right in zip(times, times[1:]):
+        if right < left:
+            raise MeasureError("times must not fall")
+    if times[0] > start or times[-1] < stop:
+        raise MeasureError(f"the trace does not cover {start:g} to {stop:g}")
+
+    def at(t):
+        for k in range(1, len(times)):
+            if times[k] >= t:
+                t0, t1 = times[k - 1], times[k]
+                share = (t - t0) / (t1 - t0) if t1 > t0 else 1.0
+                return values[k - 1] + share * (values[k] - values[k - 1])
+        return values[-1]
+
+    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < stop] + [(stop, at(stop))]
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        e0, e1 = v0 - final, v1 - final
+        if e0 * e1 < 0:
+            cross = t0 + (t1 - t0) * e0 / (e0 - e1)
+            area += 0.5 * (abs(e0) * (cross - t0) + abs(e1) * (t1 - cross))
+        else:
+            area += 0.5 * (abs(e0) + abs(e1)) * (t1 - t0)
+    return area
+
+
 # stepped waveform
 
 def stepped_sine_codes(steps=16, top=63):
