@@ -12,12 +12,12 @@ xbias vdd vss iref vbn vcn vcp vbs vcs ibias
 
 * receivers and switch drivers
 xdrv vdd vss d0 d1 d2 d3 d4 d5 range
-+ son0 son1 son2 son3 son4 son5 soff0 soff1 soff2 soff3 soff4 soff5
++ son0 son1 son2 son3 sont1 sont2 sont3 soff0 soff1 soff2 soff3 sofft1 sofft2 sofft3
 + rh rhb rl rlb vlow drivers
 
 * reference diode, current cells and pedestal into node A (isum)
 xarr vdd vss iref vbn vcn isum
-+ son0 son1 son2 son3 son4 son5 soff0 soff1 soff2 soff3 soff4 soff5 array
++ son0 son1 son2 son3 sont1 sont2 sont3 soff0 soff1 soff2 soff3 sofft1 sofft2 sofft3 array
 
 * compensated output mirror and its replica devices
 xmir vdd vss isum iout vcp vc rh nr nro mirror_core
@@ -47,13 +47,15 @@ xcwon0 son0 vss cparasitic C=10f
 xcwon1 son1 vss cparasitic C=10f
 xcwon2 son2 vss cparasitic C=10f
 xcwon3 son3 vss cparasitic C=10f
-xcwon4 son4 vss cparasitic C=15f
-xcwon5 son5 vss cparasitic C=15f
+xcwont1 sont1 vss cparasitic C=15f
+xcwont2 sont2 vss cparasitic C=15f
+xcwont3 sont3 vss cparasitic C=15f
 xcwoff0 soff0 vss cparasitic C=10f
 xcwoff1 soff1 vss cparasitic C=10f
 xcwoff2 soff2 vss cparasitic C=10f
 xcwoff3 soff3 vss cparasitic C=10f
-xcwoff4 soff4 vss cparasitic C=15f
-xcwoff5 soff5 vss cparasitic C=15f
+xcwofft1 sofft1 vss cparasitic C=15f
+xcwofft2 sofft2 vss cparasitic C=15f
+xcwofft3 sofft3 vss cparasitic C=15f
 
 .ends idac6_core

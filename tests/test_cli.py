@@ -155,3 +155,44 @@ def test_truncated_raw_fails(tmp_path):
     (tmp_path / "t.raw").write_text(text + "\n")
     with pytest.raises(MeasureError, match="do not fill"):
         oxide.read_raw(str(tmp_path / "t.raw"))
+
+
+def glitch_trace(spikes, lsb=800.0 / 63):
+    """Output of the glitch bench with a square spike of the given height (LSB) and 2 ns after each edge."""
+    from lambent_idac.measure import GLITCH_CODES, GLITCH_START_NS, GLITCH_STEP_NS
+    rows = []
+    for k in range(12001):
+        t = k * 0.1e-9
+        index = max(0, min(len(GLITCH_CODES) - 1, int((t * 1e9 - GLITCH_START_NS) // GLITCH_STEP_NS)))
+        if t * 1e9 < GLITCH_START_NS:
+            index = 0
+        value = GLITCH_CODES[index] * lsb
+        since = t * 1e9 - (GLITCH_START_NS + index * GLITCH_STEP_NS)
+        if index > 0 and 1.0 <= since < 3.0:
+            value += spikes.get(index, 0.0) * lsb
+        rows.append((t, value))
+    return rows
+
+
+@pytest.mark.parametrize("carry, minor", [(5.0, 2.0), (2.0, 5.0)])
+def test_glitch_sorts_the_carry_from_the_minor_transitions(run, capsys, carry, minor):
+    # index 4 is 31 to 32, index 7 is 47 to 48; a spike of h LSB for 2 ns is 2 h LSB ns
+    write_rows(run / "glitch.dat", glitch_trace({4: carry, 7: minor}))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    assert out["carry_lsbns"] == pytest.approx(2.0 * carry, rel=0.05)
+    assert out["minor_lsbns"] == pytest.approx(2.0 * minor, rel=0.05)
+    assert out["glitch_up_47_48_lsbns"] == pytest.approx(2.0 * minor, rel=0.05)
+    assert out["glitch_down_15_16_lsbns"] < 0.5
+
+
+def test_glitch_uses_the_range_lsb(run, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HIGH_RANGE", "0")
+    write_rows(run / "glitch.dat", glitch_trace({4: 4.0}, lsb=200.0 / 63))
+    assert cli.main(["glitch"]) == 0
+    assert figures(capsys)["carry_lsbns"] == pytest.approx(8.0, rel=0.05)
+
+
+def test_glitch_fails_on_a_short_trace(run):
+    write_rows(run / "glitch.dat", glitch_trace({})[:5000])
+    assert cli.main(["glitch"]) == 1

@@ -274,4 +274,4 @@ def test_glitch_edges_are_the_six_major_transitions():
     assert names == ["up_15_16", "down_15_16", "up_31_32", "down_31_32", "up_47_48", "down_47_48"]
     _, edge, end = measure.glitch_edges()[2]
     assert edge == pytest.approx(700e-9)
-    assert end == pytest.approx(800e-9)
+    assert end == pytest.approx(799e-9)

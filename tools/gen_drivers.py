@@ -9,9 +9,12 @@ from pathlib import Path
 
 OUT = Path("xschem/drivers.sch")
 
+# switch cells: the binary bits 0 to 3, then the three thermometer cells of 16 units
+CELLS = ["0", "1", "2", "3", "t1", "t2", "t3"]
+
 PORTS = [("iopin", "vdd"), ("iopin", "vss")] + [("ipin", f"d{b}") for b in range(6)] + [
-    ("ipin", "range")] + [("opin", f"son{b}") for b in range(6)] + [
-    ("opin", f"soff{b}") for b in range(6)] + [("opin", n) for n in ("rh", "rhb", "rl", "rlb", "vlow")]
+    ("ipin", "range")] + [("opin", f"son{c}") for c in CELLS] + [
+    ("opin", f"soff{c}") for c in CELLS] + [("opin", n) for n in ("rh", "rhb", "rl", "rlb", "vlow")]
 
 # (name, kind, drain, gate, source, bulk, w, l, ng, comment); kind p or n
 VLOW = [
@@ -43,11 +46,11 @@ def inverter(pname, nname, source, out, wp, wn, notes, rail="vdd", lp="0.4u", ln
             (nname, "n", out, source, low, "vss", wn, ln, ngn, notes[1])]
 
 
-def high_receiver(pass_name, keep_name, pin, node, node_b, wpass):
+def high_receiver(pass_name, keep_name, pin, node, node_b, wpass, wkeep="0.3u"):
     """Pin clamp into the vdd to vlow domain, with a keeper that finishes the low level."""
     return [(pass_name, "p", node, "pass_bias", pin, "vdd", wpass, "0.5u", 1,
              "stops the pin near vlow; static gate, L 0.5 um for the 2.4 V gate-drain"),
-            (keep_name, "n", node, node_b, "vlow", "vss", "0.3u", "1u", 1,
+            (keep_name, "n", node, node_b, "vlow", "vss", wkeep, "1u", 1,
              "weak keeper, loses to the pass device")]
 
 
@@ -84,22 +87,99 @@ def fmt(x):
     return f"{x:.1f}".rstrip("0").rstrip(".") + "u"
 
 
-def bit_devices(b):
-    """Receiver and two skewed paths of bit b; both outputs swing vlow to vdd."""
-    n = 2 ** b
-    wp = round(0.6 + 0.16 * n, 1)      # final PMOS: about 1 ns rise into n units of 2 fF plus wire
+
+
+def receiver(b):
+    """Pin clamp, receiver and buffer of input d<b>: high_buf<b> follows the pin, high_inb<b> is its inverse.
+
+    The receiver of an input that drives k decoding gates is k times as wide throughout, clamp and keeper
+    included, so that every input reaches its gates with the delays of a one-gate receiver.
+    """
+    k = fan_out(b)
+    d = high_receiver(f"MPpass{b}", f"MNkeep{b}", f"d{b}", f"high_in{b}", f"high_inb{b}", fmt(2 * k),
+                      fmt(0.3 * k))
+    d += inverter(f"MPin{b}", f"MNin{b}", f"high_in{b}", f"high_inb{b}", fmt(k), fmt(k),
+                  (f"receiver inverter, vdd to vlow, {k:.1f} x for its decoding gates",) * 2)
+    d += inverter(f"MPbuf{b}", f"MNbuf{b}", f"high_inb{b}", f"high_buf{b}", fmt(k), fmt(k), MINIMUM)
+    return d
+
+
+def gate_load(net):
+    """Gate width (um) that a receiver node drives in the decoding gates."""
+    total = 0.0
+    for cell in CELLS:
+        for side in ("on", "off"):
+            for device in decoding_gate(cell, side):
+                if device[3] == net:
+                    total += float(device[6][:-1])
+    return total
+
+
+def fan_out(b):
+    """Width of the receiver of d<b> against that of d3, from the gate loads of its buffer."""
+    return round(gate_load(f"high_buf{b}") / gate_load("high_buf3"), 1) if b > 3 else 1.0
+
+
+def nand2(prefix, a, b, out, w, note):
+    """Two-input NAND between vdd and vlow. Its falling edge sets the switch edge, so the series NMOS are
+    twice w and it falls like an inverter of w; the PMOS only start the final stage's slow fall."""
+    middle = f"{prefix}_n"
+    wn = fmt(2 * float(w[:-1]))
+    wp = fmt(max(0.5, float(w[:-1]) / 2))
+    return [(f"MP{prefix}_a", "p", out, a, "vdd", "vdd", wp, "0.4u", 1, note),
+            (f"MP{prefix}_b", "p", out, b, "vdd", "vdd", wp, "0.4u", 1, "parallel pull-up, slow edge"),
+            (f"MN{prefix}_a", "n", out, a, middle, "vss", wn, "0.45u", 1, "series pull-down, twice as wide"),
+            (f"MN{prefix}_b", "n", middle, b, "vlow", "vss", wn, "0.45u", 1, "series pull-down, twice as wide")]
+
+
+def nor2(prefix, a, b, out, w, note):
+    """Two-input NOR between vdd and vlow, falling like an inverter of w, as nand2."""
+    middle = f"{prefix}_p"
+    return [(f"MP{prefix}_a", "p", middle, a, "vdd", "vdd", w, "0.4u", 1, note),
+            (f"MP{prefix}_b", "p", out, b, middle, "vdd", w, "0.4u", 1, "series pull-up, slow edge"),
+            (f"MN{prefix}_a", "n", out, a, "vlow", "vss", w, "0.45u", 1, "parallel pull-down"),
+            (f"MN{prefix}_b", "n", out, b, "vlow", "vss", w, "0.45u", 1, "parallel pull-down")]
+
+
+# Decoding gate of each path: (kind, inputs). The gate's output is inverted once more by the final
+# stage, so an on path needs the gate to give the inverse of the cell's state. Inputs tied to vdd
+# leave a NAND with one switching input, so that every gate switches through one pull-up and one
+# series pair and all fourteen paths keep the same delay.
+DECODE = {
+    "t1": {"on": ("nor", "high_buf4", "high_buf5"), "off": ("nand", "high_inb4", "high_inb5")},
+    "t2": {"on": ("nand", "high_buf5", "vdd"), "off": ("nand", "high_inb5", "vdd")},
+    "t3": {"on": ("nand", "high_buf4", "high_buf5"), "off": ("nor", "high_inb4", "high_inb5")},
+}
+for bit in range(4):
+    DECODE[str(bit)] = {"on": ("nand", f"high_buf{bit}", "vdd"), "off": ("nand", f"high_inb{bit}", "vdd")}
+
+UNITS = {"0": 1, "1": 2, "2": 4, "3": 8, "t1": 16, "t2": 16, "t3": 16}
+
+
+def final_width(cell):
+    """Final PMOS: about 1 ns rise into n units of 2 fF plus wire."""
+    return round(0.6 + 0.16 * UNITS[cell], 1)
+
+
+def decoding_gate(cell, side):
+    wp = final_width(cell)
+    wpre = round(max(0.5, wp / 3), 1)  # fan-out of three
+    kind, a, b = DECODE[cell][side]
+    gate = nand2 if kind == "nand" else nor2
+    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, drives a third of the final {fmt(wp)}")
+
+
+def cell_devices(cell):
+    """Decoding gate and final stage of both paths of one switch cell; outputs swing vlow to vdd."""
+    n = UNITS[cell]
+    wp = final_width(cell)
     wn = round(max(0.3, wp / 4), 1)    # final NMOS a quarter: slow fall, so son and soff cross high
-    wpre = round(max(0.5, wp / 3), 1)  # pre-driver, fan-out of three
     ngp = max(1, round(wp / 2))
-    d = high_receiver(f"MPpass{b}", f"MNkeep{b}", f"d{b}", f"high_in{b}", f"high_inb{b}", "2u")
-    d += inverter(f"MPin{b}", f"MNin{b}", f"high_in{b}", f"high_inb{b}", "1u", "1u",
-                  ("receiver inverter, vdd to vlow",) * 2)
-    d += inverter(f"MPbuf{b}", f"MNbuf{b}", f"high_inb{b}", f"high_buf{b}", "1u", "1u", MINIMUM)
-    for side, source, mid, out in (("on", f"high_buf{b}", f"on_a{b}", f"son{b}"),
-                                   ("off", f"high_inb{b}", f"off_a{b}", f"soff{b}")):
-        d += inverter(f"MP{side}{b}_1", f"MN{side}{b}_1", source, mid, fmt(wpre), fmt(wpre),
-                      (f"pre-driver, a third of the final {fmt(wp)}", "pre-driver"))
-        d += inverter(f"MP{side}{b}_2", f"MN{side}{b}_2", mid, out, fmt(wp), fmt(wn),
+    d = []
+    for side in ("on", "off"):
+        middle, out = f"{side}_a{cell}", f"s{side}{cell}"
+        d += decoding_gate(cell, side)
+        d += inverter(f"MP{side}{cell}_2", f"MN{side}{cell}_2", middle, out, fmt(wp), fmt(wn),
                       (f"fast rise into {n} unit switch gate{'s' if n > 1 else ''} and wire",
                        "a quarter of the PMOS: slow fall, so son and soff cross high"), ngp=ngp)
     return d
@@ -168,13 +248,18 @@ def main():
     s.text(1300, -1300, "range: low domain (vss to vlow) and high domain (vlow to vdd)", 0.3)
     for i, dev in enumerate(RANGE):
         s.mos(1300 + 500 * (i // 5), -1200 + 160 * (i % 5), dev)
-    s.text(-40, -300, "Each bit: pin clamp and receiver, then two paths whose final stages rise fast and fall slowly,", 0.25)
-    s.text(-40, -260, "so son and soff cross high and both switches never turn off together. No latch: the DC solution is unique.", 0.25)
+    s.text(-40, -300, "Each input: pin clamp, receiver and buffer. Each cell: two paths, a decoding gate and a final stage that rises fast and falls slowly,", 0.25)
+    s.text(-40, -260, "so son and soff cross high and both switches never turn off together. t1 = d4 or d5, t2 = d5, t3 = d4 and d5. No latch: the DC solution is unique.", 0.25)
     for b in range(6):
         x0 = 600 * b
-        s.text(x0, -180, f"bit {b}, {2 ** b} unit{'s' if b else ''}", 0.3)
-        for i, dev in enumerate(bit_devices(b)):
+        s.text(x0, -180, f"input d{b}", 0.3)
+        for i, dev in enumerate(receiver(b)):
             s.mos(x0, -60 + 160 * i, dev)
+    for k, cell in enumerate(CELLS):
+        x0 = 600 * k
+        s.text(x0, 900, f"cell {cell}, {UNITS[cell]} unit{'s' if UNITS[cell] > 1 else ''}", 0.3)
+        for i, dev in enumerate(cell_devices(cell)):
+            s.mos(x0, 1020 + 160 * i, dev)
     OUT.write_text("\n".join(s.lines) + "\n")
 
 

@@ -4,24 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -630 0 0 {name=p18 lab=iref}
-C {iopin.sym} -400 -540 0 0 {name=p3 lab=vbn}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=vcn}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=na}
-C {ipin.sym} -400 -450 0 0 {name=p6 lab=son0}
-C {ipin.sym} -400 -420 0 0 {name=p7 lab=son1}
-C {ipin.sym} -400 -390 0 0 {name=p8 lab=son2}
-C {ipin.sym} -400 -360 0 0 {name=p9 lab=son3}
-C {ipin.sym} -400 -330 0 0 {name=p10 lab=son4}
-C {ipin.sym} -400 -300 0 0 {name=p11 lab=son5}
-C {ipin.sym} -400 -270 0 0 {name=p12 lab=soff0}
-C {ipin.sym} -400 -240 0 0 {name=p13 lab=soff1}
-C {ipin.sym} -400 -210 0 0 {name=p14 lab=soff2}
-C {ipin.sym} -400 -180 0 0 {name=p15 lab=soff3}
-C {ipin.sym} -400 -150 0 0 {name=p16 lab=soff4}
-C {ipin.sym} -400 -120 0 0 {name=p17 lab=soff5}
+C {iopin.sym} -400 -660 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -630 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -600 0 0 {name=p3 lab=iref}
+C {iopin.sym} -400 -570 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -400 -540 0 0 {name=p5 lab=vcn}
+C {iopin.sym} -400 -510 0 0 {name=p6 lab=na}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=son0}
+C {ipin.sym} -400 -450 0 0 {name=p8 lab=son1}
+C {ipin.sym} -400 -420 0 0 {name=p9 lab=son2}
+C {ipin.sym} -400 -390 0 0 {name=p10 lab=son3}
+C {ipin.sym} -400 -360 0 0 {name=p11 lab=sont1}
+C {ipin.sym} -400 -330 0 0 {name=p12 lab=sont2}
+C {ipin.sym} -400 -300 0 0 {name=p13 lab=sont3}
+C {ipin.sym} -400 -270 0 0 {name=p14 lab=soff0}
+C {ipin.sym} -400 -240 0 0 {name=p15 lab=soff1}
+C {ipin.sym} -400 -210 0 0 {name=p16 lab=soff2}
+C {ipin.sym} -400 -180 0 0 {name=p17 lab=soff3}
+C {ipin.sym} -400 -150 0 0 {name=p18 lab=sofft1}
+C {ipin.sym} -400 -120 0 0 {name=p19 lab=sofft2}
+C {ipin.sym} -400 -90 0 0 {name=p20 lab=sofft3}
 T {bit 0, 1 unit} -60 -170 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 -40 0 0 {name=Mon0 l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -70 0 1 {name=l1 sig_type=std_logic lab=na}
@@ -122,75 +124,100 @@ C {lab_pin.sym} 1900 280 0 0 {name=l62 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1940 310 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1940 280 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {20 um2 for 0.6 % sigma, as bias input} 2030 260 0 0 0.2 0.2 {}
-T {bit 4, 16 units} 2500 -170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -40 0 0 {name=Mon4 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+T {cell t1, 16 units} 2500 -170 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -40 0 0 {name=Mon_t1 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -70 0 1 {name=l65 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2480 -40 0 0 {name=l66 sig_type=std_logic lab=son4}
-C {lab_pin.sym} 2520 -10 0 1 {name=l67 sig_type=std_logic lab=tail4}
+C {lab_pin.sym} 2480 -40 0 0 {name=l66 sig_type=std_logic lab=sont1}
+C {lab_pin.sym} 2520 -10 0 1 {name=l67 sig_type=std_logic lab=tail_t1}
 C {lab_pin.sym} 2520 -40 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {about 2 fF of gate per unit} 2610 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -40 0 0 {name=Moff4 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -40 0 0 {name=Moff_t1 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2800 -70 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2760 -40 0 0 {name=l70 sig_type=std_logic lab=soff4}
-C {lab_pin.sym} 2800 -10 0 1 {name=l71 sig_type=std_logic lab=tail4}
+C {lab_pin.sym} 2760 -40 0 0 {name=l70 sig_type=std_logic lab=sofft1}
+C {lab_pin.sym} 2800 -10 0 1 {name=l71 sig_type=std_logic lab=tail_t1}
 C {lab_pin.sym} 2800 -40 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {twin of the on switch} 2890 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2560 140 0 0 {name=Mcascode4 l=1u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 110 0 1 {name=l73 sig_type=std_logic lab=tail4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 140 0 0 {name=Mcascode_t1 l=1u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 110 0 1 {name=l73 sig_type=std_logic lab=tail_t1}
 C {lab_pin.sym} 2540 140 0 0 {name=l74 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2580 170 0 1 {name=l75 sig_type=std_logic lab=bottom4}
+C {lab_pin.sym} 2580 170 0 1 {name=l75 sig_type=std_logic lab=bottom_t1}
 C {lab_pin.sym} 2580 140 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {unit density, Vdsat near 0.2 V} 2670 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2560 280 0 0 {name=Msource4 l=10u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 250 0 1 {name=l77 sig_type=std_logic lab=bottom4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 280 0 0 {name=Msource_t1 l=10u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 250 0 1 {name=l77 sig_type=std_logic lab=bottom_t1}
 C {lab_pin.sym} 2540 280 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2580 310 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 280 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {20 um2 for 0.6 % sigma, as bias input} 2670 260 0 0 0.2 0.2 {}
-T {bit 5, 32 units} 3140 -170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 -40 0 0 {name=Mon5 l=0.6u w=1.5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+T {cell t2, 16 units} 3140 -170 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 -40 0 0 {name=Mon_t2 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 -70 0 1 {name=l81 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3120 -40 0 0 {name=l82 sig_type=std_logic lab=son5}
-C {lab_pin.sym} 3160 -10 0 1 {name=l83 sig_type=std_logic lab=tail5}
+C {lab_pin.sym} 3120 -40 0 0 {name=l82 sig_type=std_logic lab=sont2}
+C {lab_pin.sym} 3160 -10 0 1 {name=l83 sig_type=std_logic lab=tail_t2}
 C {lab_pin.sym} 3160 -40 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {about 2 fF of gate per unit} 3250 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3420 -40 0 0 {name=Moff5 l=0.6u w=1.5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3420 -40 0 0 {name=Moff_t2 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3440 -70 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3400 -40 0 0 {name=l86 sig_type=std_logic lab=soff5}
-C {lab_pin.sym} 3440 -10 0 1 {name=l87 sig_type=std_logic lab=tail5}
+C {lab_pin.sym} 3400 -40 0 0 {name=l86 sig_type=std_logic lab=sofft2}
+C {lab_pin.sym} 3440 -10 0 1 {name=l87 sig_type=std_logic lab=tail_t2}
 C {lab_pin.sym} 3440 -40 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {twin of the on switch} 3530 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 140 0 0 {name=Mcascode5 l=1u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 110 0 1 {name=l89 sig_type=std_logic lab=tail5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 140 0 0 {name=Mcascode_t2 l=1u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 110 0 1 {name=l89 sig_type=std_logic lab=tail_t2}
 C {lab_pin.sym} 3180 140 0 0 {name=l90 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3220 170 0 1 {name=l91 sig_type=std_logic lab=bottom5}
+C {lab_pin.sym} 3220 170 0 1 {name=l91 sig_type=std_logic lab=bottom_t2}
 C {lab_pin.sym} 3220 140 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {unit density, Vdsat near 0.2 V} 3310 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 280 0 0 {name=Msource5 l=10u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 250 0 1 {name=l93 sig_type=std_logic lab=bottom5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 280 0 0 {name=Msource_t2 l=10u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 250 0 1 {name=l93 sig_type=std_logic lab=bottom_t2}
 C {lab_pin.sym} 3180 280 0 0 {name=l94 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3220 310 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 280 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {20 um2 for 0.6 % sigma, as bias input} 3310 260 0 0 0.2 0.2 {}
-T {pedestal, 63 units} 3780 -170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3780 -40 0 0 {name=Mpedestal_switch l=0.6u w=1.5u ng=1 m=63 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3800 -70 0 1 {name=l97 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3760 -40 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 -10 0 1 {name=l99 sig_type=std_logic lab=tail_pedestal}
-C {lab_pin.sym} 3800 -40 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {copies the bits' tail bias} 3890 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 140 0 0 {name=Mpedestal_cascode l=1u w=2u ng=1 m=63 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3860 110 0 1 {name=l101 sig_type=std_logic lab=tail_pedestal}
-C {lab_pin.sym} 3820 140 0 0 {name=l102 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3860 170 0 1 {name=l103 sig_type=std_logic lab=bottom_pedestal}
-C {lab_pin.sym} 3860 140 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {same density as the bits} 3950 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 280 0 0 {name=Mpedestal_source l=10u w=2u ng=1 m=63 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3860 250 0 1 {name=l105 sig_type=std_logic lab=bottom_pedestal}
-C {lab_pin.sym} 3820 280 0 0 {name=l106 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3860 310 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3860 280 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {same unit as the bits} 3950 260 0 0 0.2 0.2 {}
+T {cell t3, 16 units} 4420 -170 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4420 -40 0 0 {name=Mon_t3 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4440 -70 0 1 {name=lt3_81 sig_type=std_logic lab=na}
+C {lab_pin.sym} 4400 -40 0 0 {name=lt3_82 sig_type=std_logic lab=sont3}
+C {lab_pin.sym} 4440 -10 0 1 {name=lt3_83 sig_type=std_logic lab=tail_t3}
+C {lab_pin.sym} 4440 -40 0 1 {name=lt3_84 sig_type=std_logic lab=vss}
+T {about 2 fF of gate per unit} 4530 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 -40 0 0 {name=Moff_t3 l=0.6u w=1.5u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 -70 0 1 {name=lt3_85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4680 -40 0 0 {name=lt3_86 sig_type=std_logic lab=sofft3}
+C {lab_pin.sym} 4720 -10 0 1 {name=lt3_87 sig_type=std_logic lab=tail_t3}
+C {lab_pin.sym} 4720 -40 0 1 {name=lt3_88 sig_type=std_logic lab=vss}
+T {twin of the on switch} 4810 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4480 140 0 0 {name=Mcascode_t3 l=1u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 110 0 1 {name=lt3_89 sig_type=std_logic lab=tail_t3}
+C {lab_pin.sym} 4460 140 0 0 {name=lt3_90 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 4500 170 0 1 {name=lt3_91 sig_type=std_logic lab=bottom_t3}
+C {lab_pin.sym} 4500 140 0 1 {name=lt3_92 sig_type=std_logic lab=vss}
+T {unit density, Vdsat near 0.2 V} 4590 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4480 280 0 0 {name=Msource_t3 l=10u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 250 0 1 {name=lt3_93 sig_type=std_logic lab=bottom_t3}
+C {lab_pin.sym} 4460 280 0 0 {name=lt3_94 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4500 310 0 1 {name=lt3_95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 280 0 1 {name=lt3_96 sig_type=std_logic lab=vss}
+T {20 um2 for 0.6 % sigma, as bias input} 4590 260 0 0 0.2 0.2 {}
+T {pedestal, 63 units} 5060 -170 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5060 -40 0 0 {name=Mpedestal_switch l=0.6u w=1.5u ng=1 m=63 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5080 -70 0 1 {name=l97 sig_type=std_logic lab=na}
+C {lab_pin.sym} 5040 -40 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5080 -10 0 1 {name=l99 sig_type=std_logic lab=tail_pedestal}
+C {lab_pin.sym} 5080 -40 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {copies the bits' tail bias} 5170 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5120 140 0 0 {name=Mpedestal_cascode l=1u w=2u ng=1 m=63 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 110 0 1 {name=l101 sig_type=std_logic lab=tail_pedestal}
+C {lab_pin.sym} 5100 140 0 0 {name=l102 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 5140 170 0 1 {name=l103 sig_type=std_logic lab=bottom_pedestal}
+C {lab_pin.sym} 5140 140 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {same density as the bits} 5230 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5120 280 0 0 {name=Mpedestal_source l=10u w=2u ng=1 m=63 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 250 0 1 {name=l105 sig_type=std_logic lab=bottom_pedestal}
+C {lab_pin.sym} 5100 280 0 0 {name=l106 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5140 310 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 280 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {same unit as the bits} 5230 260 0 0 0.2 0.2 {}
 T {vcn must be decoupled at the bias block. With na near vdd - 1.35 V a full-scale step moves
 about 14 fC onto vcn, and an undecoupled diode bias turns that into a 10 ns settling tail.} -400 420 0 0 0.3 0.3 {}
 T {reference diode of the input mirror, matched to the cells} -60 -920 0 0 0.4 0.4 {}

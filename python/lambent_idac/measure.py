@@ -212,7 +212,10 @@ GLITCH_WINDOW_NS = 40
 
 
 def glitch_edges():
-    """(name, edge time in s, step end in s) of every measured transition of the glitch bench."""
+    """(name, edge time, end of the settled level) in s of every measured transition of the glitch bench.
+
+    The level ends 1 ns before the next code edge, so that no sample of the next step counts in it.
+    """
     edges = []
     for index in range(1, len(GLITCH_CODES)):
         before, after = GLITCH_CODES[index - 1], GLITCH_CODES[index]
@@ -221,7 +224,7 @@ def glitch_edges():
         low = min(before, after)
         name = f"{'up' if after > before else 'down'}_{low}_{low + 1}"
         edge = (GLITCH_START_NS + index * GLITCH_STEP_NS) * 1e-9
-        edges.append((name, edge, edge + GLITCH_STEP_NS * 1e-9))
+        edges.append((name, edge, edge + (GLITCH_STEP_NS - 1) * 1e-9))
     return edges
 
 
