@@ -256,3 +256,34 @@ took part of the output current. MSP is now 10 um, as wide as a finger of MT, so
 layout unchanged. The transistors' bandwidth at code 32 in the 800 uA range rose from 309.4 MHz to 321.8 MHz at tt,
 and the model's error at ff_hot fell to +10.0 % (`signoff sim`, model and ac benches at tt, ff_cold and ff_hot,
 extracted core).
+
+Thermometer segment glitchier than the binary array
+---------------------------------------------------
+
+The binary array's glitch was measured first, on the working tree of commit 13d62f5 (`signoff sim signoff/idac.toml
+glitch --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, mirror_core extracted, the other leaves from their
+schematics). Its worst figures, 50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold in the
+800 uA range, set glitch_carry at 35.56 LSB ns and glitch_minor at 23.05 LSB ns. Each attempt below is the same bench
+on the schematic drivers and array, 800 uA range unless said.
+
+1. Decoding gates in place of the pre-drivers, receivers as in the binary array: 31.1 LSB ns at 31/32 and 21.7 LSB ns
+   at 15/16 at tt, against 28.7 and 13.2 for binary. The buffers of d4 and d5 drove two and three decoding gates
+   with the 1 um inverters sized for one, so t1 turned on about 0.7 ns after the binary cells turned off.
+2. A transmission gate after the inverse output of every receiver, so that both polarities reach the gates after two
+   stages: 22.6 and 19.4 LSB ns at tt, every falling transition the worse. The binary drivers are balanced because
+   the slow falling edge of the pin clamp passes one stage fewer (the off path) than the fast rising edge (the on
+   path), and the extra stage undid that.
+3. Without the transmission gate, receivers of d4 and d5 two and three times as wide, clamp and keeper included:
+   15.0 and 15.2 LSB ns at tt, but 24.06 LSB ns at 16/15 at ss_cold, over the 23.05 limit. The inverse outputs of d4
+   and d5 still carried 20 % more gate per unit of receiver width than d3's, so t1 turned off late where the clamp's
+   falling edge is slowest.
+4. A receiver inverter tripping above mid-swing (PMOS 1.25 times, NMOS 0.8 times) to see the clamp's fall sooner:
+   19.8 LSB ns at ss_cold but 29.5 LSB ns at ss_hot and 23.9 at ff_hot, since the clamp's fall is relatively fast
+   when hot.
+
+The fix is attempt 3 with the width of each receiver taken from the gate width that its buffer drives against d3's
+(2.9 times for d4 and 4.6 times for d5), so that every node of every receiver sees the same load per unit of width.
+At the five corners and both ranges the worst figures are 25.88 LSB ns at 31/32 (0.51 of binary) and 21.73 LSB ns at
+15/16 and 47/48 (1.04 of binary), both at ss_cold (`signoff sim signoff/idac.toml glitch --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the working tree of commit 4571394, every leaf but mirror_core from
+its schematic).
