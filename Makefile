@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; exit 1; }
 
-layout: build/gds/mirror_core.gds
+layout: build/gds/mirror_core.gds build/gds/array.gds
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first and must come back.
 build/gds/mirror_core.gds: layout/mirror_core.tcl tools/gen_mirror_core.py
@@ -40,6 +40,16 @@ build/gds/mirror_core.gds: layout/mirror_core.tcl tools/gen_mirror_core.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_core.tcl < /dev/null > build/gds/mirror_core.log 2>&1
 	@test -s $@ || { cat build/gds/mirror_core.log; echo "magic wrote no $@"; exit 1; }
+
+# the array's script reads its sizes and placement from the netlist, so the netlist is made first
+build/gds/array.gds: layout/array.tcl layout/netlist.tcl build/netlist/array.spice
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/gds/array.log 2>&1
+	@test -s $@ || { cat build/gds/array.log; echo "magic wrote no $@"; exit 1; }
+
+xschem/array.sch: tools/gen_array.py tools/gen_drivers.py
+	$(PYTHON) tools/gen_array.py
 
 layout-png: doc/mirror_core_layout.png
 
