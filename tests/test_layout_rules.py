@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -235,3 +236,159 @@ def test_netlist_must_hold_the_cell(tmp_path):
     for netlist in (other, tmp_path / "absent.spice"):
         result, figures = run(path, "--netlist", str(netlist))
         assert result.returncode != 0 and figures == {}
+
+
+# centroids of matched groups
+
+GATPOLY = (5, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL3_TEXT = (30, 25)
+ROW_PITCH = 20.0
+
+
+def write_labelled_gds(path, shapes, texts):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("array")
+    for layer, boxes in shapes.items():
+        index = layout.layer(*layer)
+        for box in boxes:
+            top.shapes(index).insert(db.DBox(*box))
+    for layer, text, x, y in texts:
+        top.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
+    layout.write(str(path))
+    return path
+
+
+def transistor_array(devices, nets=("s", "g", "h", "a", "b")):
+    """NMOS-like gates at (x, y), each terminal wired up to a labelled Metal3 line of its row.
+
+    A device (x, y, drain, gate) has Activ from x to x + 3 um and its gate from x + 1 to x + 2 um,
+    so its gate centre is at (x + 1.5, y + 0.5). Its source is on s. Each row has its own lines,
+    joined across rows by a Metal4 riser a net at the right.
+    """
+    shapes = {}
+
+    def add(layer, *boxes):
+        shapes.setdefault(layer, []).extend(boxes)
+
+    def line_y(row_y, net):
+        return row_y + 3.0 + nets.index(net)
+
+    rows = sorted({y for _, y, _, _ in devices})
+    right = max(x for x, _, _, _ in devices) + 6.0
+    for layer, boxes in tie(-5, -1, -4, 0).items():
+        add(layer, *boxes)
+    for x, y, drain, gate in devices:
+        add(ACTIV, (x, y, x + 3, y + 1))
+        add(GATPOLY, (x + 1, y - 0.3, x + 2, y + 2.1))
+        for cx, cy, net in ((x + 0.5, y + 0.5, "s"), (x + 2.5, y + 0.5, drain), (x + 1.5, y + 1.7, gate)):
+            add(CONT, (cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))
+            add(METAL1, (cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2))
+            add(VIA1, (cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1))
+            top = line_y(y, net)
+            add(METAL2, (cx - 0.15, cy - 0.2, cx + 0.15, top + 0.2))
+            add(VIA2, (cx - 0.1, top - 0.1, cx + 0.1, top + 0.1))
+    texts = []
+    for row_y in rows:
+        for k, net in enumerate(nets):
+            y = line_y(row_y, net)
+            riser = right + k
+            add(METAL3, (-2, y - 0.2, riser + 0.2, y + 0.2))
+            add(VIA3, (riser - 0.1, y - 0.1, riser + 0.1, y + 0.1))
+            texts.append((METAL3_TEXT, net, -1.5, y))
+    for k, net in enumerate(nets):
+        add(METAL4, (right + k - 0.2, line_y(rows[0], net) - 0.2, right + k + 0.2, line_y(rows[-1], net) + 0.2))
+    return shapes, texts
+
+
+def run_centroids(tmp_path, devices, groups, gate="g", drop_label=None):
+    shapes, texts = transistor_array(devices)
+    texts = [text for text in texts if text[1] != drop_label]
+    path = write_labelled_gds(tmp_path / "array.gds", shapes, texts)
+    options = [option for name, net in groups for option in ("--group", f"{name}={net}")]
+    if gate:
+        options += ["--gate", gate]
+    return run(path, *options)
+
+
+# a: three gates along the bottom row, b: one in the row above. Gate centres a (1.5, 0.5),
+# (11.5, 0.5), (21.5, 0.5) and b (1.5, 20.5); common centre (9, 5.5); a is off by
+# (2.5, -5), b by (-7.5, 15).
+UNEQUAL = [(0, 0, "a", "g"), (10, 0, "a", "g"), (20, 0, "a", "g"), (0, ROW_PITCH, "b", "g")]
+
+
+@pytest.mark.parametrize("groups", [[("a", "a"), ("b", "b")], [("b", "b"), ("a", "a")]], ids=["a_first", "b_first"])
+def test_centroid_known_answer(tmp_path, groups):
+    result, figures = run_centroids(tmp_path, UNEQUAL, groups)
+    assert result.returncode == 0, result.stderr
+    assert figures["centroid_offset_a_um"] == pytest.approx(math.hypot(2.5, 5.0), abs=1e-3)
+    assert figures["centroid_offset_b_um"] == pytest.approx(math.hypot(7.5, 15.0), abs=1e-3)
+    assert figures["centroid_offset_um"] == pytest.approx(math.hypot(7.5, 15.0), abs=1e-3)
+    assert "note: group a: 3 transistors, centroid +2.5000 um in x, -5.0000 um in y" in result.stdout
+
+
+def test_common_centroid_is_zero_and_a_swap_moves_it(tmp_path):
+    # a on one diagonal of a 2 x 2 array, b on the other
+    crossed = [(0, 0, "a", "g"), (10, ROW_PITCH, "a", "g"), (10, 0, "b", "g"), (0, ROW_PITCH, "b", "g")]
+    result, figures = run_centroids(tmp_path, crossed, [("a", "a"), ("b", "b")])
+    assert result.returncode == 0, result.stderr
+    assert figures["centroid_offset_um"] == pytest.approx(0.0, abs=1e-4)
+
+    # one a and one b trade places: a along the bottom row, b along the top
+    swapped = [(0, 0, "a", "g"), (10, ROW_PITCH, "b", "g"), (10, 0, "a", "g"), (0, ROW_PITCH, "b", "g")]
+    result, figures = run_centroids(tmp_path, swapped, [("a", "a"), ("b", "b")])
+    assert result.returncode == 0, result.stderr
+    assert figures["centroid_offset_a_um"] == pytest.approx(ROW_PITCH / 2, abs=1e-3)
+    assert figures["centroid_offset_um"] == pytest.approx(ROW_PITCH / 2, abs=1e-3)
+
+
+def test_gate_net_picks_the_members(tmp_path):
+    # a cascode-like gate on h with its drain on a sits far to the right; --gate g leaves it out
+    devices = UNEQUAL + [(60, 0, "a", "h")]
+    result, figures = run_centroids(tmp_path, devices, [("a", "a"), ("b", "b")])
+    assert result.returncode == 0, result.stderr
+    assert figures["centroid_offset_b_um"] == pytest.approx(math.hypot(7.5, 15.0), abs=1e-3)
+
+    result, figures = run_centroids(tmp_path, devices, [("a", "a"), ("b", "b")], gate=None)
+    assert result.returncode == 0, result.stderr
+    assert "note: group a: 4 transistors" in result.stdout
+    assert figures["centroid_offset_b_um"] > math.hypot(7.5, 15.0) + 1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_label", "labelled b"),
+    ("unknown_net", "labelled nonet"),
+    ("unknown_gate", "labelled nogate"),
+    ("no_member", "group h has no transistor"),
+    ("two_groups", "joins groups"),
+])
+def test_centroid_failures(tmp_path, case, message):
+    groups = [("a", "a"), ("b", "b")]
+    devices = UNEQUAL
+    options = {}
+    if case == "missing_label":
+        options["drop_label"] = "b"
+    elif case == "unknown_net":
+        groups = [("a", "a"), ("c", "nonet")]
+    elif case == "unknown_gate":
+        options["gate"] = "nogate"
+    elif case == "no_member":
+        # h's only transistor has its gate on h, not on g
+        devices = UNEQUAL + [(60, 0, "h", "h")]
+        groups = [("a", "a"), ("h", "h")]
+    else:
+        groups = [("a", "a"), ("source", "s")]
+    result, figures = run_centroids(tmp_path, devices, groups, **options)
+    assert result.returncode != 0
+    assert figures == {}
+    assert message in result.stderr
+
+
+def test_group_argument_needs_a_net(tmp_path):
+    path = write_gds(tmp_path / "case.gds", lines(METAL1, (0, 0, 0.2, 1)))
+    result, figures = run(path, "--group", "a")
+    assert result.returncode != 0 and figures == {}

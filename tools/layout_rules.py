@@ -1,4 +1,4 @@
-"""Measure LU.b and the wide-metal space rules of IHP SG13G2 on a drawn GDS."""
+"""Measure LU.b, the wide-metal space rules of IHP SG13G2 and the centroids of matched groups on a drawn GDS."""
 
 import argparse
 import math
@@ -10,6 +10,7 @@ import klayout.db as db
 
 # kit layers (layer, datatype)
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -26,6 +27,11 @@ for metal, layer in (("M2", 10), ("M3", 30), ("M4", 50), ("M5", 67)):
     WIDE_RULES.append((metal + ".e", (layer, 0), 0.39, 1.0, 0.24))
     WIDE_RULES.append((metal + ".f", (layer, 0), 10.0, 10.0, 0.60))
 WIDE_RULES.append(("TM2.bR", (134, 0), 5.0, 50.0, 5.0))
+
+# metals joined by the cuts between them, and the datatypes of their labels (drawing, pin, text)
+CONDUCTORS = [("metal1", 8), ("metal2", 10), ("metal3", 30), ("metal4", 50), ("metal5", 67)]
+CUTS = [("via1", 19), ("via2", 29), ("via3", 49), ("via4", 66)]
+LABEL_DATATYPES = (0, 2, 25)
 
 # Spaces beside wide lines are looked for up to this far, so wide_space_min_um
 # also reports a margin where nothing is below the rule.
@@ -168,12 +174,116 @@ def wide_spaces(layout, cell, notes):
     return count, smallest
 
 
+def group_argument(text):
+    name, separator, net = text.partition("=")
+    if not separator or not name or not net:
+        raise argparse.ArgumentTypeError(f"{text}: give a group as NAME=NET")
+    return name, net
+
+
+def netlist(layout, cell):
+    """Nets of the flat cell, named from their labels; returns the extractor and its gate, diffusion and poly."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    extractor.threads = 1
+
+    def polygons(layer, name):
+        index = layout.find_layer(*layer)
+        return extractor.make_polygon_layer(index, name) if index is not None else extractor.make_layer(name)
+
+    activ = polygons(ACTIV, "activ")
+    poly = polygons(GATPOLY, "poly")
+    below = polygons(CONT, "contact")
+    gate = activ & poly
+    diffusion = activ - poly
+    extractor.register(gate, "gate")
+    extractor.register(diffusion, "diffusion")
+    for layer in (diffusion, poly):
+        extractor.connect(layer)
+        extractor.connect(layer, below)
+
+    for step, (name, number) in enumerate(CONDUCTORS):
+        metal = polygons((number, 0), name)
+        extractor.connect(metal)
+        extractor.connect(below, metal)
+        for datatype in LABEL_DATATYPES:
+            index = layout.find_layer(number, datatype)
+            if index is not None:
+                extractor.connect(metal, extractor.make_text_layer(index, f"{name}_label_{datatype}"))
+        if step < len(CUTS):
+            below = polygons((CUTS[step][1], 0), CUTS[step][0])
+            extractor.connect(metal, below)
+    extractor.extract_netlist()
+    return extractor, gate, diffusion, poly
+
+
+def transistors(layout, cell):
+    """Each gate (GatPoly over Activ): its centre in um, its gate net and the nets of the diffusion beside it."""
+    extractor, gate, diffusion, poly = netlist(layout, cell)
+    result = []
+    for polygon in gate.merged().each():
+        box = polygon.bbox()
+        centre = box.center()
+        if not polygon.is_box():
+            raise RuleError(f"the gate at x {centre.x * layout.dbu:.3f} um, y {centre.y * layout.dbu:.3f} um "
+                            "is not a rectangle")
+        sides = []
+        for point in (db.Point(box.left - 1, centre.y), db.Point(box.right + 1, centre.y),
+                      db.Point(centre.x, box.bottom - 1), db.Point(centre.x, box.top + 1)):
+            net = extractor.probe_net(diffusion, point)
+            if net is not None:
+                sides.append(net.name or None)
+        net = extractor.probe_net(poly, centre)
+        result.append((centre.x * layout.dbu, centre.y * layout.dbu, net.name if net is not None else None, sides))
+    return result
+
+
+def centroids(layout, cell, groups, gate_net, notes):
+    """Offset (um) of each group's centroid from the centre of all their members together."""
+    devices = transistors(layout, cell)
+    names = {name for device in devices for name in [device[2], *device[3]]}
+    for net in [net for _, net in groups] + ([gate_net] if gate_net else []):
+        if net not in names:
+            raise RuleError(f"no transistor terminal on a net labelled {net}")
+
+    members = {name: [] for name, _ in groups}
+    for x, y, gate_name, sides in devices:
+        if gate_net and gate_name != gate_net:
+            continue
+        found = [name for name, net in groups if net in sides]
+        if len(found) > 1:
+            raise RuleError(f"the transistor at x {x:.3f} um, y {y:.3f} um joins groups {' and '.join(found)}")
+        if found:
+            members[found[0]].append((x, y))
+    for name, points in members.items():
+        if not points:
+            raise RuleError(f"group {name} has no transistor" + (f" with its gate on {gate_net}" if gate_net else ""))
+
+    every = [point for points in members.values() for point in points]
+    centre_x = sum(x for x, _ in every) / len(every)
+    centre_y = sum(y for _, y in every) / len(every)
+    offsets = {}
+    for name, points in members.items():
+        dx = sum(x for x, _ in points) / len(points) - centre_x
+        dy = sum(y for _, y in points) / len(points) - centre_y
+        offsets[name] = math.hypot(dx, dy)
+        notes.append(f"note: group {name}: {len(points)} transistors, centroid {dx:+.4f} um in x, {dy:+.4f} um in y "
+                     "from the common centre")
+    notes.append(f"note: common centre at x {centre_x:.3f} um, y {centre_y:.3f} um")
+    return offsets
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only one)")
     parser.add_argument("--netlist", help="netlist that must hold the measured cell as a subcircuit")
+    parser.add_argument("--group", action="append", type=group_argument, default=[], metavar="NAME=NET",
+                        help="matched group: the transistors with a source or drain on the net labelled NET")
+    parser.add_argument("--gate", metavar="NET", help="count only transistors whose gate is on the net labelled NET")
     arguments = parser.parse_args()
+    names = [name for name, _ in arguments.group]
+    if len(set(names)) != len(names):
+        parser.error("each group needs a name of its own")
 
     notes = []
     try:
@@ -182,6 +292,7 @@ def main():
             check_netlist(arguments.netlist, cell)
         distance = latchup(layout, cell, notes)
         count, smallest = wide_spaces(layout, cell, notes)
+        offsets = centroids(layout, cell, arguments.group, arguments.gate, notes) if arguments.group else {}
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -195,6 +306,10 @@ def main():
     print(f"wide_space_violations = {count}")
     if smallest is not None:
         print(f"wide_space_min_um = {smallest:.3f}")
+    for name, offset in offsets.items():
+        print(f"centroid_offset_{name}_um = {offset:.4f}")
+    if offsets:
+        print(f"centroid_offset_um = {max(offsets.values()):.4f}")
     return 0
 
 
