@@ -55,11 +55,17 @@ set slices {
     1 t3 Mcascode_t3 Mon_t3 Moff_t3
 }
 
-# kit rules
+# kit rules: a contact stripe's centre and Metal1 half width, and the gate contacts' Metal1 at the
+# ends of a turned device, from the end of its poly head
 set rules $::sg13g2::ruleset
+set contact [dict get $rules contact_size]
 set gate_space [dict get $rules gate_to_diffcont]
-set stripe_in [expr {[dict get $rules contact_size] / 2.0 + [dict get $rules diff_surround]}]
+set stripe_in [expr {$contact / 2.0 + [dict get $rules diff_surround]}]
+set stripe_half [expr {$contact / 2.0 + [dict get $rules metal_surround]}]
 set sd [expr {$gate_space + $stripe_in}]
+set pad_in [dict get $rules poly_surround]
+set pad_out [expr {$pad_in + $contact}]
+set head 0.37          ;# poly head beyond the diffusion at each end of a turned device
 
 # spacing
 set gap 0.6            ;# Activ to Activ between columns, ties and devices
@@ -104,7 +110,7 @@ proc tie_bar {x1 y1 x2 y2} {
     rect hvpsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# A square via of the given type and side centred at x y, with its metals
+# A via centred at x y, square or a bar wide long
 proc via_at {type x y {side 0.2} {wide 0}} {
     set half [expr {$side / 2.0}]
     set length [expr {$wide > 0 ? $wide / 2.0 : $half}]
@@ -190,10 +196,10 @@ proc track_x {c k} {
 
 # Source stripe and drain stripe (x1 x2 of their Metal1) of column c
 proc stripes {c} {
-    set a $::column_x($c)
-    set b [expr {$a + $::unit_span}]
-    set left [list [expr {$a + 0.02}] [expr {$a + 0.28}]]
-    set right [list [expr {$b - 0.28}] [expr {$b - 0.02}]]
+    set a [expr {$::column_x($c) + $::stripe_in}]
+    set b [expr {$::column_x($c) + $::unit_span - $::stripe_in}]
+    set left [list [expr {$a - $::stripe_half}] [expr {$a + $::stripe_half}]]
+    set right [list [expr {$b - $::stripe_half}] [expr {$b + $::stripe_half}]]
     return [expr {[source_left $c] ? [list $left $right] : [list $right $left]}]
 }
 
@@ -202,13 +208,15 @@ proc stripes {c} {
 # 142 x 3.175 uA = 451 uA. With the current fed in evenly along a line of length L and taken
 # out at one end, the far end sits I R_sheet L / (2 w) above it. Of the 1 mV allowed between
 # the first and the last unit, 0.8 mV goes to the bar and 0.2 mV to a spine.
-set unit_current 3.175e-6
+set unit_current [expr {200e-6 / 63}]
 set conducting [llength [lsearch -all -not -index 4 $units vss]]
 set vss_current [expr {$conducting * $unit_current}]
 set rs_m1 [sheet_resistance Metal1]
 set rs_m2 [sheet_resistance Metal2]
 set bar_length [expr {$array_x2 - $array_x1}]
 set bar_width [expr {max(2.0, $vss_current * $rs_m2 * $bar_length / (2 * 0.8e-3))}]  ;# w = I Rs L / (2 x 0.8 mV)
+puts [format "vss bar: %.0f uA over %.1f um of Metal2 at %.3f ohm/sq, %.2f um wide" \
+    [expr {$vss_current * 1e6}] $bar_length $rs_m2 $bar_width]
 
 # y plan of the array
 set bar_y1 0.0
@@ -225,10 +233,12 @@ set tie_top_y [expr {$head_y + 0.25 + $gap}]
 set spine_current [expr {2 * ($rows - 2) * $unit_current}]
 set spine_length [expr {$spine_top - $bar_y1}]
 set spine_need [expr {$spine_current * $rs_m1 * $spine_length / (2 * 0.2e-3)}]  ;# w = I Rs L / (2 x 0.2 mV), Metal1 alone
-set spine_width [expr {2 * ($gap + 0.28) + $tap}]
+set spine_width [expr {2 * ($gap + $stripe_in + $stripe_half) + $tap}]
 if {$spine_width < $spine_need} {
     error "a vss spine of $spine_width um is narrower than the $spine_need um its drop needs"
 }
+puts [format "vss spine: %.1f uA over %.1f um of Metal1 at %.3f ohm/sq needs %.2f um, %.2f um drawn" \
+    [expr {$spine_current * 1e6}] $spine_length $rs_m1 $spine_need $spine_width]
 
 # unit array: units, shorted spares, and dummies that form no transistor in the ring and empty slots
 foreach name [array names slot] {
@@ -282,7 +292,7 @@ foreach tie $ties {
     lassign $tie xt left right
     set x1 [expr {$xt + 0.05}]
     set x2 [expr {$xt + $tap - 0.05}]
-    if {$left >= 0 && ![source_left $left] && $left != $centre} {
+    if {$left >= 0 && ![source_left $left]} {
         set x1 [lindex [lindex [stripes $left] 0] 0]
     }
     if {$right >= 0 && [source_left $right]} {
@@ -319,7 +329,6 @@ foreach {tier cell cascode on off} $slices {
 }
 set y [expr {$tie_top_y + $tap + 0.8}]
 foreach tier {0 1} {
-    set bus_y1($tier) $y
     set k 0
     foreach net $bus_nets($tier) {
         set bus_y($tier,$net) [expr {$y + $k * $line_pitch + $line / 2.0}]
@@ -341,7 +350,7 @@ set top_y $y
 
 # one cell a slice: cascode below, switches above, gate lines at the sides
 proc slice {tier cx cascode on off} {
-    global devices tier_y bus_y na_y vdd_y label_y sd gate_space
+    global devices tier_y bus_y na_y vdd_y label_y sd gate_space stripe_in pad_out head
     set c [device_of $devices $cascode array]
     lassign [dict get $c nets] c_drain c_gate c_source
     set wc [dict get $c w]
@@ -349,11 +358,13 @@ proc slice {tier cx cascode on off} {
     set yt $tier_y($tier)
     set hc [expr {$lc + 2 * $sd}]
     lassign [fet $cascode $wc $lc 1 $cx [expr {$yt + $hc / 2.0}] 1 conn_gates 1] width
-    set head [expr {($width - $wc) / 2.0}]
+    if {abs($width - $wc - 2 * $head) > 0.001} {
+        error "the poly heads of $cascode are not $head um"
+    }
     set wide [expr {$c_source eq "bottom_pedestal" ? 1.0 : 0.0}]
 
     # source down to its bus line through a Metal4 drop
-    set ys [expr {$yt + 0.15}]
+    set ys [expr {$yt + $stripe_in}]
     via_at via1 $cx $ys 0.2 $wide
     pad m2 $cx $ys $wide
     via_at via2 $cx $ys 0.2 $wide
@@ -367,14 +378,14 @@ proc slice {tier cx cascode on off} {
     # vcn from the left gate contact
     set yg [expr {$yt + $hc / 2.0}]
     set xv [expr {$cx - $wc / 2.0 - $head - 0.45}]
-    rect m1 [expr {$xv - 0.15}] [expr {$yg - 0.15}] [expr {$cx - $wc / 2.0 - $head + 0.23}] [expr {$yg + 0.15}]
+    rect m1 [expr {$xv - 0.15}] [expr {$yg - 0.15}] [expr {$cx - $wc / 2.0 - $head + $pad_out}] [expr {$yg + 0.15}]
     via_at via1 $xv $yg
     rect m2 [expr {$xv - 0.15}] [expr {$bus_y($tier,vcn) - 0.25}] [expr {$xv + 0.15}] [expr {$yg + 0.15}]
     via_at via2 $xv $bus_y($tier,vcn)
 
     set xa [expr {$cx - 0.45 - ($wide > 0 ? 0.6 : 0.0)}]
     set xt [expr {$cx + 0.3 + ($wide > 0 ? 0.6 : 0.0)}]
-    set yd [expr {$yt + $hc - 0.15}]
+    set yd [expr {$yt + $hc - $stripe_in}]
     if {$on eq ""} {
         # the reference cascode's drain is iref
         via_at via1 $xt $yd
@@ -390,10 +401,9 @@ proc slice {tier cx cascode on off} {
     set nf [expr {$off eq "" ? 1 : 2}]
     set y0 [expr {$yt + $hc + 0.8}]
     set hs [expr {$nf * $ls + 2 * $sd + ($nf - 1) * 2 * $gate_space}]
-    lassign [fet ${on}_pair $ws $ls $nf $cx [expr {$y0 + $hs / 2.0}] 1 conn_gates 0] width
-    set head_s [expr {($width - $ws) / 2.0}]
+    fet ${on}_pair $ws $ls $nf $cx [expr {$y0 + $hs / 2.0}] 1 conn_gates 0
     set step [expr {$ls + 2 * $gate_space}]
-    set stripe0 [expr {$y0 + 0.15}]
+    set stripe0 [expr {$y0 + $stripe_in}]
     set stripe1 [expr {$stripe0 + $step}]
 
     # tail from the cascode drain to the switches' common source
@@ -402,26 +412,27 @@ proc slice {tier cx cascode on off} {
     set half [expr {max(0.15, $wide / 2.0 + 0.05)}]
     rect m2 [expr {$xt - $half}] [expr {$yd - 0.15}] [expr {$xt + $half}] [expr {$stripe1 + 0.15}]
 
-    # na tap, the same for every cell
+    # na tap: one via and the same length of Metal2 for every switched cell; the pedestal's
+    # 200 uA takes a bar of cuts
     via_at via1 $xa $stripe0 0.2 $wide
     rect m2 [expr {$xa - $half}] [expr {$stripe0 - 0.15}] [expr {$xa + $half}] [expr {$na_y($tier) + 0.25}]
     via_at via2 $xa $na_y($tier) 0.2 $wide
 
     # gate contacts at the ends of each finger
-    set left [expr {$cx - $ws / 2.0 - $head_s}]
-    set right [expr {$cx + $ws / 2.0 + $head_s}]
+    set left [expr {$cx - $ws / 2.0 - $head}]
+    set right [expr {$cx + $ws / 2.0 + $head}]
     set xl [expr {$left - 0.45}]
     set xr [expr {$right + 0.45}]
     for {set k 0} {$k < $nf} {incr k} {
         set yg [expr {$y0 + $sd + $k * $step + $ls / 2.0}]
         if {$k == 0} {
-            rect m1 [expr {$xl - 0.15}] [expr {$yg - 0.15}] [expr {$left + 0.23}] [expr {$yg + 0.15}]
+            rect m1 [expr {$xl - 0.15}] [expr {$yg - 0.15}] [expr {$left + $pad_out}] [expr {$yg + 0.15}]
             via_at via1 $xl $yg
-            rect m1 [expr {$right - 0.23}] [expr {$yg - 0.28}] [expr {$right + 0.12}] [expr {$yg + 0.28}]
+            rect m1 [expr {$right - $pad_out}] [expr {$yg - 0.28}] [expr {$right + 0.12}] [expr {$yg + 0.28}]
         } else {
-            rect m1 [expr {$right - 0.23}] [expr {$yg - 0.15}] [expr {$xr + 0.15}] [expr {$yg + 0.15}]
+            rect m1 [expr {$right - $pad_out}] [expr {$yg - 0.15}] [expr {$xr + 0.15}] [expr {$yg + 0.15}]
             via_at via1 $xr $yg
-            rect m1 [expr {$left - 0.12}] [expr {$yg - 0.28}] [expr {$left + 0.23}] [expr {$yg + 0.28}]
+            rect m1 [expr {$left - 0.12}] [expr {$yg - 0.28}] [expr {$left + $pad_out}] [expr {$yg + 0.28}]
         }
         set gate_y($k) $yg
     }
@@ -452,7 +463,7 @@ foreach tier {0 1} {
 }
 foreach {tier cell cascode on off} $slices {
     set wc [dict get [device_of $devices $cascode array] w]
-    set cx [expr {$x_next($tier) + 0.6 + $wc / 2.0 + 0.37 + 0.45}]
+    set cx [expr {$x_next($tier) + 0.6 + $wc / 2.0 + $head + 0.45}]
     set x_next($tier) [expr {[slice $tier $cx $cascode $on $off] + 0.6}]
 }
 
