@@ -27,8 +27,9 @@ SWITCH_W, SWITCH_L = 1.5, "0.6u"
 # (the ring, drawn as diffusion and poly that form none).
 # Each group sits point-symmetric about the centre slot r7 c6, which b0 takes. The pedestal's
 # odd unit is at r6 c6 and the spare r8 c6 opposite it holds a shorted dummy. The pairs were
-# spread so that the second moments of the 16-unit groups agree within 2 %, which also
-# cancels most of a quadratic gradient between them and the reference.
+# spread so that the mean squared distance of each 16-unit group from the centre agrees within
+# 2 %, so a bowl-shaped gradient also nearly cancels between the thermometer cells and the
+# reference.
 PICTURE = [
     ".............",
     ".PPC3RBPBRAP.",
