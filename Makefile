@@ -17,7 +17,7 @@ RUN ?= `signoff run signoff/idac.toml` at commit $(shell git rev-parse --short H
 
 all: netlist model test
 
-netlist: $(NETLISTS) benches/stepped_sine.inc benches/glitch_codes.inc
+netlist: $(NETLISTS) benches/stepped_sine.inc benches/glitch_codes.inc benches/linearity_codes.inc
 
 xschem/drivers.sch: tools/gen_drivers.py
 	$(PYTHON) tools/gen_drivers.py
@@ -66,7 +66,7 @@ build/model/idac6_model.osdi: model/idac6_model.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-benches/stepped_sine.inc benches/glitch_codes.inc &: benches/code_sources.py python/lambent_idac/measure.py
+benches/stepped_sine.inc benches/glitch_codes.inc benches/linearity_codes.inc &: benches/code_sources.py python/lambent_idac/measure.py
 	$(PYTHON) benches/code_sources.py
 
 test:

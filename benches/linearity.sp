@@ -1,17 +1,17 @@
-* lambent-idac linearity: one dc sweep of the decoded code
+* lambent-idac linearity: a staircase through every code, the level read at the end of each step
 .param high_range=1 code=0 iref_nom=50.79u vcm_level=1.2
 .option method=gear reltol=1e-4
 .include spice/idac6.spice
 .include benches/fixture.inc
-.include benches/decode.inc
-vcode code 0 0
+.include benches/linearity_codes.inc
 xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum idac6
 
 .control
 set num_threads=1
 set wr_singlescale
-dc vcode 0 63 1
+tran 0.1n 2220n 0 2n
 let iout_ua = i(vsense) * 1e6
-wrdata linearity.dat iout_ua
+linearize iout_ua
+wrdata linearity_tran.dat iout_ua
 .endc
 .end

@@ -63,13 +63,36 @@ def test_compliance_takes_the_worst_code(run, capsys, slopes):
     assert figures(capsys)["drift_pct"] == pytest.approx(100 * 6.0 * 1.7 / 800, rel=1e-3)
 
 
-def test_linearity_figures_from_a_file(run, capsys):
-    rows = [(code, 12.7 * code + (0.25 * 12.7 if code == 40 else 0.0)) for code in range(64)]
-    write_rows(run / "linearity.dat", rows)
+def staircase(levels, start=300e-9, step=30e-9, settle=3e-9):
+    """Transient of the linearity bench: each level reached settle after its edge, one sample each 0.1 ns."""
+    rows = []
+    for k in range(int((start + len(levels) * step) / 0.1e-9) + 1):
+        t = k * 0.1e-9
+        code = min(len(levels) - 1, max(0, int((t - start) // step)))
+        since = t - (start + code * step)
+        before = levels[code - 1] if code > 0 else levels[0]
+        value = levels[code] if since >= settle or code == 0 else before + (levels[code] - before) * since / settle
+        rows.append((t, value))
+    return rows
+
+
+@pytest.mark.parametrize("raised", [40, 9])
+def test_linearity_figures_from_the_staircase(run, capsys, raised):
+    from lambent_idac.measure import LINEARITY_START_NS, LINEARITY_STEP_NS
+    levels = [12.7 * code + (0.25 * 12.7 if code == raised else 0.0) for code in range(64)]
+    write_rows(run / "linearity_tran.dat", staircase(levels, LINEARITY_START_NS * 1e-9, LINEARITY_STEP_NS * 1e-9))
     assert cli.main(["linearity"]) == 0
     out = figures(capsys)
     assert out["inl_lsb"] == pytest.approx(0.25, abs=1e-6)
     assert out["dnl_lsb"] == pytest.approx(0.25, abs=1e-6)
+    table = [tuple(map(float, line.split())) for line in (run / "linearity.dat").read_text().splitlines()]
+    assert table[raised] == pytest.approx((raised, levels[raised]))
+    assert len(table) == 64
+
+
+def test_linearity_fails_on_a_short_staircase(run):
+    write_rows(run / "linearity_tran.dat", staircase([12.7 * code for code in range(40)]))
+    assert cli.main(["linearity"]) == 1
 
 
 def test_missing_file_is_an_error(run, capsys):
@@ -78,7 +101,7 @@ def test_missing_file_is_an_error(run, capsys):
 
 
 def test_garbled_file_is_an_error(run, capsys):
-    (run / "linearity.dat").write_text("0 0.0\n1 oops\n")
+    (run / "linearity_tran.dat").write_text("0 0.0\n1 oops\n")
     assert cli.main(["linearity"]) == 1
     assert "not a number" in capsys.readouterr().err
 

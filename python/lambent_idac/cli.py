@@ -47,8 +47,13 @@ def emit(name, value):
 # one function a bench
 
 def linearity():
-    rows = table("linearity.dat", 2)
-    dnl, inl = measure.linearity(measure.column(rows, 0), measure.column(rows, 1))
+    rows = table("linearity_tran.dat", 2)
+    levels = measure.staircase_levels(measure.column(rows, 0), measure.column(rows, 1),
+                                      measure.LINEARITY_START_NS * 1e-9, measure.LINEARITY_STEP_NS * 1e-9, STEPS + 1)
+    # the code table in the form that the model's and the records' readers take
+    with open(os.path.join(run_dir(), "linearity.dat"), "w") as handle:
+        handle.writelines(f"{code} {level:.9e}\n" for code, level in enumerate(levels))
+    dnl, inl = measure.linearity(list(range(STEPS + 1)), levels)
     emit("dnl_lsb", measure.worst_abs(dnl))
     emit("inl_lsb", measure.worst_abs(inl))
 

@@ -77,6 +77,20 @@ def linearity(codes, currents):
     return dnl, inl
 
 
+# The linearity bench steps through every code, each held this long, and reads the level at the end of each step.
+LINEARITY_START_NS = 300
+LINEARITY_STEP_NS = 30
+
+
+def staircase_levels(times, values, start, step, count, tail=0.2):
+    """Settled level of each of count steps of length step from start: the mean over the last share of the step."""
+    if not step > 0 or count < 1:
+        raise MeasureError("a staircase needs a positive step and at least one level")
+    if times[-1] < start + count * step - 0.5 * tail * step:
+        raise MeasureError("the trace ends before the last step settles")
+    return [final_value(times, values, start + k * step, start + (k + 1) * step, tail=tail) for k in range(count)]
+
+
 def worst_abs(values):
     """Largest magnitude in a list, whatever its sign."""
     if not values:
