@@ -12,7 +12,7 @@ from pathlib import Path
 
 CONFIG = Path("tools/crossings.toml")
 OUT = Path("doc/crossings.rst")
-BENCHES = ["fullscale", "ac", "ratio", "vcloop", "compliance", "settle", "startup", "oxide"]
+BENCHES = ["fullscale", "ac", "ratio", "vcloop", "compliance", "settle", "startup", "oxide", "glitch"]
 
 
 def crossings():
