@@ -35,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 layout: build/gds/mirror_core.gds
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first and must come back.
-build/gds/mirror_core.gds: layout/mirror_core.tcl tools/gen_mirror_core.py
+build/gds/mirror_core.gds: layout/mirror_core.tcl layout/netlist.tcl build/netlist/mirror_core.spice
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_core.tcl < /dev/null > build/gds/mirror_core.log 2>&1

@@ -1,36 +1,65 @@
 # mirror_core layout, written to build/gds/mirror_core.gds
 
-# Device sizes come from the schematic generator, which gives each with its reason, so that the
-# drawing and the schematic cannot drift apart. What each size means for the drawing:
+# Device sizes and the array placement come from the schematic's netlist, the one that LVS
+# compares with. What each size means for the drawing:
 #   unit: two fingers share the source, and a finger's width sets the row height
 #   M3 (cascodes M4A..M4D drawn alike): fingers as tall as a unit row
 #   MRC: one finger that fits above the cascodes
 #   MT: source and well on na in the middle, g1 on both sides
 #   MRO, MSP, MSU: one finger each, W is small
-set source [open tools/gen_mirror_core.py]
-set generator [read $source]
-close $source
+source layout/netlist.tcl
+set devices [read_netlist mirror_core]
 
-# W, L (um) and fingers of one device of the generator's tables, as floats and an integer
+# W, L (um) and fingers of one device
 proc size_of {name} {
-    global generator
-    set pattern [format {\("%s", "[pn]", "[^"]*", "[^"]*", "[^"]*", "[^"]*", "([0-9.]+)u", "([0-9.]+)u", ([0-9]+),} $name]
-    if {![regexp $pattern $generator -> w l nf]} {
-        error "no size of $name in tools/gen_mirror_core.py"
+    set device [device_of $::devices $name mirror_core]
+    if {[dict get $device m] != 1} {
+        error "$name has m=[dict get $device m]; the script draws m=1 only"
     }
-    return [list [expr {double($w)}] [expr {double($l)}] $nf]
+    return [list [dict get $device w] [dict get $device l] [dict get $device ng]]
 }
-if {![regexp {UNIT_W, UNIT_L, UNIT_NG = "([0-9.]+)u", "([0-9.]+)u", ([0-9]+)} $generator -> unit_w unit_l unit_nf]} {
-    error "no unit size in tools/gen_mirror_core.py"
-}
-set unit_w [expr {double($unit_w)}]
-set unit_l [expr {double($unit_l)}]
 lassign [size_of M3] cas_w cas_l cas_nf
+foreach name {M4A M4B M4C M4D} {
+    if {[size_of $name] ne [list $cas_w $cas_l $cas_nf]} {
+        error "$name differs from M3, and the cascodes are drawn alike"
+    }
+}
 lassign [size_of MRC] mrc_w mrc_l mrc_nf
 lassign [size_of MT] mt_w mt_l mt_nf
 lassign [size_of MRO] mro_w mro_l mro_nf
 lassign [size_of MSP] msp_w msp_l msp_nf
 lassign [size_of MSU] msu_w msu_l msu_nf
+
+# Unit devices are named PREFIX_rRcC after their place in the array. Every unit must have
+# the same size. Places that no unit takes are drawn as dummies, and a dummy column is
+# added at both ends of every row.
+array set key_of {M1 1 M2A A M2B B M2C C M2D D MRD R}
+set places {}
+set last_row -1
+set last_column -1
+foreach name [dict keys $devices] {
+    if {![regexp {^(M1|M2[A-D]|MRD)_r([0-9]+)c([0-9]+)$} $name -> prefix r c]} continue
+    set size [size_of $name]
+    if {![info exists unit_size]} {
+        set unit_size $size
+    } elseif {$size ne $unit_size} {
+        error "unit $name differs in size from the other units"
+    }
+    lappend places $r $c $key_of($prefix)
+    set last_row [expr {max($last_row, $r)}]
+    set last_column [expr {max($last_column, $c)}]
+}
+if {![info exists unit_size]} {
+    error "no unit devices in build/netlist/mirror_core.spice"
+}
+lassign $unit_size unit_w unit_l unit_nf
+set rows [lrepeat [expr {$last_row + 1}] [string repeat - [expr {$last_column + 2}]]]
+foreach {r c key} $places {
+    if {[string index [lindex $rows $r] $c] ne "-"} {
+        error "two units at row $r, column $c"
+    }
+    lset rows $r [string replace [lindex $rows $r] $c $c $key]
+}
 
 # routing
 set strap 1.0          ;# Metal3 signal strap
@@ -43,16 +72,6 @@ set well_gap 2.0       ;# PWell between wells of different nets, 1.8 at least
 # The Metal2 levels of the top strip need fingers of at least these widths.
 if {$mt_w / $mt_nf < 3.6 || min($mro_w / $mro_nf, $msu_w / $msu_nf) < 1.6 || $msp_w / $msp_nf < 3.6} {
     error "a finger of MT, MSP, MRO or MSU is too narrow for the top strip tracks"
-}
-
-# Placement of M1 (1), the output units (A..D), MRD (R) and dummies (-) comes from the
-# schematic generator so that the array and the unit instance names cannot drift apart.
-if {![regexp {ROWS = \[([^\]]*)\]} $generator -> body]} {
-    error "no ROWS in tools/gen_mirror_core.py"
-}
-set rows {}
-foreach {match row} [regexp -all -inline {"([^"]*)"} $body] {
-    lappend rows "-$row-"
 }
 
 # unit kinds: drain net, gate net

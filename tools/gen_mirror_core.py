@@ -2,8 +2,9 @@
 """Type out xschem/mirror_core.sch: the compensated PMOS output mirror and its replica devices.
 
 M1, the four output units and MRD are 51 equal unit devices, one instance each, so that every
-unit carries its own threshold and length draw as the drawn array does. Their names follow the
-common-centroid placement of layout/mirror_core.tcl (row r, column c). Run from the project root.
+unit carries its own threshold and length draw as the drawn array does. Their names give their
+place in the common-centroid array (row r, column c), which layout/mirror_core.tcl reads from the
+netlist. Run from the project root.
 """
 import sys
 from pathlib import Path
@@ -71,7 +72,7 @@ def units():
                 continue
             prefix, drain, gate = KINDS[key]
             count[key] += 1
-            name = prefix if key == "R" else f"{prefix}_r{row}c{column}"
+            name = f"{prefix}_r{row}c{column}"
             result.append((key, (name, "p", drain, gate, "vdd", "vdd", UNIT_W, UNIT_L, UNIT_NG,
                                  UNIT_NOTES[key])))
     assert count == {"1": 10, "A": 10, "B": 10, "C": 10, "D": 10, "R": 1}, count
