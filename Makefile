@@ -25,6 +25,9 @@ xschem/drivers.sch: tools/gen_drivers.py
 xschem/mirror_core.sch: tools/gen_mirror_core.py tools/gen_drivers.py
 	$(PYTHON) tools/gen_mirror_core.py
 
+xschem/sink.sch: tools/gen_sink.py tools/gen_drivers.py
+	$(PYTHON) tools/gen_sink.py
+
 # xschem exits 0 even when a symbol is missing, so the netlist is checked for its subcircuit line
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -32,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; exit 1; }
 
-layout: build/gds/mirror_core.gds
+layout: build/gds/mirror_core.gds build/gds/sink.gds
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first and must come back.
 build/gds/mirror_core.gds: layout/mirror_core.tcl layout/netlist.tcl build/netlist/mirror_core.spice
@@ -40,6 +43,12 @@ build/gds/mirror_core.gds: layout/mirror_core.tcl layout/netlist.tcl build/netli
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_core.tcl < /dev/null > build/gds/mirror_core.log 2>&1
 	@test -s $@ || { cat build/gds/mirror_core.log; echo "magic wrote no $@"; exit 1; }
+
+build/gds/sink.gds: layout/sink.tcl layout/netlist.tcl build/netlist/sink.spice
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sink.tcl < /dev/null > build/gds/sink.log 2>&1
+	@test -s $@ || { cat build/gds/sink.log; echo "magic wrote no $@"; exit 1; }
 
 layout-png: doc/mirror_core_layout.png
 
@@ -68,6 +77,7 @@ sim: netlist layout model
 
 check: netlist layout model
 	signoff run signoff/mirror_core.toml
+	signoff run signoff/sink.toml
 	signoff run signoff/idac.toml
 
 # outside CI: the short benches at the crossings of tools/crossings.toml, into doc/crossings.rst

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from . import measure, model, oxide, ratio
+from . import measure, model, oxide, ratio, sink_ratio
 from .measure import MeasureError
 
 FULL_SCALE_UA = {0: 200.0, 1: 800.0}
@@ -168,6 +168,19 @@ def model_bench():
         emit(name, value)
 
 
+def sink_ratio_bench():
+    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    currents, ratios, worst, bias_error = sink_ratio.run(run_dir(), settings["SIGNOFF_HEADER"],
+                                                         settings["SIGNOFF_NETLIST"], os.getcwd(), pdk_root)
+    for unit, value in currents.items():
+        emit(f"unit{unit}_ua", value)
+    for unit, value in ratios.items():
+        emit(f"unit{unit}_ratio", value)
+    emit("unit_error_pct", worst)
+    emit("bias_error_pct", bias_error)
+
+
 BENCHES = {
     "linearity": linearity,
     "ac": ac,
@@ -179,6 +192,7 @@ BENCHES = {
     "oxide": oxide_check,
     "ratio": ratio_r,
     "model": model_bench,
+    "sink_ratio": sink_ratio_bench,
 }
 
 
