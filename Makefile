@@ -25,6 +25,12 @@ xschem/drivers.sch: tools/gen_drivers.py
 xschem/mirror_core.sch: tools/gen_mirror_core.py tools/gen_drivers.py
 	$(PYTHON) tools/gen_mirror_core.py
 
+xschem/array.sch: tools/gen_array.py tools/gen_drivers.py
+	$(PYTHON) tools/gen_array.py
+
+xschem/sink.sch: tools/gen_sink.py tools/gen_drivers.py
+	$(PYTHON) tools/gen_sink.py
+
 # xschem exits 0 even when a symbol is missing, so the netlist is checked for its subcircuit line
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -32,24 +38,17 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; exit 1; }
 
-layout: build/gds/mirror_core.gds build/gds/array.gds
+layout: build/gds/mirror_core.gds build/gds/array.gds build/gds/sink.gds
 
-# Magic exits 0 after a Tcl error in the script, so the GDS is removed first and must come back.
-build/gds/mirror_core.gds: layout/mirror_core.tcl tools/gen_mirror_core.py
+# Each script reads its sizes (and the placement of matched units) from the leaf's netlist, so the
+# netlist is made first. Magic exits 0 after a Tcl error in the script, so the GDS is removed first
+# and must come back.
+build/gds/%.gds: layout/%.tcl layout/netlist.tcl build/netlist/%.spice
 	@mkdir -p build/gds
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_core.tcl < /dev/null > build/gds/mirror_core.log 2>&1
-	@test -s $@ || { cat build/gds/mirror_core.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { cat build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
-# the array's script reads its sizes and placement from the netlist, so the netlist is made first
-build/gds/array.gds: layout/array.tcl layout/netlist.tcl build/netlist/array.spice
-	@mkdir -p build/gds
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/gds/array.log 2>&1
-	@test -s $@ || { cat build/gds/array.log; echo "magic wrote no $@"; exit 1; }
-
-xschem/array.sch: tools/gen_array.py tools/gen_drivers.py
-	$(PYTHON) tools/gen_array.py
 
 layout-png: doc/mirror_core_layout.png
 
@@ -78,6 +77,8 @@ sim: netlist layout model
 
 check: netlist layout model
 	signoff run signoff/mirror_core.toml
+	signoff run signoff/array.toml
+	signoff run signoff/sink.toml
 	signoff run signoff/idac.toml
 
 # outside CI: the short benches at the crossings of tools/crossings.toml, into doc/crossings.rst
