@@ -392,3 +392,35 @@ def test_group_argument_needs_a_net(tmp_path):
     path = write_gds(tmp_path / "case.gds", lines(METAL1, (0, 0, 0.2, 1)))
     result, figures = run(path, "--group", "a")
     assert result.returncode != 0 and figures == {}
+
+
+def load_layout_rules():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import layout_rules
+    return layout_rules
+
+
+@pytest.mark.parametrize("radius", [0, 700, 5000])
+def test_grown_equals_the_minkowski_sum_with_the_disk(radius):
+    layout_rules = load_layout_rules()
+    ring = db.Region(db.Box(0, 0, 20000, 12000)) - db.Region(db.Box(3000, 3000, 17000, 9000))
+    grown = layout_rules.grown(ring, radius)
+    exact = ring.minkowski_sum(layout_rules.circle(radius)) if radius else ring
+    assert (grown ^ exact).is_empty()
+    if radius:
+        # just inside the grown ring's outer edge and just outside it
+        assert not grown.interacting(db.Region(db.Box(-radius + 2, 6000, -radius + 3, 6001))).is_empty()
+        assert grown.interacting(db.Region(db.Box(-radius - 3, 6000, -radius - 2, 6001))).is_empty()
+    if 0 < radius < 3000:
+        # the hole, 6 um tall, shrunk by the radius on every side
+        assert grown.interacting(db.Region(db.Box(3000 + radius + 2, 6000, 3000 + radius + 3, 6001))).is_empty()
+        assert not grown.interacting(db.Region(db.Box(3000 + radius - 3, 6000, 3000 + radius - 2, 6001))).is_empty()
+
+
+def test_grown_slanted_edges_differ_only_by_grid_rounding():
+    layout_rules = load_layout_rules()
+    triangle = db.Region(db.Polygon([db.Point(30000, 0), db.Point(36000, 0), db.Point(33000, 7000)]))
+    grown = layout_rules.grown(triangle, 5000)
+    exact = triangle.minkowski_sum(layout_rules.circle(5000))
+    assert (grown ^ exact).sized(-3).is_empty()
+    assert abs(grown.merged().area() - exact.merged().area()) < 1e-4 * exact.merged().area()

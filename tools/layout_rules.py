@@ -98,6 +98,22 @@ def circle(radius):
     return db.Polygon(points)
 
 
+def grown(shapes, radius):
+    """shapes grown by a disk of radius: each polygon, a band of width 2 radius along each edge and the disk at
+    each vertex. This is the Minkowski sum with the disk, which KLayout's own minkowski_sum gives too, but
+    orders of magnitude faster on a tie ring of many vertices."""
+    if radius == 0:
+        return shapes.dup()
+    disk = circle(radius)
+    parts = db.Region()
+    for polygon in shapes.each():
+        parts.insert(polygon)
+        for edge in polygon.each_edge():
+            parts.insert(db.Path([edge.p1, edge.p2], 2 * radius).polygon())
+            parts.insert(disk.moved(edge.p1.x, edge.p1.y))
+    return parts
+
+
 def latchup(layout, cell, notes):
     shapes = {name: region(layout, cell, layer) for name, layer in
               (("activ", ACTIV), ("cont", CONT), ("nsd_block", NSD_BLOCK), ("psd", PSD),
@@ -116,17 +132,16 @@ def latchup(layout, cell, notes):
     # N+ is searched by bisection, to one database unit.
     box = nplus.bbox() + ties.bbox()
     low, high = 0, box.width() + box.height()
-    if not (nplus - ties.minkowski_sum(circle(high))).is_empty():
+    if not (nplus - grown(ties, high)).is_empty():
         raise RuleError("latch-up search did not converge")
     while high - low > 1:
         middle = (low + high) // 2
-        if (nplus - ties.minkowski_sum(circle(middle))).is_empty():
+        if (nplus - grown(ties, middle)).is_empty():
             high = middle
         else:
             low = middle
 
-    grown = ties.minkowski_sum(circle(low)) if low else ties
-    far = next((nplus - grown).each()).bbox().center()
+    far = next((nplus - grown(ties, low)).each()).bbox().center()
     notes.append(f"note: farthest N+ from a tie near x {far.x * layout.dbu:.3f} um, y {far.y * layout.dbu:.3f} um")
     return high * layout.dbu
 
