@@ -1,4 +1,4 @@
-* lambent-idac vcloop: loop gain of the vc follower, broken at the OTA's inverting input
+* lambent-idac vcloop: loop gain of the vc follower, injected at the OTA's inverting input
 .param high_range=1 code=26 iref_nom=50.79u vcm_level=1.2
 .option method=gear reltol=1e-4
 .include spice/idac6.spice
@@ -11,10 +11,11 @@ xcore vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb idac6_core
 .ends idac6_open
 xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum vc vfb idac6_open
 
-* The inductor closes the loop at DC only, and the capacitor injects the test signal above it.
-lbreak vc vfb 1e9
-cbreak vfb inject 1
-vinject inject 0 dc 0 ac 1
+* Series injection between the OTA's output and its own input, a gate, so that -v(vc) / v(vfb) is the
+* loop gain at every frequency. The loop stays closed at DC: where the operating point needs the
+* transient fallback, it then settles to the running state, which a 1 GH inductor break never reached
+* (doc/failures.rst).
+vinject vfb vc dc 0 ac 1
 
 .control
 set num_threads=1

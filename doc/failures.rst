@@ -287,3 +287,27 @@ At the five corners and both ranges the worst figures are 25.88 LSB ns at 31/32 
 15/16 and 47/48 (1.04 of binary), both at ss_cold (`signoff sim signoff/idac.toml glitch --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the working tree of commit 4571394, every leaf but mirror_core from
 its schematic).
+
+Vc loop bench stuck in a wrong operating point at ss_cold
+---------------------------------------------------------
+
+With the array drawn, the vcloop bench gave no phase margin at ss_cold in either range (`signoff sim
+signoff/idac.toml vcloop --samples 0`, array and sink extracted). Its operating point failed through gmin and source
+stepping, and ngspice's transient fallback then settled with vfb at 0.9 mV and vc at 1.51 V, since the 1 GH inductor
+that broke the loop could not carry the OTA's input to vc in the fallback. The replica node sat 67 mV above node A,
+against -0.5 mV to -1.6 mV at the other corners, and the loop gain never crossed unity. The fix is a series
+injection between vc and vfb, the OTA's own input, where a gate makes -v(vc) / v(vfb) the loop gain at every
+frequency. The loop stays closed at DC, so the fallback settles to the running state: at ss_cold the replica offset
+is -0.55 mV and -0.84 mV and the phase margin 88.0 deg and 87.7 deg. The worst phase margin over the five corners is
+86.6 deg at ff_cold, where the inductor break gave 85.4 deg in the last CI run.
+
+Linearity sweep slower with the array drawn
+-------------------------------------------
+
+The .dc sweep of the linearity bench ended every code step in gmin stepping. It took 53.9 s at tt with mirror_core
+extracted and 100.7 s with the array extracted too (`signoff sim signoff/idac.toml linearity --corner tt
+--samples 0 -j 2`), and CI runs it 60 times. The .dc sweep without `.option noopiter` and with 60 iterations was
+slower still, and still fell back to gmin stepping at every code. The bench is now a transient staircase through the
+drivers, 30 ns a code with a 2 ns step limit between edges, and each level is the mean over the last 6 ns of its
+code. On the same netlist at tt every code's level agrees with the .dc sweep's within 0.0032 LSB, and a run takes
+62 s.
