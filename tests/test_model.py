@@ -527,3 +527,14 @@ wrdata step.dat iout_a"""
     # the table's entry, scaled by the pin's current (about 0.1 % above iref_cal in the fixture)
     assert before[-1] == pytest.approx(16.5 * UNIT[high_range], rel=2e-3)
     assert max(abs(current - before[-1]) for current in after) < 0.01 * 32 * UNIT[high_range]
+
+
+def test_compiled_model_transient_takes_few_steps(tmp_path, compiled):
+    # A rate that Newton cannot settle to ngspice's vntol cuts the time step to picoseconds; with plain
+    # ddt(V) in the module this deck took nearly four minutes and failed here.
+    control = """tran 0.1n 200n 0 1n
+rusage all"""
+    log = run_deck(tmp_path, compiled, 1, 16, control, source="pwl(0 16 50n 16 50.5n 48 120n 48 120.5n 16)")
+    accepted = re.search(r"^Accepted timepoints = (\d+)", log, flags=re.MULTILINE)
+    assert accepted, log
+    assert int(accepted.group(1)) < 2000

@@ -171,3 +171,28 @@ def test_flat_waveform_raises():
     t = times()
     with pytest.raises(MeasureError):
         spectrum.analyse(t, np.full_like(t, 3.0), PERIOD, 0.0, 6)
+
+
+# comparing two spectra
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_largest_difference_in_both_orders(swap):
+    t = times()
+    ours = spectrum.analyse(t, waveform(t, {2: (1.0, 0.0), 3: (0.5, 0.0)}), PERIOD, 0.0, 6)
+    theirs = spectrum.analyse(t, waveform(t, {2: (0.5, 0.0), 3: (0.4, 0.0)}), PERIOD, 0.0, 6)
+    first, second = (theirs, ours) if swap else (ours, theirs)
+    order, difference = spectrum.largest_difference(first, second, orders=(2, 3))
+    # H2 differs by a factor of 2 (6.02 dB), H3 by 0.5 / 0.4 (1.94 dB)
+    assert order == 2
+    assert difference == pytest.approx(-6.02 if swap else 6.02, abs=0.01)
+
+
+def test_largest_difference_needs_every_order():
+    t = times()
+    found = spectrum.analyse(t, waveform(t, {2: (1.0, 0.0)}), PERIOD, 0.0, 6)
+    with pytest.raises(MeasureError, match="harmonic 9"):
+        spectrum.largest_difference(found, found, orders=(2, 9))
+    silent = spectrum.Spectrum(dc=0.0, fundamental=1.0, phase=0.0, harmonics_dbc={2: -math.inf},
+                               thd_db=-math.inf, aperiodic_db=-math.inf, periods=1)
+    with pytest.raises(MeasureError, match="finite"):
+        spectrum.largest_difference(found, silent, orders=(2,))

@@ -67,6 +67,11 @@ HEAD = """\
 
 `include "disciplines.vams"
 
+// OpenVAF gives c * ddt(V), with a c that follows the code, an unknown of its own for ddt(V), in V/s, and
+// ngspice holds it to vntol (1 uV) as it holds a node voltage, so Newton stops settling in a transient.
+// Taken per nanosecond, the rate converges with its node.
+`define RATE(v) (1.0e9 * ddt(1.0e-9 * (v)))
+
 module idac6_model(vdd, vss, iref, d0, d1, d2, d3, d4, d5, range, iout, isum);
     inout vdd, vss, iref, d0, d1, d2, d3, d4, d5, range, iout, isum;
     electrical vdd, vss, iref, d0, d1, d2, d3, d4, d5, range, iout, isum;
@@ -211,20 +216,20 @@ BODY = """
 
         // node A: the table current and the pedestal leave, the cascode feeds it, MT joins it to g
         I(isum, vss) <+ scale * tab / n + pedestal;
-        I(isum, vdd) <+ ca * ddt(V(isum, vdd)) + cag * ddt(V(g, vdd)) + cax * ddt(V(x, vdd));
+        I(isum, vdd) <+ ca * `RATE(V(isum, vdd)) + cag * `RATE(V(g, vdd)) + cax * `RATE(V(x, vdd));
         I(isum, g) <+ V(isum, g) / rt;
         // M1's gate: no DC current flows in MT
-        I(g, vdd) <+ c1 * ddt(V(g, vdd)) + cga * ddt(V(isum, vdd)) + cgx * ddt(V(x, vdd));
+        I(g, vdd) <+ c1 * `RATE(V(g, vdd)) + cga * `RATE(V(isum, vdd)) + cgx * `RATE(V(x, vdd));
         // node x: M1 feeds it, the cascode passes its current on to node A
         I(vdd, x) <+ i1;
-        I(x, vdd) <+ cx * ddt(V(x, vdd)) + cxa * ddt(V(isum, vdd)) + cxg * ddt(V(g, vdd));
+        I(x, vdd) <+ cx * `RATE(V(x, vdd)) + cxa * `RATE(V(isum, vdd)) + cxg * `RATE(V(g, vdd));
         I(x, isum) <+ i3;
         // node o carries the output units' current, one pole late, on to the output
         rout = 1.0e3;
         I(o, vss) <+ V(o, vss) / rout - iu;
-        I(o, vss) <+ tout / rout * ddt(V(o, vss));
+        I(o, vss) <+ tout / rout * `RATE(V(o, vss));
         I(vdd, iout) <+ V(o, vss) / rout;
-        I(iout, vss) <+ cout * ddt(V(iout, vss));
+        I(iout, vss) <+ cout * `RATE(V(iout, vss));
     end
 endmodule
 """

@@ -220,3 +220,20 @@ def staircase(levels, step, start, periods, points=8):
     times.append(start + periods * len(levels) * step)
     values.append(values[-1])
     return np.array(times), np.array(values)
+
+
+def largest_difference(first, second, orders=range(2, HIGHEST + 1)):
+    """Order and difference (first less second, dB) of the harmonic where two spectra differ most."""
+    differences = {}
+    for order in orders:
+        try:
+            levels = first.harmonics_dbc[order], second.harmonics_dbc[order]
+        except KeyError:
+            raise MeasureError(f"harmonic {order} is missing from a spectrum") from None
+        if not all(math.isfinite(level) for level in levels):
+            raise MeasureError(f"harmonic {order} is not a finite level in both spectra")
+        differences[order] = levels[0] - levels[1]
+    if not differences:
+        raise MeasureError("no harmonics to compare")
+    order = max(differences, key=lambda key: abs(differences[key]))
+    return order, differences[order]
