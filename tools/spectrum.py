@@ -56,7 +56,7 @@ KIT_OSDI = Path("ihp-sg13g2/libs.tech/ngspice/osdi")
 JOBS = 2
 EXTRACTED_MARK = "* mirror_core, extracted by Magic"
 # the switches' large-signal figures, from the settle bench's project rows
-STEP_SHAPE_RUN = "the CI run of commit 3bd7e60 (README), five corners and both ranges, transistors"
+STEP_SHAPE_RUN = "the CI run of commit 3bd7e60 that the README gives, over five corners and both ranges"
 STEP_DIP = (4.1, 11.9)
 STEP_OVERSHOOT = (10.0, 28.5)
 WIDTH = 110
@@ -330,9 +330,13 @@ def comparison(results):
     for r, found in both.items():
         ours, theirs = found["model"]["spectrum"], found["transistors"]["spectrum"]
         order, difference = spectrum.largest_difference(theirs, ours)
+        second = theirs.harmonics_dbc[2] - ours.harmonics_dbc[2]
         text.append(f"In the {RANGE_NAME[r]} range the transistors' THD is {theirs.thd_db:.2f} dBc against the "
                     f"model's {ours.thd_db:.2f} dBc, and their harmonics differ most at H{order}, "
                     f"{abs(difference):.1f} dB {'above' if difference > 0 else 'below'} the model's.")
+        if order != 2:
+            text.append(f"H2, which a difference between rising and falling steps raises, is {abs(second):.1f} dB "
+                        f"{'above' if second > 0 else 'below'} the model's.")
     lags = [found["transistors"]["spectrum"].delay * 1e9 for found in both.values()]
     model_lags = [found["model"]["spectrum"].delay * 1e9 for found in both.values()]
     text.append(f"The transistors' fundamental lags the codes by {span(lags, 'ns')}, the model's by "
@@ -346,9 +350,9 @@ def leaves_out():
         "and nothing else. It leaves out what the switches and their drivers do with large signals. When a cell "
         "changes, its switch pair passes charge into node A and the output, and the bit drivers switch with some "
         "skew between them, so a full-scale rising step through the transistors first dips below its starting "
-        f"value, by {STEP_DIP[0]:g} % to {STEP_DIP[1]:g} % of the step, and then overshoots by "
-        f"{STEP_OVERSHOOT[0]:g} % to {STEP_OVERSHOOT[1]:g} % (rows step_dip and step_overshoot in "
-        f"{STEP_SHAPE_RUN}). The model's step shows neither. It also has no receivers or drivers, so its output "
+        f"value, by {STEP_DIP[0]:.1f} % to {STEP_DIP[1]:.1f} % of the step, and then overshoots by "
+        f"{STEP_OVERSHOOT[0]:.1f} % to {STEP_OVERSHOOT[1]:.1f} %. These are the rows step_dip and step_overshoot "
+        f"in {STEP_SHAPE_RUN}. The model's step shows neither. It also has no receivers or drivers, so its output "
         "follows the code pins without their delay. It decodes all six bits at one threshold and its pins draw no "
         "current. The transistor run above holds all of these at tt, over a few periods, and its harmonics beside "
         "the model's show what they add to the stepped sine.")
