@@ -226,6 +226,10 @@ def test_parameters_refuse_a_negative_capacitance_or_short_table():
         model.parameters(0, OPERATING, ADMITTANCES, TABLE[:-1])
     with pytest.raises(MeasureError, match="codes"):
         model.parameters(0, {code: OPERATING[code] for code in (1, 32)}, ADMITTANCES, TABLE)
+    # a transcapacitance may be negative, but it must be a number
+    assert model.parameters(0, OPERATING, ADMITTANCES, TABLE)["cag_lo_32"] == -40e-15
+    with pytest.raises(MeasureError, match="cxg at code 63 is not a finite number"):
+        model.parameters(0, OPERATING, {**ADMITTANCES, 63: dict(ADMITTANCES[63], cxg_f=float("nan"))}, TABLE)
 
 
 def test_parameters_refuse_points_that_swap_codes():

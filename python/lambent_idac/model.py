@@ -194,7 +194,9 @@ def parameters(high_range, operating, admittances, table):
     out = {}
     for code in POINTS:
         for parameter, value in point_values(operating[code], admittances[code]).items():
-            if not finite(value) or (parameter not in COUPLINGS and not value > 0):
+            if not finite(value):
+                raise MeasureError(f"{parameter} at code {code} is not a finite number: {value!r}")
+            if parameter not in COUPLINGS and not value > 0:
                 raise MeasureError(f"{parameter} at code {code} must be positive, not {value}")
             out[name(parameter, high_range, code)] = value
 
