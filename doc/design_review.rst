@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by hand calculation and with
 reviewed again by reading its netlists and rerunning its benches at the corners, at crossings of the specification's
 ranges and over a wider mismatch run (findings 9 to 13). The changes that followed were reviewed once more by a
 reviewer who had no part in them (findings 14 to 17), and the Verilog-A model and its bench by another (findings 18
-to 26). We keep each finding here with the case that fails, its severity,
+to 26). The signed-off design was reviewed by reading and rerunning it (findings 27 to 30), the plan of the work
+beyond the specification by hand (findings 31 to 36), and the changes that carried it out by another reviewer
+(findings 37 onwards). We keep each finding here with the case that fails, its severity,
 what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
@@ -192,9 +194,9 @@ is listed in signoff/pending.
        g1 and x1, M3's between x1 and node A, and MT's well junction between node A and g1. With the measured
        couplings the 200 uA range's error moved from -3.9 % to -5.1 % to about +1 %.
      - moderate
-     - Kept out of the model, which stays the mirror's equations with two named extra nodes. The remaining error is
-       within the row at every corner, and doc/datasheet.rst states what the model leaves out.
-     - locked row model_agreement in both ranges
+     - At first kept out of the model. Since finding 27 the six transcapacitances between node A, M1's gate and
+       M1's drain are read from the same held-node run and are in the model.
+     - locked row model_agreement and the rows at codes 1, 16, 48 and 63, both ranges
    * - 21
      - A model parameter with a wrong name only draws a warning from ngspice, which then runs the module's default
        silently (ca_high for ca_hi gave 336.0 MHz against 329.1 MHz).
@@ -234,3 +236,190 @@ is listed in signoff/pending.
      - The figures are printed as two_pole_f0_mhz, two_pole_q and two_pole_zero_mhz, and the documents name the
        model as built.
      - this table, README.md
+   * - 27
+     - The model was linear about code 32, so its bandwidth was the same at every code while the transistors' rose
+       1.4 times from code 1 to code 63. At code 1 it was 21 % to 39 % fast (ff_hot, 800 uA range: 291.5 MHz
+       against 209.4 MHz).
+     - serious
+     - The model bench takes its parameters at codes 1, 32 and 63 in each range from one operating run and one
+       held-node run of the whole DAC. R, the capacitances, the transcapacitances and the output path's delay follow
+       the code on a parabola. M1 with the output units, M1's drain, the cascode and its drain follow cubic Hermite
+       laws in the node voltages through the three operating points, so that a code step moves no output current
+       by itself, and the DC table stays exact at every code. On the model branch (commit 852d133, mirror_core
+       extracted) the error was -6.6 % to +6.3 % over the five corners, both ranges and codes 1, 16, 32, 48 and
+       63; code 1 at ff_hot, 800 uA range gave 210.9 MHz against 209.4 MHz (doc/failures.rst).
+     - locked row model_agreement; own rows model_agreement_code1, _code16, _code48 and _code63 at every corner
+   * - 28
+     - layout/mirror_core.tcl took its sizes by parsing tools/gen_mirror_core.py, so a size edited in the schematic
+       moved nothing in the layout until LVS failed.
+     - moderate
+     - Every layout script reads its sizes, and the placement of matched units, from the leaf's netlist in
+       build/netlist through layout/netlist.tcl, and the Makefile makes the netlist first. mirror_core's GDS was
+       unchanged by the rewrite (strmxor found no difference). On a copy with MRO four times wide, and on one with
+       the sink's fingers resized, LVS still matched.
+     - LVS of mirror_core, array and sink in their own configurations; the planted array fault moves schematic and
+       layout together
+   * - 29
+     - The spectrum record ran through the model alone, which holds none of the switches' large-signal effects.
+     - minor
+     - `make spectrum` adds a transistor transient of three settled periods at tt in both ranges and the settle
+       bench's full-scale step beside the model's, and says what the model leaves out. At commit 2ffeb6e THD was
+       -40.32 dBc and -40.30 dBc on the transistors against -40.24 dBc and -40.21 dBc through the model.
+     - doc/spectrum.rst
+   * - 30
+     - The oxide row ran at ff_cold alone, while the largest gate voltage found was at 3.6 V and 125 C.
+     - minor
+     - The oxide row runs at ff_cold and ff_hot. On the thermometer drivers (working tree of commit 4571394,
+       schematic drivers) the largest gate voltage was 2.96 V at ff_hot, on vcgen's range steering device.
+     - own row oxide at ff_cold and ff_hot
+   * - 31
+     - Power-down as first planned turns off the vlow generator that its own controls need.
+     - serious
+     - A keep-alive bias of at most 1 uA holds pass_bias and vlow with en low. Not built yet: power-down follows
+       the drawing of every leaf, and signoff/pending lists it.
+     - pd_supply and the oxide bench's power-down interval, once power-down is built
+   * - 32
+     - In the 800 uA range power-down would leave output units 2 to 4 conducting.
+     - serious
+     - rh forced low, vc at vss and node A held between 0.3 V and 3.3 V in power-down. Not built yet (signoff/pending).
+     - pd_output and pd_supply at code 63, once power-down is built
+   * - 33
+     - Drawn finger by finger, the leaves would extract about 1,840 devices and take CI past 30 minutes.
+     - serious
+     - Device budgets a leaf. The drawn array extracts 167 devices (142 units, one shorted spare, 24 cascodes and
+       switches; the ring is diffusion and poly that form no transistor), the sink 41 (six 140 um fingers a unit's
+       bottom, two-finger cascodes, one-finger bias copy). A linearity run at tt took 53.9 s with mirror_core alone
+       extracted and 100.7 s with the array too, so the bench became a staircase transient of 62 s
+       (doc/failures.rst). The drivers' schematic holds 160 devices against their budget of 140 (signoff/pending).
+     - CI time and bench times in the README
+   * - 34
+     - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.
+     - serious
+     - The binary array's figures were measured first on the same bench at the five corners (working tree of commit
+       13d62f5, schematic array): worst 50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold,
+       800 uA range (table below). glitch_carry is at most 35.56 LSB ns (0.7 of 50.80) and glitch_minor at most
+       23.05 LSB ns (1.1 of 20.96). Four attempts at the decoder are in doc/failures.rst.
+     - own rows glitch_carry and glitch_minor at every corner, both ranges
+   * - 35
+     - Matched groups sat in different leaves, and extraction without gradients cannot tell a common-centroid array
+       from a badly placed one.
+     - moderate
+     - The reference diode is one group of the array's common-centroid grid and the sink's bias copy sits in the
+       middle of the sink's row. tools/layout_rules.py finds each group on the GDS by its drain-net label and
+       prints its centroid's offset, limited to a tenth of the row pitch (0.26 um) in the array and of the column
+       pitch (0.62 um) in the sink. The planted fault array_unit_at_edge (a t1 unit moved to the ring) gives 0.847
+       um. Source lines are sized for at most 1 mV of drop, the calculation beside each line.
+     - centroid rows and unit ratio rows in signoff/array.toml and signoff/sink.toml; fault array_unit_at_edge
+   * - 36
+     - Compared only at codes 1, 32 and 63, where the interpolation is exact by construction, the model's
+       interpolation between them went unjudged.
+     - moderate
+     - Rows at codes 16 and 48 as well. On commit 852d133: -6.4 % to +2.1 % at code 16, -5.4 % to +5.2 % at code 48.
+     - own rows model_agreement_code16 and _code48
+
+   * - 37
+     - t3 = d4 and d5 pulses on at 31/32 in both directions, because the pin clamp's rising edge leads its falling
+       edge (0.68 ns and 0.88 ns at ss_cold). On 32 to 31 son_t3 reaches 2.68 V of 2.70 V for about 2 ns, so
+       down_31_32 is 26.09 LSB ns against 17.18 going up (ss_cold, 800 uA range, commit 7f1ca60, three leaves
+       extracted). Skew between the d4 and d5 pins would widen it.
+     - moderate
+     - Recorded in doc/failures.rst. glitch_carry is met with it. Receivers with equal edges and a glitch case with
+       d5 skewed against d4 are not built yet (signoff/pending, t3_hazard).
+     - own row glitch_carry at every corner
+   * - 38
+     - The drivers' schematic holds 144 MOS devices (190 fingers) against the 140 that the drawn leaf may extract,
+       before any layout.
+     - moderate
+     - Listed in signoff/pending (drawn_drivers): the count comes down, or the budget is redistributed within the
+       total, before the drivers are drawn.
+     - device count of the extracted drivers once drawn
+   * - 39
+     - The README's bench times and CI time still came from commit 5e030be with mirror_core alone extracted, and
+       called linearity a .dc sweep.
+     - moderate
+     - The README's bench table and CI time come from runs with the array and the sink drawn, and the linearity row
+       names the staircase.
+     - README, bench table and CI time
+   * - 40
+     - doc/datasheet.rst called the array binary-weighted, said only mirror_core was drawn and had no word on the
+       glitch rows.
+     - moderate
+     - The datasheet describes the segment, the glitch rows, the model that follows the code and the three drawn
+       leaves, with its table from the CI run.
+     - doc/datasheet.rst
+   * - 41
+     - The array's vss bar was sized at typical sheet resistance (Metal2 0.088 ohm/sq). At the kit's high corner
+       (0.103, Metal1 0.135) the far unit sat 1.05 mV above the near one.
+     - minor
+     - layout/array.tcl reads the highest sheet resistance of Magic's extraction styles, as sink.tcl uses: the bar is
+       4.46 um wide. DRC, LVS and every row of signoff/array.toml pass.
+     - the script's drop figures in its log; signoff/array.toml
+   * - 42
+     - No row checks that the ring holds only dummies: a mirrored pair of t1 units moved into the ring keeps every
+       centroid and passes. The planted fault is caught by its centroid shift, not by its edge placement.
+     - minor
+     - Not repaired yet (signoff/pending, ring_check). An assertion in the generator would turn the planted fault
+       into a build failure, so the check belongs in tools/layout_rules.py with a second planted fault.
+     - a neighbour check in layout_rules.py, once built
+   * - 43
+     - The glitch post script's worst-of-two was tested with spikes on the up edges only.
+     - minor
+     - tests/test_cli.py also puts unequal spikes on the up and down edges at 31/32 in both orders and the minor
+       spike on a down edge.
+     - tests/test_cli.py
+   * - 44
+     - A comment in tools/gen_drivers.py said every gate switches through one pull-up and one series pair, which the
+       two NOR paths do not.
+     - minor
+     - The comment names the NOR paths and the measured lead of their edge, 0.03 ns at tt and 0.05 ns at ss_cold.
+     - none beyond the glitch rows
+   * - 45
+     - Some figures in doc/failures.rst named no run.
+     - minor
+     - The vcloop and linearity entries name their commits and netlists.
+     - doc/failures.rst
+
+Checked and found to hold by the last reviewer: the decoder's outputs for every state of d4 and d5, the same stage
+count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,
+for d3, d4 and d5), no hazard at 15/16 and 47/48, oxide in the new stacks (2.96 V at ff_hot), the glitch window and
+final value, the staircase's levels against 89 ns to 99 ns after each edge (within 0.008 LSB at tt and ss_cold), the
+series injection of the vc loop, the centroid figures and limits, the sink's 84:16 and its drops, and both device
+counts.
+
+The binary array's glitch, in LSB ns, from `signoff sim signoff/idac.toml glitch --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the working tree of commit 13d62f5 (mirror_core extracted, the
+other leaves from their schematics), worst of both directions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 15/16 and 47/48, 200 uA
+     - 31/32, 200 uA
+     - 15/16 and 47/48, 800 uA
+     - 31/32, 800 uA
+   * - tt
+     - 12.74
+     - 28.52
+     - 13.19
+     - 28.74
+   * - ss_hot
+     - 20.56
+     - 42.12
+     - 20.95
+     - 41.90
+   * - ss_cold
+     - 20.79
+     - 50.19
+     - 20.96
+     - 50.80
+   * - ff_cold
+     - 10.21
+     - 19.21
+     - 10.69
+     - 20.16
+   * - ff_hot
+     - 17.63
+     - 33.17
+     - 18.80
+     - 35.54

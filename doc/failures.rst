@@ -299,15 +299,101 @@ against -0.5 mV to -1.6 mV at the other corners, and the loop gain never crossed
 injection between vc and vfb, the OTA's own input, where a gate makes -v(vc) / v(vfb) the loop gain at every
 frequency. The loop stays closed at DC, so the fallback settles to the running state: at ss_cold the replica offset
 is -0.55 mV and -0.84 mV and the phase margin 88.0 deg and 87.7 deg. The worst phase margin over the five corners is
-86.6 deg at ff_cold, where the inductor break gave 85.4 deg in the last CI run.
+86.6 deg at ff_cold (`signoff sim signoff/idac.toml vcloop --samples 0` on the working tree of commit e968d37, array
+and sink extracted), where the inductor break gave 85.4 deg in the CI run at commit 3bd7e60.
 
 Linearity sweep slower with the array drawn
 -------------------------------------------
 
 The .dc sweep of the linearity bench ended every code step in gmin stepping. It took 53.9 s at tt with mirror_core
-extracted and 100.7 s with the array extracted too (`signoff sim signoff/idac.toml linearity --corner tt
---samples 0 -j 2`), and CI runs it 60 times. The .dc sweep without `.option noopiter` and with 60 iterations was
+extracted (commit 5e030be, README) and 100.7 s with the array extracted too (`signoff sim signoff/idac.toml linearity
+--corner tt --samples 0 -j 2` on the working tree of commit 3b422fa, sink from its schematic), and CI runs it 60 times. The .dc sweep without `.option noopiter` and with 60 iterations was
 slower still, and still fell back to gmin stepping at every code. The bench is now a transient staircase through the
 drivers, 30 ns a code with a 2 ns step limit between edges, and each level is the mean over the last 6 ns of its
 code. On the same netlist at tt every code's level agrees with the .dc sweep's within 0.0032 LSB, and a run takes
-62 s.
+62 s (same working tree and command).
+
+Model bandwidth off at code 63 once it followed the code
+--------------------------------------------------------
+
+The first model that followed the code took R and the capacitances on parabolas in the code, and M1 and the cascode
+as laws through their operating points at codes 1, 32 and 63. It was 15.2 % fast at ff_hot, 800 uA range, code 63
+(330.3 MHz against 286.9 MHz) and 8.5 % slow at code 16 in the 200 uA range (`signoff sim signoff/idac.toml model`
+at the five corners, on the working tree before commit 2d4acba, mirror_core extracted). gm1 and g_x are slopes at a
+fixed drain voltage, while the operating points move along a path on which M1's drain moves too, so the laws'
+slopes between the codes came out 3 % to 6 % low for M1 and up to 15 % high for the cascode. Even at code 63, where
+every parameter was exact, the model left out the output units' path (a pole near 0.5 GHz to 0.7 GHz), the drain
+conductances of M1 and of the cascode, and the couplings between node A, M1's gate and M1's drain, which moved the
+bandwidth by several percent each in opposite directions. The bench now reads all of them from its held-node run,
+at no extra simulation, and the error over the five corners, both ranges and codes 1, 16, 32, 48 and 63 is -6.6 %
+to +6.3 % (commit 852d133).
+
+Model transient would not settle
+--------------------------------
+
+With capacitances that follow the code, the model's spectrum run covered 50 us of its 104 us in 9 minutes, at about
+2 ps a step. OpenVAF gives `c * ddt(V)` an unknown of its own in V/s, which ngspice holds to vntol, so Newton stops
+settling once the module is nonlinear. Writing the rate per nanosecond, `1e9 * ddt(1e-9 * V)`, lets three periods
+run in 0.2 s, and a test keeps it.
+
+Shorted spare failed LVS
+------------------------
+
+A spare unit drawn only in the layout (drain and source on vss, gate on vbn) failed the array's LVS with 34 devices
+against 33, because netgen keeps a shorted transistor whose gate is on another net. The spare is now in the
+schematic as MU_spare_r8c6, one device within the budget, and the ring's empty places are drawn as diffusion and
+poly that form no transistor.
+
+Sink bias copy with unequal fingers
+-----------------------------------
+
+The units' bottom devices and the vbs diode keep 84:16 with equal fingers only in counts of 21:4, which is 84
+fingers for the units against a budget of 60 devices for the whole sink. Widths kept at exactly 840:160 with unequal
+fingers still moved the sink current, because the kit's model gives a wider finger a lower current density. Eight
+105 um fingers a unit against two 80 um fingers for the diode gave a unit current 0.21 % to 0.34 % low in sink-only
+runs at tt, ff (-40 C and 125 C) and ss 125 C. Six 140 um fingers a unit against one 160 um finger give +0.10 % to
++0.13 % there, and +0.097 % to +0.125 % on the extracted sink (`signoff run signoff/sink.toml`, row bias_copy).
+
+Latch-up search took six minutes on the sink
+--------------------------------------------
+
+tools/layout_rules.py found the largest distance from N+ to a substrate tie by bisection on the ties grown by a
+256-point disk with KLayout's minkowski_sum, about 20 s a step on the sink's tie ring of 156 vertices, and 5 min
+47 s in all. The ties are now grown edge by edge (the polygon, a band along each edge and the disk at each vertex),
+which is the same Minkowski sum, exact on Manhattan shapes, and the whole script takes 2.8 s on the sink with the
+same figures.
+
+t3 hazard at the major carry
+----------------------------
+
+The pin clamp's rising edge leads its falling edge, so at 31/32, where d4 and d5 move in opposite directions, t3 =
+d4 and d5 is true for a moment in both directions. At ss_cold in the 800 uA range the receivers' buffers are 0.68 ns
+apart going up and 0.88 ns going down, and on 32 to 31 son_t3 reaches 2.68 V of its 1.27 V to 2.70 V swing for about
+2 ns while soff_t3 stays high, so t3 conducts into node A. down_31_32 is then 26.09 LSB ns against 17.18 LSB ns going
+up and 20.91 LSB ns at 16/15 (glitch bench at ss_cold, `--samples 0`, working tree of commit 7f1ca60, array, sink and
+mirror_core extracted, son and soff probed on a copy of the generated deck). At tt the bump is 90 mV and costs
+nothing. t1 = d4 or d5 never glitches, since its rising input always leads. glitch_carry is met with this hazard
+(35.56 LSB ns allowed), but the bench drives d4 and d5 with identical edges, so skew between the pins would widen the
+pulse. Not repaired yet: the repair (receivers with equal rise and fall delays, or a delayed rise at t3's NAND) and
+a glitch case with d5 0.5 ns early and late against d4 are listed in signoff/pending.
+
+Output capacitance not flat with the sink drawn
+-----------------------------------------------
+
+With the array and the sink drawn, the model bench stopped at tt, ss_hot and ss_cold in the 800 uA range: C_out read
+693 fF at 10 MHz and 710 fF at 30 MHz at code 1, outside the bench's 2 % flatness check (`signoff sim
+signoff/idac.toml model --samples 0` on the working tree of commit 7f1ca60). The gate node cgn of the switched sink
+cascodes, about 3 pF of gate, reaches vcs only through the 10 um transmission gate MTP and MTN, a pole near 20 MHz,
+and the cascodes' gate-drain capacitance and 31 fF of drawn coupling tie cgn to iout. With MTP and MTN at 40 um the
+same admittance run gave 654 fF and 650 fF (0.6 %), and the model bench ran through at tt and ss_cold with every
+model row met (`signoff sim signoff/idac.toml model --corner tt,ss_cold --samples 0`, working tree before commit
+of this entry).
+
+Model table slow at the slow corners
+------------------------------------
+
+The model bench's code table, a .dc sweep of the code, took over 9 minutes at ss_cold with the array and sink
+drawn, since every code ended in gmin stepping. It is now the linearity bench's staircase (59 s at tt, 218 s at
+ss_cold in the 800 uA range). In the 200 uA range at ss_cold the operating point fails gmin and source stepping,
+around the reference pin's clamp, and ngspice's transient fallback is slow, so that run still takes about 11 minutes.
+Not repaired yet: the cause at the reference pin is not found, and signoff/pending lists it.

@@ -77,16 +77,23 @@ set trunk 1.0          ;# Metal3 na and vdd lines
 set row_pitch [expr {$unit_w + $gap}]
 set unit_span [expr {$unit_l + 2 * $sd}]
 
-# Sheet resistance (ohm/sq) of a metal from the kit's ITF file
+# Sheet resistance (ohm/sq) of a metal at the kit's highest extraction corner, so that the drop
+# below holds at every corner (Magic's extraction styles give it in mohm/sq)
 proc sheet_resistance {metal} {
-    set path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
+    set path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {![regexp [format {CONDUCTOR %s\s+\{[^\}]*RPSQ=([0-9.]+)} $metal] $text -> value]} {
+    set layer [string tolower $metal]
+    set values [regexp -all -inline -line [format {^\s*resist \(all%s\)/%s\s+([0-9]+)} [string map {metal m} $layer] $layer] $text]
+    if {[llength $values] == 0} {
         error "no sheet resistance of $metal in $path"
     }
-    return $value
+    set highest 0
+    foreach {match value} $values {
+        set highest [expr {max($highest, $value)}]
+    }
+    return [expr {$highest / 1000.0}]
 }
 
 # drawing helpers

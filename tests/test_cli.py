@@ -209,6 +209,17 @@ def test_glitch_sorts_the_carry_from_the_minor_transitions(run, capsys, carry, m
     assert out["glitch_down_15_16_lsbns"] < 0.5
 
 
+@pytest.mark.parametrize("up, down", [(5.0, 2.0), (2.0, 5.0)])
+def test_glitch_takes_the_worse_direction(run, capsys, up, down):
+    # index 4 steps 31 to 32 and index 5 back down; index 2 steps 16 back to 15
+    write_rows(run / "glitch.dat", glitch_trace({4: up, 5: down, 2: down / 2}))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    assert out["carry_lsbns"] == pytest.approx(2.0 * max(up, down), rel=0.05)
+    assert out["minor_lsbns"] == pytest.approx(down, rel=0.05)
+    assert out["glitch_down_31_32_lsbns"] == pytest.approx(2.0 * down, rel=0.05)
+
+
 def test_glitch_uses_the_range_lsb(run, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HIGH_RANGE", "0")
     write_rows(run / "glitch.dat", glitch_trace({4: 4.0}, lsb=200.0 / 63))

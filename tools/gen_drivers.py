@@ -142,9 +142,10 @@ def nor2(prefix, a, b, out, w, note):
 
 
 # Decoding gate of each path: (kind, inputs). The gate's output is inverted once more by the final
-# stage, so an on path needs the gate to give the inverse of the cell's state. Inputs tied to vdd
-# leave a NAND with one switching input, so that every gate switches through one pull-up and one
-# series pair and all fourteen paths keep the same delay.
+# stage, so an on path needs the gate to give the inverse of the cell's state. An input tied to vdd
+# leaves a NAND with one switching input and its series pair. The two NOR paths (t1 on, t3 off)
+# switch through a series pull-up pair and one parallel pull-down instead; both gates are sized to
+# fall like an inverter, and the NOR's edge leads the NAND's by 0.03 ns at tt and 0.05 ns at ss_cold.
 DECODE = {
     "t1": {"on": ("nor", "high_buf4", "high_buf5"), "off": ("nand", "high_inb4", "high_inb5")},
     "t2": {"on": ("nand", "high_buf5", "vdd"), "off": ("nand", "high_inb5", "vdd")},

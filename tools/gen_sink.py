@@ -47,8 +47,9 @@ BIAS_R = ("Rs", "rppd", "ncs", "vss", "1e-6", "33e-6",
           "so MB keeps its output resistance at ff_hot")
 
 SWITCHES = [
-    ("MTP", "p", "cgn", "rlb", "vcs", "vcs", "10u", "0.5u", 1, "n-well on vcs: no body effect, so it passes vcs near 1 V"),
-    ("MTN", "n", "vcs", "rl", "cgn", "vss", "10u", "0.6u", 1, "NMOS half of the transmission gate"),
+    ("MTP", "p", "cgn", "rlb", "vcs", "vcs", "40u", "0.5u", 1,
+     "n-well on vcs: no body effect, so it passes vcs near 1 V; 40 um holds cgn to vcs well past 30 MHz against 3 pF of cascode gate"),
+    ("MTN", "n", "vcs", "rl", "cgn", "vss", "40u", "0.6u", 1, "NMOS half of the transmission gate, as wide as MTP"),
     ("MPD", "n", "cgn", "rlb", "vss", "vss", "2u", "0.6u", 1, "holds the off cascodes at vss"),
 ]
 

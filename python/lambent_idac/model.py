@@ -402,17 +402,37 @@ def check_flat(admittances):
 
 
 def table_deck(header, netlist, root, high_range):
-    return f"""* lambent-idac model bench: code-to-current table, one DC sweep of the code
-{PREAMBLE.format(header=header, netlist=netlist, root=root, high_range=high_range, code=0)}
+    """The linearity bench's staircase through every code: a .dc sweep of the code ends every step in gmin
+    stepping and took minutes at slow corners with the leaves drawn."""
+    return f"""* lambent-idac model bench: code-to-current table, a staircase through every code
+.include {header}
+.include {netlist}
+.param high_range={high_range} code=0 iref_nom=50.79u vcm_level=1.2
+.option method=gear reltol=1e-4
+.include {root}/spice/idac6.spice
+.include {root}/benches/fixture.inc
+.include {root}/benches/linearity_codes.inc
+vmref iref irefp 0
+xdut vdd vss irefp d0 d1 d2 d3 d4 d5 range iout isum idac6
 .control
 set num_threads=1
 set wr_singlescale
-dc vcode 0 63 1
+tran 0.1n {measure.LINEARITY_START_NS + (CODES + 1) * measure.LINEARITY_STEP_NS}n 0 2n
 let iout_a = i(vsense)
-wrdata table.dat iout_a
+linearize iout_a
+wrdata table_tran.dat iout_a
 .endc
 .end
 """
+
+
+def write_code_table(folder):
+    """table.dat (code, current in A) from the staircase's levels."""
+    rows = measure.read_table(os.path.join(folder, "table_tran.dat"), 2)
+    levels = measure.staircase_levels(measure.column(rows, 0), measure.column(rows, 1),
+                                      measure.LINEARITY_START_NS * 1e-9, measure.LINEARITY_STEP_NS * 1e-9, CODES)
+    with open(os.path.join(folder, "table.dat"), "w") as handle:
+        handle.writelines(f"{code} {level:.9e}\n" for code, level in enumerate(levels))
 
 
 def model_deck(root, high_range, vdd, card):
@@ -494,6 +514,7 @@ def characterise(folder, header, netlist, root, high_range, pdk_root):
             raise MeasureError(f"code {code}: {error}") from None
 
     run_deck(folder, "table", table_deck(header, netlist, root, high_range))
+    write_code_table(folder)
     table = read_code_table(os.path.join(folder, "table.dat"))
     return operating, admittances, table
 

@@ -12,7 +12,8 @@ little over the codes, and a sink of 1x or 4x the pedestal takes the pedestal ba
 ```
             vbn, vcn                     node A (test port isum)
   iref --> ibias ---------> array ------------------+---> mirror_core ---> iout ---> load
-             |   vcp        ^  (b0..b5, pedestal)    |      ^   ^             |
+             |   vcp        ^  (b0..b3, t1..t3,      |      ^   ^             |
+             |              |   pedestal, ref diode) |      |   |             |
              |              |                        |      |   | vc          |
              |           drivers <-- d0..d5          |      |   |             |
              |                                       |    range |             |
@@ -127,19 +128,21 @@ it is clocked, so the logic bench, the reset test, the OpenROAD flow and the log
 | Path | Contents |
 |---|---|
 | xschem/ | one leaf schematic a block: ibias, array, drivers, mirror_core, vcgen, sink |
-| tools/gen_drivers.py | types out xschem/drivers.sch, whose six bit drivers differ only in width |
+| tools/gen_drivers.py | types out xschem/drivers.sch: six receivers, the thermometer decoder and seven cell drivers |
 | tools/gen_mirror_core.py | types out xschem/mirror_core.sch, whose 51 unit devices follow the common-centroid array |
-| layout/mirror_core.tcl | Magic script that draws mirror_core; CI builds build/gds/mirror_core.gds from it |
-| tools/layout_rules.py | LU.b distance and wide-line spaces measured on the drawn GDS with KLayout |
+| tools/gen_array.py | types out xschem/array.sch, whose 142 unit sources (cells, pedestal, reference diode) follow the common-centroid array |
+| tools/gen_sink.py | types out xschem/sink.sch, whose unit fingers and bias diode follow the drawn row |
+| layout/mirror_core.tcl, array.tcl, sink.tcl | Magic scripts that draw the three drawn leaves from their netlists (layout/netlist.tcl reads them); CI builds build/gds/NAME.gds |
+| tools/layout_rules.py | LU.b distance, wide-line spaces and the centroid offsets of matched groups, measured on a drawn GDS with KLayout |
 | tools/crossings.toml, tools/crossings.py | the crossings and the script behind `make crossings` |
 | tools/draw_layout.py | draws doc/mirror_core_layout.png from the GDS |
 | spice/idac6.spice | hand-written top level with the wire loads of the routes between blocks |
 | tools/gen_model.py, model/idac6_model.va | the Verilog-A model and the script that types out its 128 table parameters |
-| benches/ | ngspice decks, a shared fixture (supply, reference, range pin, load) and the code decoder |
+| benches/ | ngspice decks, a shared fixture (supply, reference, range pin, load), the code decoder and benches/code_sources.py, which types out the code sources of the function, glitch and linearity benches |
 | python/lambent_idac/ | measurement code the benches' post scripts call, the ratio and model command benches, and the analysis of the long records, tested in tests/ |
 | tools/spectrum.py, tools/linearity_yield.py | the long records through the model, into doc/ |
 | tools/plots.py, tools/mt_short.py, tools/datasheet_table.py | the datasheet's figures, the copy with MT shorted and the characteristics table |
-| signoff/ | idac.toml, mirror_core.toml, the locked limits copy, and pending |
+| signoff/ | idac.toml, the drawn leaves' mirror_core.toml, array.toml and sink.toml, the locked limits copy, and pending |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, the records spectrum.rst, linearity_yield.rst and crossings.rst (generated), plots/ and the layout picture |
 
