@@ -43,7 +43,7 @@ layout: build/gds/mirror_core.gds build/gds/array.gds build/gds/sink.gds
 # Each script reads its sizes (and the placement of matched units) from the leaf's netlist, so the
 # netlist is made first. Magic exits 0 after a Tcl error in the script, so the GDS is removed first
 # and must come back.
-build/gds/%.gds: layout/%.tcl layout/netlist.tcl build/netlist/%.spice
+build/gds/%.gds: layout/%.tcl layout/netlist.tcl layout/draw.tcl build/netlist/%.spice
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1

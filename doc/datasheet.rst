@@ -19,14 +19,17 @@ Block diagram
 
                vbn, vcn                     node A (test port isum)
      iref --> ibias ---------> array ------------------+---> mirror_core ---> iout ---> load
-                |   vcp        ^  (b0..b5, pedestal)    |      ^   ^             |
+                |   vcp        ^  (b0..b3, t1..t3,      |      ^   ^             |
+                |              |   pedestal, ref diode) |      |   |             |
                 |              |                        |      |   | vc          |
                 |           drivers <-- d0..d5          |      |   |             |
                 |                                       |    range |             |
                 +--> vcgen (loop amp; replica devices sit in mirror_core) -------+
                 +--> sink (N x pedestal, range switched) <-------- iout
 
-The reference current sets a unit current Iu = 200 uA / 63 = 3.175 uA in a binary-weighted NMOS array. An
+The reference current sets a unit current Iu = 200 uA / 63 = 3.175 uA in an NMOS array of four binary cells (1, 2,
+4 and 8 units) and three thermometer cells of 16 units for the two upper bits (t1 = d4 or d5, t2 = d5, t3 = d4 and
+d5, decoded in the drivers), so that only 15 units turn off and 16 turn on at the major carry. An
 always-on pedestal of 63 units keeps the mirror's diode current between 200 uA and 400 uA, so gm1 moves by only
 about ±19 % over the codes, and a cascoded sink of 1 or 4 times the pedestal removes it again at the output. The
 range pin switches the output mirror between 1:1 and 1:4 by the gates of its output cascodes, never by a switch in

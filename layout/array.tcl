@@ -96,20 +96,7 @@ proc sheet_resistance {metal} {
     return [expr {$highest / 1000.0}]
 }
 
-# drawing helpers
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-}
+source layout/draw.tcl
 
 proc tie_bar {x1 y1 x2 y2} {
     rect hvpsd $x1 $y1 $x2 $y2

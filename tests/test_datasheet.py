@@ -77,3 +77,31 @@ def test_rst_table_lines_up():
     text = datasheet.rst_table(sorted(lines().values()))
     rules = [line for line in text.splitlines() if line.startswith("=")]
     assert len(rules) == 3 and len(set(rules)) == 1
+
+
+def model_values(skip=None):
+    entries = []
+    for corner in datasheet.CORNERS:
+        for tag in ("0", "1"):
+            for index, (name, code) in enumerate(datasheet.MODEL_ROWS):
+                if (name, corner, tag) == skip:
+                    continue
+                value = code / 10.0 * (1 if tag == "1" else -1) + (0.5 if corner == "ff_hot" else 0.0)
+                entries.append((name, corner, tag, value, "%"))
+    return entries
+
+
+def test_model_errors_by_corner_range_and_code():
+    lines = datasheet.model_errors(list(reversed(model_values())))
+    assert len(lines) == 2 * len(datasheet.CORNERS)
+    first = lines[0]
+    assert first[:2] == (datasheet.CORNERS[0], datasheet.RANGE_NAME["0"])
+    assert first[2:] == pytest.approx([-0.1, -1.6, -3.2, -4.8, -6.3])
+    hot = [line for line in lines if line[0] == "ff_hot" and line[1] == datasheet.RANGE_NAME["1"]][0]
+    assert hot[2:] == pytest.approx([0.6, 2.1, 3.7, 5.3, 6.8])
+    assert "+6.8" in datasheet.model_rst_table(lines)
+
+
+def test_model_errors_fail_on_a_missing_code():
+    with pytest.raises(MeasureError):
+        datasheet.model_errors(model_values(skip=("model_agreement_code48", "tt", "1")))

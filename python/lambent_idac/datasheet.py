@@ -109,6 +109,31 @@ def summary(rows, values):
     return lines
 
 
+MODEL_ROWS = (("model_agreement_code1", 1), ("model_agreement_code16", 16), ("model_agreement", 32),
+              ("model_agreement_code48", 48), ("model_agreement_code63", 63))
+
+
+def model_errors(values):
+    """Lines (corner, range, error at codes 1, 16, 32, 48, 63 in %) of the model against the transistors."""
+    lines = []
+    for corner in CORNERS:
+        for tag in ("0", "1"):
+            errors = []
+            for name, _ in MODEL_ROWS:
+                found = [entry[3] for entry in values if entry[0] == name and entry[1] == corner and entry[2] == tag]
+                if len(found) != 1:
+                    raise MeasureError(f"row {name} has {len(found)} values at {corner}, range {tag}")
+                errors.append(found[0])
+            lines.append((corner, RANGE_NAME[tag], *errors))
+    return lines
+
+
+def model_rst_table(lines):
+    head = ("Corner", "Range") + tuple(f"Code {code} (%)" for _, code in MODEL_ROWS)
+    return simple_table(head, [(corner, part, *(f"{error:+.1f}" for error in errors))
+                               for corner, part, *errors in lines])
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -117,6 +142,11 @@ def rst_table(lines):
     head = ("Row", "Range", "Limit", "Min", "Typ", "Max", "Unit", "Corners", "Source")
     body = [(name, part, limit, number(low), number(typical), number(high), unit, str(count), where)
             for name, part, limit, low, typical, high, unit, count, where in lines]
+    return simple_table(head, body)
+
+
+def simple_table(head, body):
+    """An RST simple table of the head and body cells, columns as wide as their widest cell."""
     widths = [max(len(cell) for cell in column) for column in zip(head, *body)]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(head, widths)).rstrip(), rule]
