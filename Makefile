@@ -50,9 +50,9 @@ build/gds/%.gds: layout/%.tcl layout/netlist.tcl layout/draw.tcl build/netlist/%
 	@test -s $@ || { cat build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
 
-layout-png: doc/mirror_core_layout.png
+layout-png: doc/mirror_core_layout.png doc/array_layout.png doc/sink_layout.png
 
-doc/mirror_core_layout.png: build/gds/mirror_core.gds tools/draw_layout.py
+doc/%_layout.png: build/gds/%.gds tools/draw_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/draw_layout.py $< $@
 
 # the Verilog-A model, compiled for ngspice by OpenVAF

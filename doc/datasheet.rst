@@ -60,7 +60,7 @@ this current, so its accuracy and temperature drift pass straight to the full sc
 
 The code and range pins take full-swing CMOS levels of the vdd domain. Their receivers clamp the input, so no gate
 oxide sees more than 3.3 V at a 3.6 V supply. The benches drive them through 50 ohm with 0.5 ns edges. A full-scale
-step settles within 1 LSB in 13 ns to 14 ns at the slowest corner, ss_hot (settling rows below). A change of
+step settles within 1 LSB in about 9 ns at the slowest corner (settling rows below). A change of
 range moves the bias rails, and the output takes about 0.4 us to come within 1 LSB of the new range at code 63
 (range_recovery), so change the range between bursts, not within one.
 
@@ -78,24 +78,31 @@ ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). Passives sit at their worst ca
 on the fast ones. Where a row runs at several codes or over 30 mismatch samples, typical is the tt figure nearest the
 limit. supply_current has no range in the table, since its row is judged in the 800 uA range alone.
 
-Every figure of the transistors comes from the whole DAC with mirror_core's extracted netlist and the other five
-blocks from their schematics, with estimated wire loads on the routes between blocks. model_agreement compares the
-Verilog-A model with that netlist.
+Every figure of the transistors comes from the whole DAC with the extracted netlists of mirror_core, the array and
+the sink, and ibias, vcgen and the drivers from their schematics, with estimated wire loads on the routes between
+blocks. The model rows compare the Verilog-A model with that netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
-.ci/run ran it on a fresh clone of commit 3bd7e60 with an empty HOME, 19 min 37 s on 8 cores, which ended in
-SIGNOFF PASS. The table is typed out from that run's values.csv by tools/datasheet_table.py.
+.ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME on 8 cores, which ended in SIGNOFF PASS. The
+tables are typed out from that run's values.csv by tools/datasheet_table.py.
 
 .. include:: datasheet_table.rst
 
 Rows marked stretch in signoff/idac.toml (zero_code, inl_stretch, full_scale_sigma, range_recovery, ratio_r,
 step_dip, step_overshoot, replica_offset) are reported and gate nothing.
 
+glitch_carry and glitch_minor are the area between the output current and its final value over the 40 ns after a
+code edge at 31/32 and at 15/16 and 47/48, worst of both directions. Their limits are 0.7 and 1.1 of the binary
+array's worst figures before the thermometer segment went in (50.80 LSB ns and 20.96 LSB ns, both at ss_cold), so
+the segment halves the glitch at the major carry: 26.4 LSB ns at worst, against 50.8. At ss_cold t3 = d4 and d5
+pulses on for about 2 ns at 32/31, since the pins' rising edges lead their falling edges, and this costs about
+5 LSB ns there (doc/failures.rst). Drive d4 and d5 with matched edges.
+
 Main curves
 -----------
 
 tools/plots.py (`make plots`) draws the figures from the same run's folders, and doc/plots/captions.rst names the runs
-behind each of them. All are at tt, on the extracted core.
+behind each of them. All are at tt, with the three drawn leaves extracted.
 
 .. figure:: plots/ac_response.png
 
@@ -105,8 +112,8 @@ behind each of them. All are at tt, on the extracted core.
 .. figure:: plots/ac_mt_short.png
 
    The same response at code 32 beside a copy of the DAC whose MT is a 1 ohm short (`make mt-short`, which edits
-   only a copy under build/). The compensation takes the bandwidth from 189 MHz to 314 MHz in the 200 uA range and
-   from 179 MHz to 322 MHz in the 800 uA range.
+   only a copy under build/). The compensation takes the bandwidth from 182 MHz to 303 MHz in the 200 uA range and
+   from 190 MHz to 316 MHz in the 800 uA range (tt, code 32, the three drawn leaves extracted).
 
 .. figure:: plots/function.png
 
@@ -131,132 +138,41 @@ The Verilog-A model
 
 model/idac6_model.va (typed out by tools/gen_model.py, compiled by `make model` with OpenVAF) has the ports of
 idac6 and stands in for the transistors in long records. Each range holds its code-to-current table, 64 entries
-from a DC sweep of the transistors, and the response of the compensated mirror built from its own nodes: node A with
-C_A, M1's gate with C1, the triode device as R between them, and M1 as gm1 about its code-32 operating point. For
-the mirror alone this gives
+from a staircase of the transistors through every code, and the response of the compensated mirror built from its
+own nodes: node A with C_A, M1's gate with C1, the triode device as R between them, M1's drain and the diode-side
+cascode's source with C_x, and the output with C_out and the delay of the output units' path. For the mirror alone
+this gives
 
 .. math::
 
    \frac{i_{out}}{i_A} = N \frac{1 + s R C_1}{s^2 R C_1 C_A / g_{m1} + s (C_1 + C_A) / g_{m1} + 1},
    \qquad \omega_0^2 = \frac{g_{m1}}{R C_1 C_A}, \qquad \frac{\omega_0}{Q} = \frac{C_1 + C_A}{R C_1 C_A},
 
-with a zero at 1 / (R C1). Two more nodes were needed to meet the model_agreement row: the source node of the
-diode-side cascode (C_x against g_x), which adds a pole near 1 GHz inside the loop, and the output's own capacitance
-C_out, which the load shares. Without them the model was 27.7 % fast, and with C_out alone 17.6 % slow, at tt in the
-800 uA range (doc/failures.rst).
+with a zero at 1 / (R C1). The parameters follow the code. The model bench (`signoff sim signoff/idac.toml model
+--corner CORNER`) takes them from the whole DAC at the corner being judged, at codes 1, 32 and 63 in each range:
+the operating points of M1, its drain and the cascode from one operating run, and every capacitance and the six
+transcapacitances between node A, M1's gate and M1's drain from their admittances at 10 MHz with the neighbouring
+nodes held (each checked flat within 2 % at 30 MHz). R, the capacitances and the output delay follow the code on a
+parabola through the three points. M1, its drain and the cascode follow cubic Hermite laws in their node voltages
+through the three operating points, so that a code step moves no output current by itself and the DC output stays
+the table's entry at every code. The bench writes the parameters to model_params.json in its run folder, runs the
+model's and the transistors' AC at codes 1, 16, 32, 48 and 63, and prints each pair of bandwidths and their
+difference. Nothing is taken from the response that it compares.
 
-The model bench (`signoff sim signoff/idac.toml model --corner CORNER`) takes every parameter from the whole DAC
-at the corner being judged: gm1 and the drain current of M1 and the conductance of MT from the operating point at
-code 32, and each node's capacitance from its admittance at 10 MHz with the neighbouring nodes held at their DC
-voltages. It writes them to model_params.json in its run folder, runs the model's and the transistors' AC at code
-32, and prints both bandwidths and their difference. Nothing is taken from the response that it compares.
+The model against the transistors, bandwidth error in percent, from the same run as the table above:
 
-The model bench's figures at code 32, from the CI run, and under the planted fault mt_four_times_long (MT drawn
-four times too long, so R and r grow four times), whose second entry mt_four_times_long_model the run caught by the
-model_peaking row at every corner:
+.. include:: datasheet_model.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Range
-     - Transistors (MHz)
-     - Model (MHz)
-     - Error (%)
-     - Q
-     - Q under the fault
-     - Model peaking under the fault (dB)
-   * - tt
-     - 200 uA
-     - 314.2
-     - 301.8
-     - -3.9
-     - 0.59
-     - 1.32
-     - 8.9
-   * - tt
-     - 800 uA
-     - 321.8
-     - 333.8
-     - +3.7
-     - 0.66
-     - 1.48
-     - 10.8
-   * - ss_hot
-     - 200 uA
-     - 268.3
-     - 264.4
-     - -1.5
-     - 0.58
-     - 1.31
-     - 9.0
-   * - ss_hot
-     - 800 uA
-     - 272.4
-     - 288.3
-     - +5.8
-     - 0.64
-     - 1.45
-     - 10.7
-   * - ss_cold
-     - 200 uA
-     - 340.6
-     - 324.9
-     - -4.6
-     - 0.60
-     - 1.29
-     - 8.4
-   * - ss_cold
-     - 800 uA
-     - 352.5
-     - 361.1
-     - +2.4
-     - 0.67
-     - 1.44
-     - 10.2
-   * - ff_cold
-     - 200 uA
-     - 343.0
-     - 326.0
-     - -4.9
-     - 0.59
-     - 1.32
-     - 8.8
-   * - ff_cold
-     - 800 uA
-     - 352.6
-     - 369.1
-     - +4.7
-     - 0.66
-     - 1.49
-     - 10.8
-   * - ff_hot
-     - 200 uA
-     - 263.0
-     - 261.5
-     - -0.6
-     - 0.57
-     - 1.33
-     - 9.3
-   * - ff_hot
-     - 800 uA
-     - 265.0
-     - 291.5
-     - +10.0
-     - 0.64
-     - 1.49
-     - 11.1
-
-Q is that of the plan's two-pole mirror from the measured gm1, R, C1 and C_A. Without the fault the model peaks at
-most 0.008 dB. Under the fault the transistors peak 7.3 dB to 9.5 dB at code 32 and the model follows them within
-11 % on bandwidth. The model leaves out the couplings between its nodes (design review, finding 20), which is most of
-what remains of its error.
+The planted fault mt_four_times_long_model (MT drawn four times too long, so R and r grow four times) was caught
+by the model_peaking row at every corner in that run. The model stays 5 % to 7 % slow in the 200 uA range, for a
+cause not found.
 
 Long records
 ------------
 
 Records too long for CI use the model. doc/spectrum.rst gives the harmonics of the stepped-sine output over 64
-periods in each range (`make spectrum`), and doc/linearity_yield.rst the INL and DNL of 10,000 DACs drawn around the
+periods in each range through the model and over three settled periods at tt through the transistors (`make
+spectrum`), with what the model leaves out, and doc/linearity_yield.rst the INL and DNL of 10,000 DACs drawn around the
 model's table with the spread of each bit's current from the transistors' mismatch samples
 (`make linearity-yield`).
 
@@ -267,23 +183,35 @@ Layout
 
    mirror_core, drawn by layout/mirror_core.tcl in Magic: 83.66 um by 105.74 um, 8846 um².
 
-Only mirror_core is drawn: M1, the four output units, MRD and dummies in a common-centroid array of 10 um / 0.5 um
-fingers, the cascodes beside them, and MT, MRO, MSP and MSU in a strip along the top, MT and MRO in n-wells of their
-own. `signoff run signoff/mirror_core.toml` gave it zero DRC errors and an LVS match in the same CI run, with its
-current ratio at worst 4.0036 (800 uA range, limit 3.92 to 4.08) and 1.0009 (200 uA range, limit 0.98 to
-1.02) on the extracted netlist at ss_hot.
+.. figure:: array_layout.png
+
+   The array, drawn by layout/array.tcl: 142 unit sources of 2 um / 10 um in one common-centroid grid of 11 by 13
+   with a ring of dummy diffusion and poly, the cascodes and switch pairs in two rows above, 14249 um².
+
+.. figure:: sink_layout.png
+
+   The sink, drawn by layout/sink.tcl: six 140 um fingers a unit's bottom device in one mirror-symmetric row around
+   the bias diode, cascodes and bias devices beside them, 36245 um².
+
+Each layout script reads its sizes and the placement of matched units from the leaf's netlist, so a size changed in
+a schematic moves the layout with it. In the same CI run each drawn leaf's own configuration (signoff/NAME.toml,
+corners tt, ss_hot and ff_cold) gave zero DRC errors, an LVS match and its own row on the extracted netlist:
+mirror_core's current ratio, each 16-unit cell of the array against the reference diode, and the sink's units 2 to 4
+against unit 1. tools/layout_rules.py measured LU.b, the wide-line spaces and the centroid offset of every matched
+group on each drawn GDS (at most 0.023 um in the array and 0 um in the sink).
 
 What is not covered
 -------------------
 
-- Only mirror_core is drawn and extracted. ibias, array, drivers, vcgen and sink are simulated from their
-  schematics with estimated wire loads, so their figures will move once they are drawn.
+- ibias, vcgen and the drivers are simulated from their schematics with estimated wire loads, so their figures will
+  move once they are drawn.
 - Noise is not characterised, since no row of the specification asks for it.
 - The supply, temperature and passive crossings that no locked corner reaches are run by `make crossings` on the
-  short benches only (doc/crossings.rst), without mismatch.
+  short benches only (doc/crossings.rst), without mismatch, and were last run before the segment and the drawn array
+  and sink.
 - Mismatch is sampled with 30 fixed seeds at the corners that the rows name. The model bench and the planted faults
   run without mismatch.
-- The model is linear about code 32 in each range. Its gm1 does not follow the code, so its bandwidth at codes 1 and
-  63 is not that of the transistors, and it carries neither the dip and overshoot of a full-scale step nor the bias
-  rails' recovery after a range change. Its DC output follows the current into iref, its response does not.
-- There is no on-chip reference and no thermometer-decoded upper segment.
+- The model carries neither the dip and overshoot of a full-scale step nor the bias rails' recovery after a range
+  change. Its DC output follows the current into iref, its response does not.
+- At ss_cold in the 200 uA range the operating points converge only through ngspice's transient fallback.
+- There is no power-down and no on-chip reference.

@@ -208,3 +208,11 @@ def test_mt_short_points_the_copy_at_the_netlist():
     assert edited.splitlines()[0].startswith("# comparison copy")
     with pytest.raises(MeasureError, match="found 0"):
         mt_short.point_at_netlist(edited, "build/extracted/short.spice")
+
+
+def test_extracted_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench ac\n* sink, extracted by Magic\n* ibias\n* array, extracted by Magic\n")
+    assert plots_data.extracted_cells(str(tmp_path)) == ["array", "sink"]
+    cells.write_text("* The cells of bench ac\n* ibias\n")
+    assert plots_data.extracted_cells(str(tmp_path)) == []

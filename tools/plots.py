@@ -36,10 +36,6 @@ MT_SHORT_NETLIST = "mirror_core_mt_short.spice"
 CAPTIONS = "captions.rst"
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100
 COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b", "#17becf")
-NETLISTS = {
-    "extracted": "mirror_core's extracted netlist with the other blocks from their schematics",
-    "schematic": "every block from its schematic",
-}
 
 
 def range_title(high_range):
@@ -61,9 +57,16 @@ def netlist_of(folders, bench):
     if len(sources) != 1:
         raise MeasureError(f"the {bench} runs simulated different netlists: {sorted(sources, key=str)}")
     kind, path = sources.pop()
-    if kind == "included":
-        return f"mirror_core from {shown(path)} with the other blocks from their schematics"
-    return NETLISTS[kind]
+    drawn = {tuple(plots_data.extracted_cells(folder)) for folder in folders}
+    if len(drawn) != 1:
+        raise MeasureError(f"the {bench} runs simulated different extracted cells: {sorted(drawn)}")
+    drawn = list(drawn.pop())
+    parts = [f"mirror_core from {shown(path)}"] if kind == "included" else []
+    if drawn:
+        parts.append(f"the extracted netlist{'s' if len(drawn) > 1 else ''} of {', '.join(drawn)}")
+    if not parts:
+        return "every block from its schematic"
+    return " and ".join(parts) + " with the other blocks from their schematics"
 
 
 def bench_folder(folders):

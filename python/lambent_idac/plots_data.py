@@ -114,6 +114,15 @@ def netlist_source(folder):
     raise MeasureError(f"{path} holds no mirror_core")
 
 
+EXTRACTED_CELL = re.compile(r"^\* (\w+), extracted by Magic$")
+
+
+def extracted_cells(folder):
+    """Names of the cells that a run simulated from their extracted netlists, from its cells.spice."""
+    with open(data_file(folder, "cells.spice")) as handle:
+        return sorted(match[1] for match in map(EXTRACTED_CELL.match, handle.read().splitlines()) if match)
+
+
 def run_header(folder):
     """Corner, supply and temperature of a deck run, from the first line of its run.sp."""
     path = data_file(folder, "run.sp")

@@ -23,87 +23,98 @@ little over the codes, and a sink of 1x or 4x the pedestal takes the pedestal ba
 
 ## Results
 
-mirror_core (the output mirror, MT and the replica devices) is drawn in Magic as a common-centroid array and every row
-of the whole DAC simulates its extracted netlist. The other blocks are simulated from their schematics with estimated
-wire loads on the routes between blocks. The Verilog-A model (model/idac6_model.va) takes its parameters from the
-whole DAC at each corner and is compared with it. The table gives, for each row of the specification and the
+mirror_core (the output mirror, MT and the replica devices), the array (the seven switched cells, the pedestal and
+the reference diode of the input mirror) and the sink (its four units and their bias copy) are drawn in Magic as
+common-centroid arrays, and every row of the whole DAC simulates their extracted netlists. ibias, vcgen and the
+drivers are simulated from their schematics with estimated wire loads on the routes between blocks. The two upper
+bits drive three thermometer cells of 16 units (t1 = d4 or d5, t2 = d5, t3 = d4 and d5), decoded in the drivers.
+The Verilog-A model (model/idac6_model.va) takes its parameters at codes 1, 32 and 63 in each range from the whole
+DAC at each corner and follows the code between them. The table gives, for each row of the specification and the
 project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
 and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
-signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 3bd7e60 with an empty HOME, which ended in SIGNOFF
+signoff/idac.toml` as .ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME, which ended in SIGNOFF
 PASS. doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Corners, samples | Source |
 |---|---|---|---|---|---|
-| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | ff_hot, 200 uA | five corners | transistors |
-| full_scale | within ±3 % | 1.61 % | ff_hot, 200 uA, sample 24 | five corners, 30 samples | transistors |
-| full_scale_sigma (own, stretch) | at most 0.7 % | 0.44 % | ff_cold, 200 uA | five corners, 30 samples | transistors |
-| zero_code (stretch) | reported | -0.16 uA to 0.99 uA | | five corners | transistors |
-| dnl | at most 0.5 LSB | 0.142 LSB | 800 uA, sample 29 | tt, 30 samples | transistors |
-| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.127 LSB | 200 uA, sample 29 | tt, 30 samples | transistors |
-| bandwidth_high | at least 100 MHz | 209.4 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 | transistors |
-| bandwidth_low | at least 40 MHz | 197.8 MHz | ff_hot, code 1 | five corners, codes 1, 32, 63 | transistors |
-| peaking | at most 2 dB | 0.60 dB | ff_hot, code 63, 800 uA | five corners, codes 1, 32, 63 | transistors |
-| settling_high | at most 25 ns | 13.1 ns | ss_hot | five corners | transistors |
-| settling_low | at most 60 ns | 13.9 ns | ss_hot | five corners | transistors |
-| compliance | at most 1 % | 0.49 % | ff_hot, 200 uA | five corners | transistors |
+| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | 200 uA | five corners | transistors |
+| full_scale | within ±3 % | 1.23 % | 200 uA | five corners, 30 samples | transistors |
+| full_scale_sigma (own, stretch) | at most 0.7 % | 0.37 % | 200 uA | five corners, 30 samples | transistors |
+| zero_code (stretch) | reported | -1.27 uA to 0.42 uA | 800 uA | five corners | transistors |
+| dnl | at most 0.5 LSB | 0.083 LSB | | tt, 30 samples | transistors |
+| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.104 LSB | 200 uA | tt, 30 samples | transistors |
+| bandwidth_high | at least 100 MHz | 213.1 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
+| bandwidth_low | at least 40 MHz | 191.1 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
+| peaking | at most 2 dB | 0.75 dB | 800 uA | five corners, codes 1, 32, 63 | transistors |
+| settling_high, settling_low | at most 25 ns, 60 ns | 9.10 ns, 9.14 ns | | five corners | transistors |
+| compliance | at most 1 % | 0.48 % | 200 uA | five corners | transistors |
 | supply_current | at most 4.5 mA | 2.30 mA | tt, 800 uA, code 63 | tt | transistors |
-| vc_loop_stability | at least 60 deg | 85.4 deg | ff_cold, 800 uA | five corners | transistors |
-| startup | at most 10 us | 2.78 us | ss_hot, 800 uA | five corners | transistors |
-| model_agreement | within ±15 % | +10.0 % (from -4.9 % to +10.0 %) | ff_hot, 800 uA | five corners | model against transistors |
-| model_peaking (own) | at most 2 dB | 0.008 dB | ff_hot, 800 uA | five corners | model |
-| model_table (own) | within ±0.3 uA | -0.001 uA | | five corners | model against transistors |
-| oxide (own) | at most 3.3 V | 2.82 V | ff_cold, 800 uA, vcgen's MSB gate to drain | ff_cold | transistors |
-| steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | ss_hot, 200 uA | five corners | transistors |
-| range_recovery (own, stretch) | reported | 375 ns to 436 ns | tt | tt | transistors |
-| ratio_r (own, stretch) | reported | 1.63 to 3.69 | ff_hot code 1 to ss_cold code 63 | five corners, codes 1, 26, 63 | transistors |
-| step_dip (own, stretch) | reported | 4.1 % to 11.9 % | largest at ff_cold, 200 uA | five corners | transistors |
-| step_overshoot (own, stretch) | reported | 10.0 % to 28.5 % | largest at ss_cold, 800 uA | five corners | transistors |
-| replica_offset (own, stretch) | reported | -1.61 mV to -0.50 mV | | five corners | transistors |
+| vc_loop_stability | at least 60 deg | 86.6 deg | 800 uA | five corners | transistors |
+| startup | at most 10 us | 2.77 us | 800 uA | five corners | transistors |
+| model_agreement | within ±15 % | -5.8 % to +2.8 % | code 32 | five corners | model against transistors |
+| model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.6 % to +4.4 % | | five corners | model against transistors |
+| model_peaking (own) | at most 2 dB | 0.17 dB | 800 uA | five corners | model |
+| model_table (own) | within ±0.3 uA | -0.034 uA | 800 uA | five corners | model against transistors |
+| glitch_carry (own) | at most 35.56 LSB ns | 26.44 LSB ns | 800 uA | five corners | transistors |
+| glitch_minor (own) | at most 23.05 LSB ns | 21.32 LSB ns | 800 uA | five corners | transistors |
+| oxide (own) | at most 3.3 V | 2.96 V | 800 uA | ff_cold, ff_hot | transistors |
+| steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | 200 uA | five corners | transistors |
+| range_recovery (own, stretch) | reported | 370 ns to 432 ns | | tt | transistors |
+| ratio_r (own, stretch) | reported | 1.63 to 3.69 | codes 1 to 63 | five corners, codes 1, 26, 63 | transistors |
+| step_dip, step_overshoot (own, stretch) | reported | 9.6 %, 21.1 % | | five corners | transistors |
+| replica_offset (own, stretch) | reported | -1.65 mV to -0.55 mV | | five corners | transistors |
 
-"Transistors" is the whole DAC with mirror_core's extracted netlist and the other five blocks from their schematics
-(signoff's status column calls this "on the schematic", since not every block is extracted). "Model against
-transistors" compares the Verilog-A model, with the parameters that the model bench took from that netlist at the
-same corner, with the same netlist at code 32.
+"Transistors" is the whole DAC with the extracted netlists of mirror_core, the array and the sink, and ibias, vcgen
+and the drivers from their schematics (signoff's status column calls this "on the schematic", since not every block
+is extracted). "Model against transistors" compares the Verilog-A model, with the parameters that the model bench
+took from that netlist at the same corner, with the same netlist. The glitch rows' limits are 0.7 and 1.1 of the
+binary array's worst figures (50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold), which
+the glitch bench measured on the schematic before the segment went in (doc/design_review.rst, finding 34).
 
-The three planted circuit faults were caught in that run: mro_four_times_wide (MRO four times too wide) by the
-peaking row at 5.20 dB, mt_four_times_long (MT four times too long) by the peaking row at 10.72 dB, both at ff_cold,
-code 63, 800 uA range, and the same MT fault by the model's own row model_peaking at 11.14 dB at ff_hot, 800 uA range,
-where the model peaks 8.4 dB to 11.1 dB against 0.008 dB at most without the fault. Rows marked stretch are printed
-and gate nothing. signoff/pending is empty: every row of the specification is built and met.
+The three planted circuit faults (mro_four_times_wide and mt_four_times_long on the peaking row,
+mt_four_times_long_model on the model's model_peaking row) were caught in that run. Rows marked stretch are printed
+and gate nothing. signoff/pending lists what is not built yet: power-down, the drawing of ibias, vcgen and the
+drivers, the on-chip reference, and three open findings (the t3 hazard at 31/32, a check of the array's dummy ring,
+and the slow operating point at ss_cold in the 200 uA range).
 
 The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
-the model over 64 periods (doc/spectrum.rst), and `make linearity-yield` the DNL and INL of 10,000 DACs drawn around
-the model's table from the bits' spread over the transistors' mismatch samples, all 10,000 within every limit in
-both ranges (doc/linearity_yield.rst).
+the model over 64 periods and through the transistors over three settled periods at tt, with the full-scale step of
+both (doc/spectrum.rst, commit 2ffeb6e, before the segment and the drawn array and sink). `make linearity-yield`
+gives the DNL and INL of 10,000 DACs drawn around the model's table from the bits' spread over the transistors'
+mismatch samples, all 10,000 within every limit in both ranges (doc/linearity_yield.rst, commit 852d133, with the
+same caveat).
 
-mirror_core alone is signed off by `signoff run signoff/mirror_core.toml` (kind analog): no DRC error in the kit's
-deck, an LVS match (61 devices in the schematic, 25 once netgen combines parallel units), its current ratio on the
-extracted netlist at tt, ss_hot and ff_cold, and two of the kit's rules measured by tools/layout_rules.py on the drawn
-GDS. In the same CI run it ended in SIGNOFF PASS: zero DRC errors, LVS matched, current ratio 4.0036 with rh at vdd
-(limit 3.92 to 4.08) and 1.0009 with rh at vdd - 1.45 V (limit 0.98 to 1.02), worst at ss_hot on the extracted
-netlist, 1.24 um from the farthest N+ area to a substrate tie (LU.b, at most 20 um), no space beside a wide line below
-the rule, 8846 um² of area, and its planted layout fault (MT's well tied to vdd) caught by LVS.
+Each drawn leaf is signed off by its own configuration of kind analog (tt, ss_hot, ff_cold): zero DRC errors in the
+kit's deck, an LVS match, its own row on the extracted netlist, and LU.b, wide-line spaces and the centroid offsets
+of its matched groups measured on the drawn GDS by tools/layout_rules.py. In the same CI run all three ended in
+SIGNOFF PASS:
+
+| Leaf | Area | Extracted devices (budget) | Own row, worst (limit) | Centroid offset (limit) | Planted layout fault |
+|---|---|---|---|---|---|
+| mirror_core | 8846 um² | 196 (200) | ratio 4.0036 (3.92 to 4.08), 1.0009 (0.98 to 1.02) | not measured | MT's well on vdd, caught by LVS |
+| array | 14249 um² | 167 (170) | t1, t2, t3 against the reference diode within 0.02 % (±0.5 %) | 0.023 um (0.26 um) | a t1 unit moved into the ring, caught by the centroid row |
+| sink | 36245 um² | 41 (60) | units 2 to 4 against unit 1, 0.000 % (±0.5 %) | 0 um (0.62 um) | none |
+
+The three drawn leaves take 59,340 um² in all.
 
 ![mirror_core layout](doc/mirror_core_layout.png)
+![array layout](doc/array_layout.png)
+![sink layout](doc/sink_layout.png)
 
-The supply, temperature and passive crossings that no locked corner reaches are run outside CI by `make crossings`,
-which writes doc/crossings.rst. On the working tree of commit 3bd7e60 (`make crossings`, about 5 minutes on 8 cores,
-mirror_core extracted, the other blocks from their schematics) every row run there was met at all six crossings: the
-lowest bandwidth 197.6 MHz (ff, 2.7 V, 125 C, code 1, 200 uA range) and 204.2 MHz in the 800 uA range, peaking at
-most 0.55 dB, settling at most 12.8 ns, compliance at most 0.34 %, phase margin at least 85.6 deg, start-up at most
-2.75 us and gate voltages at most 2.84 V. Rows judged over
-mismatch samples (full_scale, dnl, inl) are not run there.
+The supply, temperature and passive crossings that no locked corner reaches are run outside CI by `make crossings`
+(doc/crossings.rst). It was not rerun on this circuit: doc/crossings.rst still holds the run on the working tree of
+commit 3bd7e60, before the segment and the drawn array and sink.
 
 ## Using it
 
 Two commands do all the set-up, from a fresh clone with the IHP kit in $PDK_ROOT (default /opt/pdk):
 
-    make sim     # the main job: netlists every schematic, draws mirror_core and runs the function bench at tt
+    make sim     # the main job: netlists every schematic, draws the three drawn leaves and runs the function bench at tt
     make test    # the tests of the measurement and layout-rule code; .ci/run calls this
 
-`make sim BENCH=ac CORNER=ss_hot` runs another bench or corner, `make check` runs the whole sign-off of both
-configurations, `make crossings` runs the short benches at the crossings and `make layout-png` draws the layout
-picture. `make model` compiles the Verilog-A model with OpenVAF, and `make sim BENCH=model` characterises it from the
+`make sim BENCH=ac CORNER=ss_hot` runs another bench or corner, `make check` runs the whole sign-off of every
+configuration, `make crossings` runs the short benches at the crossings and `make layout-png` draws the layout
+pictures. `make model` compiles the Verilog-A model with OpenVAF, and `make sim BENCH=model` characterises it from the
 transistors and compares it with them. The long records run outside CI: `make spectrum` (doc/spectrum.rst) and
 `make linearity-yield` (doc/linearity_yield.rst) use the model, `make mt-short` simulates a copy with MT shorted,
 and `make plots SPEC=folder` draws the datasheet's figures from the spec folder of a whole `signoff run`. The project
@@ -148,32 +159,30 @@ it is clocked, so the logic bench, the reset test, the OpenROAD flow and the log
 
 ## Bench run times
 
-Wall time of `signoff sim signoff/idac.toml BENCH --corner tt --samples 0 -j 8` on 8 cores at commit 5e030be, with
-mirror_core extracted, both ranges where the row has them:
+Wall time of `signoff sim signoff/idac.toml BENCH --corner tt --samples 0`, both ranges where the row has them. The
+first column is from commit 5e030be with mirror_core alone extracted (`-j 8`). The second is from the working tree
+of commit 3b422fa with the array drawn too and the sink from its schematic (`-j 2`), timed before the sink was drawn.
 
-| Bench | Runs | Time (s) |
-|---|---|---|
-| function | 2 | 28.4 |
-| fullscale | 2 | 3.9 |
-| linearity | 1 | 53.9 |
-| ac | 6 | 6.6 |
-| ratio | 6 | 5.0 |
-| settle | 2 | 15.6 |
-| compliance | 2 | 20.1 |
-| supply | 1 | 6.6 |
-| vcloop | 2 | 5.8 |
-| startup | 2 | 14.6 |
-| rangestep | 2 | 13.7 |
-| oxide (ff_cold) | 2 | 17.2 |
-| model | 2 | 64 |
+| Bench | Runs | mirror_core drawn (s) | mirror_core and array drawn (s) |
+|---|---|---|---|
+| function | 2 | 28.4 | |
+| fullscale | 2 | 3.9 | 7.3 |
+| linearity, .dc sweep | 1 | 53.9 | 100.7 |
+| linearity, staircase | 1 | | 61.7 |
+| ac | 6 | 6.6 | |
+| settle | 2 | 15.6 | |
+| compliance | 2 | 20.1 | |
+| model | 2 | 64 | |
 
-The model bench's time is that of `signoff sim signoff/idac.toml model --corner tt -j 2` on the working tree of
-commit 0ea5eda, where its code sweep takes most of it.
+With the array drawn a linearity run ending every code in gmin stepping doubled, so the linearity bench became a
+staircase through every code (doc/failures.rst). With the sink drawn too, on the working tree of commit 7f1ca60
+(`-j 2`, other work on the machine), the glitch bench took 63 s at tt and 95 s at ss_cold a run, and the model bench
+about 100 s to 130 s a run at tt and the fast corners. At ss_cold in the 200 uA range every operating point fails
+gmin and source stepping since the array's units became separate instances (the hand-drawn array with m= converged)
+and ngspice's transient fallback settles it, which signoff notes; the model bench's staircase there takes about
+11 minutes.
 
-Each time includes the extraction of mirror_core that signoff runs first. A linearity run is one `.dc` sweep over the
-64 codes, so its 60 mismatch runs dominate CI, and the model bench's 10 runs and the fault that reruns them come next.
-The whole of .ci/run took 1177 s (19 min 37 s) on 8 cores in a fresh clone of commit 3bd7e60 with an empty HOME, of
-which `signoff run signoff/idac.toml` took 1149 s (its spec check 767 s, its faults 382 s) and `signoff run
-signoff/mirror_core.toml` 10 s. Both ended in SIGNOFF PASS. The last run of .ci/run, on a fresh clone of commit
-d6c35bd (the datasheet, its plots and these notes, and shared readers of the model's parameters), took 1155 s
-(19 min 15 s), ended in SIGNOFF PASS for both configurations and wrote the same values.csv as the run at 3bd7e60.
+The whole of .ci/run on a fresh clone of commit baa0b60 with an empty HOME, on 8 cores, ended in SIGNOFF PASS for
+all four configurations, but took longer than the 30 minutes that the drawn leaves were budgeted for: its spec check
+of signoff/idac.toml alone took 2444 s (40.7 minutes). signoff/pending lists the CI time with the slow operating
+point as its cause.
