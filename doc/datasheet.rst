@@ -83,7 +83,9 @@ the sink, and ibias, vcgen and the drivers from their schematics, with estimated
 blocks. The model rows compare the Verilog-A model with that netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
-.ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME on 8 cores, which ended in SIGNOFF PASS. The
+.ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME on 8 cores, whose spec check met every row.
+The run ended in SIGNOFF FAIL on the planted fault mro_four_times_wide alone, which found no operating point at
+ss_cold and is listed in signoff/pending. The
 tables are typed out from that run's values.csv by tools/datasheet_table.py.
 
 .. include:: datasheet_table.rst
@@ -164,7 +166,7 @@ The model against the transistors, bandwidth error in percent, from the same run
 .. include:: datasheet_model.rst
 
 The planted fault mt_four_times_long_model (MT drawn four times too long, so R and r grow four times) was caught
-by the model_peaking row at every corner in that run. The model stays 5 % to 7 % slow in the 200 uA range, for a
+by the model_peaking row in that run. The model stays 5 % to 7 % slow in the 200 uA range, for a
 cause not found.
 
 Long records

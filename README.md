@@ -32,8 +32,9 @@ The Verilog-A model (model/idac6_model.va) takes its parameters at codes 1, 32 a
 DAC at each corner and follows the code between them. The table gives, for each row of the specification and the
 project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
 and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
-signoff/idac.toml` as .ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME, which ended in SIGNOFF
-PASS. doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
+signoff/idac.toml` as .ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME. Its spec check met
+every row (25 of 25 items), and the run ended in SIGNOFF FAIL on one planted fault alone (below).
+doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Corners, samples | Source |
 |---|---|---|---|---|---|
@@ -71,11 +72,14 @@ took from that netlist at the same corner, with the same netlist. The glitch row
 binary array's worst figures (50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold), which
 the glitch bench measured on the schematic before the segment went in (doc/design_review.rst, finding 34).
 
-The three planted circuit faults (mro_four_times_wide and mt_four_times_long on the peaking row,
-mt_four_times_long_model on the model's model_peaking row) were caught in that run. Rows marked stretch are printed
-and gate nothing. signoff/pending lists what is not built yet: power-down, the drawing of ibias, vcgen and the
-drivers, the on-chip reference, and three open findings (the t3 hazard at 31/32, a check of the array's dummy ring,
-and the slow operating point at ss_cold in the 200 uA range).
+Of the three planted circuit faults, mt_four_times_long (peaking row) and mt_four_times_long_model (the model's
+model_peaking row) were caught in that run. mro_four_times_wide was not: its faulty copy found no operating point at
+ss_cold, code 63, 800 uA range, so its peaking row erred there instead of failing, and signoff counts no crash as a
+catch. signoff/pending lists it (idac:faults:mro_four_times_wide), so a run whose only failure it is ends in SIGNOFF
+OPEN. Rows marked stretch are printed and gate nothing. signoff/pending also lists what is not built yet:
+power-down, the drawing of ibias, vcgen and the drivers, the on-chip reference, the CI time, the crossings rerun, and
+three open findings (the t3 hazard at 31/32, a check of the array's dummy ring, and the slow operating point at
+ss_cold in the 200 uA range).
 
 The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
 the model over 64 periods and through the transistors over three settled periods at tt, with the full-scale step of
@@ -182,7 +186,8 @@ gmin and source stepping since the array's units became separate instances (the 
 and ngspice's transient fallback settles it, which signoff notes; the model bench's staircase there takes about
 11 minutes.
 
-The whole of .ci/run on a fresh clone of commit baa0b60 with an empty HOME, on 8 cores, ended in SIGNOFF PASS for
-all four configurations, but took longer than the 30 minutes that the drawn leaves were budgeted for: its spec check
-of signoff/idac.toml alone took 2444 s (40.7 minutes). signoff/pending lists the CI time with the slow operating
-point as its cause.
+The whole of .ci/run on a fresh clone of commit baa0b60 with an empty HOME, on 8 cores, took 3853 s (64 minutes),
+far over the 30 minutes that the drawn leaves were budgeted for. `signoff run signoff/idac.toml` took 3778 s (its
+spec check 2444 s, its faults 1333 s) and ended in SIGNOFF FAIL on the fault above; the array, mirror_core and sink
+configurations took 13 s, 14 s and 25 s and ended in SIGNOFF PASS. signoff/pending lists the CI time, with the slow
+operating points as its cause.
