@@ -8,16 +8,8 @@
 #   MT: source and well on na in the middle, g1 on both sides
 #   MRO, MSP, MSU: one finger each, W is small
 source layout/netlist.tcl
-set devices [read_netlist mirror_core]
-
-# W, L (um) and fingers of one device
-proc size_of {name} {
-    set device [device_of $::devices $name mirror_core]
-    if {[dict get $device m] != 1} {
-        error "$name has m=[dict get $device m]; the script draws m=1 only"
-    }
-    return [list [dict get $device w] [dict get $device l] [dict get $device ng]]
-}
+set leaf mirror_core
+set devices [read_netlist $leaf]
 lassign [size_of M3] cas_w cas_l cas_nf
 foreach name {M4A M4B M4C M4D} {
     if {[size_of $name] ne [list $cas_w $cas_l $cas_nf]} {

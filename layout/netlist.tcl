@@ -70,3 +70,13 @@ proc device_of {devices name cell} {
     }
     return [dict get $devices $name]
 }
+
+# W, L (um) and fingers of one device of the leaf that the script draws ($leaf, $devices); the
+# scripts draw m=1 only
+proc size_of {name} {
+    set device [device_of $::devices $name $::leaf]
+    if {[dict get $device m] != 1} {
+        error "$name has m=[dict get $device m]; the script draws m=1 only"
+    }
+    return [list [dict get $device w] [dict get $device l] [dict get $device ng]]
+}

@@ -6,16 +6,8 @@
 #   MC1..MC4: finger pairs drawn alike, iout in the middle
 #   Mbsc, Mcs, MTP, MTN, MPD, Rs: the bias block at the left, one finger each
 source layout/netlist.tcl
-set devices [read_netlist sink]
-
-# W, L (um) and fingers of one device
-proc size_of {name} {
-    set device [device_of $::devices $name sink]
-    if {[dict get $device m] != 1} {
-        error "$name has m=[dict get $device m]; the script draws m=1 only"
-    }
-    return [list [dict get $device w] [dict get $device l] [dict get $device ng]]
-}
+set leaf sink
+set devices [read_netlist $leaf]
 lassign [size_of MC1] cas_w cas_l cas_nf
 foreach name {MC2 MC3 MC4} {
     if {[size_of $name] ne [list $cas_w $cas_l $cas_nf]} {
