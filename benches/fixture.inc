@@ -1,13 +1,15 @@
 * lambent-idac testbench fixture: supply, reference, range pin and load
 
-* Some mismatch samples at ss_cold leave NaN in the first Newton iteration from zero, and every
-* later gmin or source step then starts from it; going straight to gmin stepping avoids that and
-* adds nothing to the circuit (doc/failures.rst, operating point without the shunt option).
+* The benches' operating points start with gmin stepping and skip ngspice's first Newton run from
+* zero. That first run is the one option kept (doc/failures.rst, operating point at -40 C, and
+* signoff/pending, newton_from_zero_cold). Its first linear solve from zero sees only the source's
+* 50 Mohm on the reference pin, since no MOS conducts at zero bias, so it can put the pin at up to
+* 50.79 uA x 50 Mohm, 2500 V, and the kit's PSP 103 Verilog-A has no $limit to cut that step short.
+* At -40 C, tt and ss, gmin stepping, source stepping and the transient operating point then start
+* from that vector and fail, even after a single Newton iteration (itl1=1). With iref held by a
+* voltage source, or with gmin stepping from zero as here, every point converges. No device, shunt or
+* nodeset is added, and itl2 is gone, since no bench sweeps with .dc any more.
 .option noopiter
-* Newton from the previous point of the linearity sweep seldom converges, however many iterations
-* it gets, so each code step ends in gmin stepping; 20 iterations before it took the sweep from
-* 101 s (100 iterations) to 51 s at tt, with the same currents to 0.2 pA.
-.option itl2=20
 
 * supply, with its own reference supply so that idd is the DAC's alone
 * The startup bench sets supply_from to 0, so the supplies and the reference ramp up.

@@ -31,12 +31,13 @@ C {lab_pin.sym} 20 300 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=vcn}
 T {triode; L sets the unit Vds near Vdsat + 0.25 V} 80 290 0 0 0.2 0.2 {}
 T {(runs in triode by design)} 80 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=Mst l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 530 0 1 {name=l20 sig_type=std_logic lab=vcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=Mnv l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l19 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 20 530 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 500 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=vbn}
-T {start-up, off once vcn is above vbn} 80 490 0 0 0.2 0.2 {}
+T {unit from vbn, 1 Iu for the vcn stack; no cascode, so vcn follows vbn alone and has one state} 80 490 0 0 0.2 0.2 {}
+T {(a vcn-cascoded feed made a loop whose zero-current state stalled the operating point at -40 C)} 80 515 0 0 0.2 0.2 {}
 T {unit mirror legs from vbn} 680 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -500 0 0 {name=Mnpc l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l23 sig_type=std_logic lab=vbp}
@@ -105,18 +106,18 @@ C {lab_pin.sym} 1420 530 0 1 {name=l64 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 1420 500 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 500 0 0 {name=l66 sig_type=std_logic lab=vcq}
 T {cascode, 12 Iu into the vcs replica, which charges its 45 pF at start-up} 1480 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 700 0 0 {name=Mpa3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 700 0 0 {name=Mpv l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 730 0 1 {name=l68 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 1420 730 0 1 {name=l68 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 1420 700 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 700 0 0 {name=l70 sig_type=std_logic lab=vbp}
-T {1 x master} 1480 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=Mpc3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 870 0 1 {name=l71 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 1380 700 0 0 {name=l70 sig_type=std_logic lab=pv}
+T {diode of the vcn feed, same W/L as the master; uncascoded: a few % of 1 Iu moves vcn by mV only} 1480 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=Mpv2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 930 0 1 {name=l72 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1420 900 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1380 900 0 0 {name=l74 sig_type=std_logic lab=vcq}
-T {cascode, 1 Iu into the vcn stack} 1480 890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 900 0 0 {name=l74 sig_type=std_logic lab=pv}
+T {1 x Mpv, 1 Iu into the vcn stack} 1480 890 0 0 0.2 0.2 {}
 T {vcq and vcp} 2080 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -500 0 0 {name=Mq l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -530 0 1 {name=l75 sig_type=std_logic lab=vdd}
