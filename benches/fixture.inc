@@ -1,14 +1,12 @@
 * lambent-idac testbench fixture: supply, reference, range pin and load
 
-* The benches' operating points start with gmin stepping and skip ngspice's first Newton run from
-* zero. That first run is the one option kept (doc/failures.rst, operating point at -40 C, and
-* signoff/pending, newton_from_zero_cold). Its first linear solve from zero sees only the source's
-* 50 Mohm on the reference pin, since no MOS conducts at zero bias, so it can put the pin at up to
-* 50.79 uA x 50 Mohm, 2500 V, and the kit's PSP 103 Verilog-A has no $limit to cut that step short.
-* At -40 C, tt and ss, gmin stepping, source stepping and the transient operating point then start
-* from that vector and fail, even after a single Newton iteration (itl1=1). With iref held by a
-* voltage source, or with gmin stepping from zero as here, every point converges. No device, shunt or
-* nodeset is added, and itl2 is gone, since no bench sweeps with .dc any more.
+* Operating points start with gmin stepping and skip ngspice's first Newton run from zero. After
+* that run, even a single iteration of it (itl1=1), gmin stepping, source stepping and the transient
+* operating point all fail at tt and ss at -40 C. The same run converges by gmin stepping with pivtol
+* lowered from 1e-13 to 1e-20 or with the KLU solver, so the trouble is the sparse solver's pivoting of
+* the matrix at zero bias, where the kit's devices conduct almost nothing when cold, and not the
+* circuit (doc/failures.rst, operating point at -40 C; signoff/pending, newton_from_zero_cold). We keep
+* noopiter because it changes no factorization. itl2 is gone, since no bench sweeps with .dc any more.
 .option noopiter
 
 * supply, with its own reference supply so that idd is the DAC's alone

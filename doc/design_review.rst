@@ -6,8 +6,9 @@ reviewed again by reading its netlists and rerunning its benches at the corners,
 ranges and over a wider mismatch run (findings 9 to 13). The changes that followed were reviewed once more by a
 reviewer who had no part in them (findings 14 to 17), and the Verilog-A model and its bench by another (findings 18
 to 26). The signed-off design was reviewed by reading and rerunning it (findings 27 to 30), the plan of the work
-beyond the specification by hand (findings 31 to 36), and the changes that carried it out by another reviewer
-(findings 37 onwards). We keep each finding here with the case that fails, its severity,
+beyond the specification by hand (findings 31 to 36), the changes that carried it out by another reviewer (findings
+37 to 45), the drawn array and sink by rerunning them (findings 46 to 53), and the repair of the operating point by
+another reviewer (findings 54 onwards). We keep each finding here with the case that fails, its severity,
 what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
@@ -378,6 +379,67 @@ is listed in signoff/pending.
      - minor
      - The vcloop and linearity entries name their commits and netlists.
      - doc/failures.rst
+   * - 46
+     - The whole DAC's operating point is ill-conditioned at -40 C. At 3.3 V and -40 C the fullscale deck found no
+       operating point at tt or ss (both ranges, 8 min 42 s, main at be76a5f), and at 2.7 V and -40 C every point
+       needed ngspice's transient fallback, which made the ss_cold runs 10 to 20 times slower, the CI take 64
+       minutes and the fault mro_four_times_wide err at ss_cold.
+     - serious
+     - The vcn bias in ibias was a loop (vcn gated the master feed's cascode Mnpc, and a copy of the master fed vcn)
+       with a zero-current state that only Mst could leave, and Mst was off at -40 C. The vcn stack is now fed from
+       vbn by its own uncascoded unit (Mnv, Mpv and Mpv2) and Mst is gone, so vcn has one state. The bisection and its
+       figures are in doc/failures.rst (Operating point at -40 C). The fixture keeps `.option noopiter`, because with
+       ngspice's defaults the first Newton run from zero leaves no later method able to converge at tt and ss at
+       -40 C, while a lower pivtol or the KLU solver converges, so that part is the sparse solver's pivoting at zero
+       bias (signoff/pending, newton_from_zero_cold).
+     - own row full_scale_cold_nominal (0.156 % worst, 20 s for four runs, commit 8e27855); signoff's fallback notes
+       in the CI log; the CI time in the README
+   * - 47
+     - The glitch that the segment leaves is the overlap of the cells: at ss_cold each major transition gives a dip of
+       2 to 4 LSB and then a spike of 7 to 16 LSB, because the incoming cell conducts before the outgoing one stops.
+     - moderate
+     - Not built yet. Equal rise and fall delays from the pins to the switch gates, the t3 hazard repaired and the
+       crossing held by drive levels follow in the drivers (signoff/pending, t3_hazard).
+     - glitch rows with a skew case, once built
+   * - 48
+     - The MIM decoupling (about 80,000 um2) is larger than the three drawn leaves together, and the macro's area has
+       never been measured.
+     - moderate
+     - Not built yet. The decaps go over the devices that need no fine matching, each MIM within 5625 um2, and the
+       assembled macro is measured (signoff/pending, macro_area).
+     - the macro's area in the README, once assembled
+   * - 49
+     - No row or record judged the nominal 3.3 V away from 27 C, where finding 46 was found.
+     - moderate
+     - tools/crossings.toml adds tt and ss at 3.3 V, at -40 C and at 125 C.
+     - `make crossings` (doc/crossings.rst names its run)
+   * - 50
+     - A common-gate device between the summing node and node A would not remove the glitch, since gate-drain
+       feedthrough is only about 0.25 LSB ns net and the rest is cell current.
+     - serious
+     - No such device is built. The step aligns the cells' edges (finding 47).
+     - glitch rows with the skew case, once built
+   * - 51
+     - With a device between the summing node and node A, the ac bench at isum would miss the summing node's pole.
+     - serious
+     - Holds as a condition. No such device exists, and if one is added, isum moves to the summing node.
+     - ac bench and model rows, if the device is built
+   * - 52
+     - A fallback row at the five corners would never see finding 46's case at 3.3 V and -40 C, and the fixture's
+       noopiter could hide a repair that still stalls with default options.
+     - serious
+     - The row full_scale_cold_nominal runs the fullscale bench at tt and ss_cold with vdd = 3.3 and temp = -40 in
+       CI. The fixture drops itl2. It keeps noopiter, since the part of the failure left after the repair goes away
+       with pivtol lowered to 1e-20 or with KLU, and fails the same way with a resistor or a nodeset at the
+       reference pin, so it lies in the solver's pivoting at zero bias and not in the circuit.
+       tests/cases/newton_from_zero_cold.toml keeps that case with ngspice's defaults.
+     - that row in CI and signoff's fallback notes in the CI log; signoff/pending, newton_from_zero_cold
+   * - 53
+     - A supply ramp with en low would leave vlow near vdd for about 30 us, with 3.6 V across low-domain gates.
+     - serious
+     - Not built yet. The keep-alive's start-up path turns on the vlow generator or a pull-down of at least 50 uA
+       (signoff/pending, power_down).
+     - oxide bench with supply ramps and en low, once power-down is built
 
 Checked and found to hold by the last reviewer: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,

@@ -396,4 +396,94 @@ The model bench's code table, a .dc sweep of the code, took over 9 minutes at ss
 drawn, since every code ended in gmin stepping. It is now the linearity bench's staircase (59 s at tt, 218 s at
 ss_cold in the 800 uA range). In the 200 uA range at ss_cold the operating point fails gmin and source stepping,
 around the reference pin's clamp, and ngspice's transient fallback is slow, so that run still takes about 11 minutes.
-Not repaired yet: the cause at the reference pin is not found, and signoff/pending lists it.
+The cause was the vcn bias loop in ibias (Operating point at -40 C, below). Since its repair the model bench takes
+2 min 9 s at ss_cold for both ranges.
+
+Operating point at -40 C
+------------------------
+
+At 3.3 V and -40 C the whole DAC found no operating point at tt or ss, and at 2.7 V and -40 C every point needed
+ngspice's transient fallback (finding 46). We reproduced it on main at commit be76a5f with the array, the sink and
+mirror_core extracted (`signoff sim signoff/idac.toml fullscale --corner tt --samples 0 --at vdd=3.3 --at
+temp=-40`). Both ranges failed gmin stepping, source stepping and the transient operating point ("trouble with
+dclamp-instance dref0"), and the two runs took 8 min 42 s. The bisection below used one `op` at code 0 in the 200 uA
+range at tt, 3.3 V and -40 C, a copy of that deck with each change made to its netlist in build/ (nothing in the
+product changed until the last step). "noopiter" means the fixture's option, which starts with gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Change
+     - Options
+     - Result
+   * - every leaf from its schematic
+     - noopiter
+     - fails the same way after 186 s, so extraction is not the cause
+   * - the fixture's clamp diode made inert (is = 1e-30)
+     - noopiter
+     - fails after 214 s
+   * - ibias start-up device Mst taken out
+     - noopiter
+     - fails after 210 s
+   * - ibias master feed Mnp with its drain straight on vbp, so that its cascode Mnpc (gate at vcn) leaves the loop
+     - noopiter
+     - converges by gmin stepping in 2.9 s (schematic) and 3.6 s (extracted leaves); vcn 1.592 V, within 4 mV of the
+       transient fallback's 1.588 V. The zero code moves from -0.30 uA to -2.27 uA, because the master copy that
+       feeds the sink's bias has lost its cascode.
+   * - vcn stack fed from vbn by its own uncascoded unit (Mnv, the diode Mpv and its copy Mpv2), Mnpc kept on the
+       master, Mst, Mpa3 and Mpc3 removed
+     - noopiter
+     - converges by gmin stepping in 3 s to 5 s at tt and ss, 2.7 V and 3.3 V, both ranges, codes 0 and 63 (16 of 16,
+       extracted leaves); zero code -0.30 uA as before
+   * - the same circuit
+     - ngspice defaults
+     - at tt and ss at -40 C (2.7 V, 3.3 V, 3.6 V, both ranges, codes 0 and 63) 23 of 24 points needed the transient
+       fallback or found no point at all; every point at 125 C and at ff converged by gmin stepping after the first
+       Newton run failed (72 points in all)
+   * - the same, with a single Newton iteration (itl1 = 1)
+     - defaults
+     - still fails, so one iteration from zero is enough
+   * - the same, with iref held by a voltage source at 1.1791 V
+     - defaults
+     - converges by gmin stepping in 11 s
+   * - the same, with 100 kohm or 1 Mohm from iref to vss (so that the first step cannot lift the pin above 5 V or
+       51 V), or a nodeset of 1.18 V on iref
+     - defaults
+     - fails, so a large first step at the reference pin is not the cause
+   * - the same, with every rppd and rhigh resistor replaced by an ideal resistor of its value
+     - defaults
+     - converges only by the transient fallback (22 s)
+   * - the same without the sink, or without mirror_core (its nodes held by sources)
+     - defaults
+     - converges by gmin stepping in 10 s and 4 s
+   * - the same, with pivtol lowered from 1e-13 to 1e-20, with pivrel raised to 0.1, or with the KLU solver
+     - defaults
+     - converges by gmin stepping in 4 s, 11 s and 4 s (4 s at ss with pivtol too)
+   * - the old circuit (the vcn loop) with pivtol at 1e-20, with and without noopiter, or with KLU
+     - as named
+     - fails every time, so the loop was a fault of the circuit under every solver setting
+
+Cause: the vcn bias was a loop. The master copy Mnp fed the PMOS master vbp through the cascode Mnpc, whose gate is
+vcn, and vcn's own stack was fed by Mpa3 and Mpc3, a copy of vbp. The loop has a state with no current in it, which
+only Mst could leave, and Mst turns on only while vcn is a threshold below vbn. At -40 C the currents near that state
+are far below gmin, so the solution is defined by leakage alone and gmin stepping lands in it. The repair feeds the
+vcn stack straight from vbn through an uncascoded unit, so vcn follows vbn and has one state, and the cascoded master
+feed keeps the accuracy of the copies for vbs, vcs and vcq. Mst is gone. The fullscale bench at tt and ss_cold at
+3.3 V and -40 C (the new row full_scale_cold_nominal) then took 20 s for its four runs, at 0.156 % worst
+(`signoff sim signoff/idac.toml fullscale --corner tt,ss_cold --samples 0 --at vdd=3.3 --at temp=-40` on commit
+8e27855, array, sink and mirror_core extracted). At ss_cold the model bench took 2 min 9 s for both ranges against
+about 11 minutes, with no fallback note, and the copy with the planted fault mro_four_times_wide found its operating
+point there and failed the peaking row at 5.19 dB, so the fault no longer errs (`signoff sim ... model` and `ac
+--corner ss_cold --samples 0`, same commit).
+
+What is left is numerical and not the circuit's. With ngspice's default options the first Newton run from zero
+fails, as it does for a single diode-connected sg13_hv_nmos at -40 C, and after it the whole DAC's gmin stepping,
+source stepping and transient operating point all fail at tt and ss at -40 C. The same sequence converges with the
+sparse solver's pivot threshold pivtol lowered from 1e-13 to 1e-20, with pivrel raised, or with KLU, so the trouble
+lies in how the solver pivots the matrix at zero bias, where the kit's devices conduct almost nothing when cold.
+No device that the circuit could carry changes that, short of loading every node. The fixture keeps `.option
+noopiter`, which starts at gmin stepping and changes no factorization, with its reason beside it, and drops `itl2`
+(no bench sweeps with .dc any more). signoff/pending keeps the row newton_from_zero_cold, and
+tests/cases/newton_from_zero_cold.toml runs the first fullscale point with the defaults, where it is expected to
+find no operating point. A user who simulates the DAC at -40 C needs the same option, and the datasheet says so.
