@@ -411,7 +411,9 @@ is listed in signoff/pending.
    * - 49
      - No row or record judged the nominal 3.3 V away from 27 C, where finding 46 was found.
      - moderate
-     - tools/crossings.toml adds tt and ss at 3.3 V, at -40 C and at 125 C.
+     - tools/crossings.toml adds tt and ss at 3.3 V, at -40 C and at 125 C. All ten crossings met every row with no
+       transient fallback in any run log (`make crossings` at commit 8e27855, array, sink and mirror_core extracted).
+       The new ones are the worst on no row (196.1 MHz, 0.77 dB, 10.7 ns, 0.32 %).
      - `make crossings` (doc/crossings.rst names its run)
    * - 50
      - A common-gate device between the summing node and node A would not remove the glitch, since gate-drain
