@@ -208,12 +208,14 @@ What is not covered
 - ibias, vcgen and the drivers are simulated from their schematics with estimated wire loads, so their figures will
   move once they are drawn.
 - Noise is not characterised, since no row of the specification asks for it.
-- The supply, temperature and passive crossings that no locked corner reaches are run by `make crossings` on the
-  short benches only (doc/crossings.rst), without mismatch, and were last run before the segment and the drawn array
-  and sink.
+- The supply, temperature and passive crossings that no locked corner reaches, among them tt and ss at 3.3 V and
+  -40 C or 125 C, are run by `make crossings` on the short benches only (doc/crossings.rst), without mismatch. Their
+  last run, at commit 8e27855 with the array, the sink and mirror_core extracted, met every row.
 - Mismatch is sampled with 30 fixed seeds at the corners that the rows name. The model bench and the planted faults
   run without mismatch.
 - The model carries neither the dip and overshoot of a full-scale step nor the bias rails' recovery after a range
   change. Its DC output follows the current into iref, its response does not.
-- At ss_cold in the 200 uA range the operating points converge only through ngspice's transient fallback.
+- With ngspice's default options a bench finds no operating point at tt and ss at -40 C, because the first Newton
+  run from zero leaves the sparse solver's pivoting unable to recover. Start such a bench with `.option noopiter`,
+  as benches/fixture.inc does, or lower pivtol to 1e-20 (signoff/pending, newton_from_zero_cold).
 - There is no power-down and no on-chip reference.

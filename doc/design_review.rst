@@ -442,13 +442,68 @@ is listed in signoff/pending.
      - Not built yet. The keep-alive's start-up path turns on the vlow generator or a pull-down of at least 50 uA
        (signoff/pending, power_down).
      - oxide bench with supply ramps and en low, once power-down is built
+   * - 54
+     - With ngspice's default options the operating point at 3.3 V and -40 C still fails after the repair: at tt,
+       code 0, both ranges, gmin stepping, source stepping and the transient operating point all fail, 5.5 to 5.8
+       minutes a run (reviewer's copy of the fullscale bench without noopiter, commit 8e27855). The new row passes
+       only because the fixture keeps noopiter.
+     - serious
+     - Kept open in signoff/pending (newton_from_zero_cold). The same point converges by gmin stepping with pivtol
+       lowered to 1e-20, with pivrel raised to 0.1 or with KLU, and still fails with a bleed or nodeset at the pin or
+       with vbn or vcn held by a source, so the cause is the sparse solver's pivoting of the zero-bias matrix and not
+       a state of the circuit (doc/failures.rst, Operating point at -40 C). The fixture keeps noopiter, which
+       changes no factorization, and the datasheet tells users to do the same at -40 C.
+     - tests/cases/newton_from_zero_cold.toml (no operating point with the defaults, 4 min 54 s, commit 0fd5e19);
+       full_scale_cold_nominal in CI
+   * - 55
+     - The fixture's first comment on noopiter cited a record and a pending row that did not exist yet, and blamed a
+       2500 V first step at the reference pin. A 20 Mohm bleed at the pin, which holds it near 0.7 V, changes
+       nothing, and the clamp diode starts near its critical voltage anyway.
+     - moderate
+     - The comment now says what was measured (the pivot threshold), and the record and pending row exist (commit
+       0fd5e19). The settling runs: iref held by a source converges; 100 kohm, 1 Mohm or 20 Mohm at the pin, a
+       nodeset on it, vbn held and vcn held do not.
+     - doc/failures.rst, Operating point at -40 C
+   * - 56
+     - vcgen's vcn-biased cascodes MC2 and MC3 run in triode at 2.7 V: at ss, -40 C, MC2 has 38 mV of Vds and MN3
+       leaves saturation, carrying 1.4 % less than its 6.355 uA; MC3 is in triode at 2.7 V at every temperature at
+       ss and ff. nro and s3 set those levels, not vcn, so this predates the repair. About 0.2 % on r (hand).
+     - minor
+     - Not repaired yet (signoff/pending, vcgen_cascode_headroom). Dropping MC3, since the steering pair already
+       shields MN3, and biasing MC2 from a lower rail go with the drawing of vcgen.
+     - a vcloop print of MN3's current against MN1's at ss_cold, once built
+   * - 57
+     - Start-up overshoots a long way and no row watches it: at ss_cold the output peaks 1343 uA and 2226 uA above
+       its settled code-32 current in the 200 uA and 800 uA ranges, and dips 1114 uA and 1418 uA below it during
+       the ramp. Before the repair the peaks were 2018 uA and 1714 uA and the dips the same (startup bench at
+       ss_cold, commits 0fd5e19 and be76a5f).
+     - minor
+     - Stretch rows startup_peak and startup_dip print both at every corner. The specification limits only the time
+       to settle (2.51 us at ss_cold against 10 us).
+     - startup bench; tests/test_cli.py
+   * - 58
+     - After the repair the pending rows ci_time, model_table_ss_cold and mro_four_times_wide, the failure records
+       and the README's times were stale.
+     - minor
+     - model_table_ss_cold and the fault's row left signoff/pending, the record is written, and ci_time stays until
+       a CI run measures it.
+     - the CI run named in the README
 
-Checked and found to hold by the last reviewer: the decoder's outputs for every state of d4 and d5, the same stage
+Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,
 for d3, d4 and d5), no hazard at 15/16 and 47/48, oxide in the new stacks (2.96 V at ff_hot), the glitch window and
 final value, the staircase's levels against 89 ns to 99 ns after each edge (within 0.008 LSB at tt and ss_cold), the
 series injection of the vc loop, the centroid figures and limits, the sink's 84:16 and its drops, and both device
 counts.
+
+Checked and found to hold by the reviewer of the operating-point repair (findings 54 to 58), on the schematic at
+commit 8e27855 with `--samples 0`: no bias loop with a zero-current state is left in ibias, vcgen, the drivers, the
+sink or the reference diode, whose one remaining loop (vcn through Minc, the pin and vbn back to Mnv) is negative;
+every operating point at ss and ff, 2.7 V and 3.6 V, -40 C to 125 C converged by gmin stepping; the uncascoded vcn
+feed carries 0.36 % to 1.47 % more than the cascoded unit and moves vcn by 7 mV at most; the saturation margins of
+the new devices are 505 mV or more, of Minc 86 mV at ff, 125 C and 440 mV at ss_cold, and of the array's cascodes
+453 mV; start-up at ss_cold settles in 2.47 us and 2.51 us; full scale at ss_cold is 0.079 % and 0.038 % at 2.7 V;
+dropping itl2 is safe, and the new row has the right corners and would have caught the old loop.
 
 The binary array's glitch, in LSB ns, from `signoff sim signoff/idac.toml glitch --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the working tree of commit 13d62f5 (mirror_core extracted, the

@@ -451,6 +451,10 @@ product changed until the last step). "noopiter" means the fixture's option, whi
        51 V), or a nodeset of 1.18 V on iref
      - defaults
      - fails, so a large first step at the reference pin is not the cause
+   * - the same, with vbn held by a source at 1.1791 V, with vcn held at 1.5928 V, or with the clamp diode's area
+       made 1e-12
+     - defaults
+     - fails, needs the transient fallback (vcn held, 23 s) and fails
    * - the same, with every rppd and rhigh resistor replaced by an ideal resistor of its value
      - defaults
      - converges only by the transient fallback (22 s)

@@ -52,6 +52,26 @@ def test_settle_takes_the_slower_edge(run, capsys, tau_rise, tau_fall):
     assert out["settle_rise_ns"] == pytest.approx(tau_rise * math.log(63) * 1e9, rel=0.02)
 
 
+def test_startup_peak_and_dip_against_the_settled_current(run, capsys):
+    rows = []
+    for k in range(12001):
+        t = k * 1e-9
+        value = 406.4
+        if t < 1e-6:
+            value = 0.0
+        elif t < 1.6e-6:
+            value = 2600.0
+        elif t < 3e-6:
+            value = -280.0
+        rows.append((t, value))
+    write_rows(run / "startup.dat", rows)
+    assert cli.main(["startup"]) == 0
+    out = figures(capsys)
+    assert out["peak_ua"] == pytest.approx(2600.0 - 406.4)
+    assert out["dip_ua"] == pytest.approx(406.4 + 280.0)
+    assert out["settle_us"] == pytest.approx(2.0, abs=0.01)
+
+
 @pytest.mark.parametrize("slopes", [(1.0, 6.0, 2.0), (6.0, 1.0, 2.0), (2.0, 1.0, 6.0)])
 def test_compliance_takes_the_worst_code(run, capsys, slopes):
     for code, slope in zip((0, 32, 63), slopes):

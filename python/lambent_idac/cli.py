@@ -133,6 +133,11 @@ def startup():
     band = FULL_SCALE_UA[high_range()] / STEPS
     emit("settle_us", measure.settling_time(times, current, 1e-6, times[-1], band) * 1e6)
 
+    # overshoot and dip on the way up, against the settled code-32 current
+    final = measure.final_value(times, current, times[-1] - 1e-6, times[-1])
+    emit("peak_ua", max(current) - final)
+    emit("dip_ua", final - min(current))
+
 
 def rangestep():
     rows = table("rangestep.dat", 4)
