@@ -83,15 +83,20 @@ the sink, and ibias, vcgen and the drivers from their schematics, with estimated
 blocks. The model rows compare the Verilog-A model with that netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
-.ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME on 8 cores, whose spec check met every row.
-The run ended in SIGNOFF FAIL on the planted fault mro_four_times_wide alone, which found no operating point at
-ss_cold and is listed in signoff/pending. The
-tables are typed out from that run's values.csv by tools/datasheet_table.py.
+.ci/run ran it on a fresh clone of commit aa21340 with an empty HOME on 8 cores. Its spec check met every row, its
+three planted faults were caught, and it ended in SIGNOFF PASS. The tables are typed out from that run's values.csv
+by tools/datasheet_table.py.
 
 .. include:: datasheet_table.rst
 
 Rows marked stretch in signoff/idac.toml (zero_code, inl_stretch, full_scale_sigma, range_recovery, ratio_r,
-step_dip, step_overshoot, replica_offset) are reported and gate nothing.
+step_dip, step_overshoot, startup_peak, startup_dip, replica_offset) are reported and gate nothing.
+full_scale_cold_nominal is the full-scale error at the nominal 3.3 V and -40 C, at tt and ss_cold, the point where
+the operating point once failed.
+
+The output overshoots hard while the supply ramps up. At code 32 it rises up to 3.4 mA above its settled current
+and falls up to 1.7 mA below it (startup_peak and startup_dip, ff_cold and ff_hot in the 800 uA range) before it
+settles within 2.7 us, so a load that must not see this is best switched in after start-up.
 
 glitch_carry and glitch_minor are the area between the output current and its final value over the 40 ns after a
 code edge at 31/32 and at 15/16 and 47/48, worst of both directions. Their limits are 0.7 and 1.1 of the binary

@@ -32,16 +32,17 @@ The Verilog-A model (model/idac6_model.va) takes its parameters at codes 1, 32 a
 DAC at each corner and follows the code between them. The table gives, for each row of the specification and the
 project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
 and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
-signoff/idac.toml` as .ci/run ran it on a fresh clone of commit baa0b60 with an empty HOME. Its spec check met
-every row (25 of 25 items), and the run ended in SIGNOFF FAIL on one planted fault alone (below).
-doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
+signoff/idac.toml` as .ci/run ran it on a fresh clone of commit aa21340 with an empty HOME. Its spec check met
+every row (26 of 26 items), its three planted faults were caught, and it ended in SIGNOFF PASS, with no note of an
+operating point that needed ngspice's transient fallback. doc/datasheet.rst gives the least, typical and greatest
+figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Corners, samples | Source |
 |---|---|---|---|---|---|
 | function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | 200 uA | five corners | transistors |
 | full_scale | within ±3 % | 1.23 % | 200 uA | five corners, 30 samples | transistors |
 | full_scale_sigma (own, stretch) | at most 0.7 % | 0.37 % | 200 uA | five corners, 30 samples | transistors |
-| zero_code (stretch) | reported | -1.27 uA to 0.42 uA | 800 uA | five corners | transistors |
+| zero_code (stretch) | reported | -1.26 uA to 0.43 uA | 800 uA | five corners | transistors |
 | dnl | at most 0.5 LSB | 0.083 LSB | | tt, 30 samples | transistors |
 | inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.104 LSB | 200 uA | tt, 30 samples | transistors |
 | bandwidth_high | at least 100 MHz | 213.1 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
@@ -49,20 +50,22 @@ doc/datasheet.rst gives the least, typical and greatest figure of every row from
 | peaking | at most 2 dB | 0.75 dB | 800 uA | five corners, codes 1, 32, 63 | transistors |
 | settling_high, settling_low | at most 25 ns, 60 ns | 9.10 ns, 9.14 ns | | five corners | transistors |
 | compliance | at most 1 % | 0.48 % | 200 uA | five corners | transistors |
-| supply_current | at most 4.5 mA | 2.30 mA | tt, 800 uA, code 63 | tt | transistors |
+| supply_current | at most 4.5 mA | 2.31 mA | tt, 800 uA, code 63 | tt | transistors |
 | vc_loop_stability | at least 60 deg | 86.6 deg | 800 uA | five corners | transistors |
-| startup | at most 10 us | 2.77 us | 800 uA | five corners | transistors |
+| startup | at most 10 us | 2.70 us | 800 uA | five corners | transistors |
 | model_agreement | within ±15 % | -5.8 % to +2.8 % | code 32 | five corners | model against transistors |
 | model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.6 % to +4.4 % | | five corners | model against transistors |
 | model_peaking (own) | at most 2 dB | 0.17 dB | 800 uA | five corners | model |
-| model_table (own) | within ±0.3 uA | -0.034 uA | 800 uA | five corners | model against transistors |
-| glitch_carry (own) | at most 35.56 LSB ns | 26.44 LSB ns | 800 uA | five corners | transistors |
-| glitch_minor (own) | at most 23.05 LSB ns | 21.32 LSB ns | 800 uA | five corners | transistors |
+| model_table (own) | within ±0.3 uA | -0.033 uA | 800 uA | five corners | model against transistors |
+| full_scale_cold_nominal (own) | within ±3 % | 0.16 % | 200 uA | tt and ss_cold at 3.3 V and -40 C | transistors |
+| glitch_carry (own) | at most 35.56 LSB ns | 26.46 LSB ns | 800 uA | five corners | transistors |
+| glitch_minor (own) | at most 23.05 LSB ns | 21.31 LSB ns | 800 uA | five corners | transistors |
 | oxide (own) | at most 3.3 V | 2.96 V | 800 uA | ff_cold, ff_hot | transistors |
 | steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | 200 uA | five corners | transistors |
 | range_recovery (own, stretch) | reported | 370 ns to 432 ns | | tt | transistors |
 | ratio_r (own, stretch) | reported | 1.63 to 3.69 | codes 1 to 63 | five corners, codes 1, 26, 63 | transistors |
-| step_dip, step_overshoot (own, stretch) | reported | 9.6 %, 21.1 % | | five corners | transistors |
+| step_dip, step_overshoot (own, stretch) | reported | 9.6 %, 20.9 % | | five corners | transistors |
+| startup_peak, startup_dip (own, stretch) | reported | 3416 uA, 1666 uA above and below the settled current | 800 uA | five corners | transistors |
 | replica_offset (own, stretch) | reported | -1.65 mV to -0.55 mV | | five corners | transistors |
 
 "Transistors" is the whole DAC with the extracted netlists of mirror_core, the array and the sink, and ibias, vcgen
@@ -72,14 +75,20 @@ took from that netlist at the same corner, with the same netlist. The glitch row
 binary array's worst figures (50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold), which
 the glitch bench measured on the schematic before the segment went in (doc/design_review.rst, finding 34).
 
-Of the three planted circuit faults, mt_four_times_long (peaking row) and mt_four_times_long_model (the model's
-model_peaking row) were caught in that run. mro_four_times_wide was not: its faulty copy found no operating point at
-ss_cold, code 63, 800 uA range, so its peaking row erred there instead of failing, and signoff counts no crash as a
-catch. signoff/pending lists it (idac:faults:mro_four_times_wide), so a run whose only failure it is ends in SIGNOFF
-OPEN. Rows marked stretch are printed and gate nothing. signoff/pending also lists what is not built yet:
-power-down, the drawing of ibias, vcgen and the drivers, the on-chip reference, the CI time, the crossings rerun, and
-three open findings (the t3 hazard at 31/32, a check of the array's dummy ring, and the slow operating point at
-ss_cold in the 200 uA range).
+All three planted circuit faults were caught in that run: mt_four_times_long and mro_four_times_wide on the peaking
+row and mt_four_times_long_model on the model's model_peaking row. Rows marked stretch are printed and gate nothing.
+signoff/pending lists what is not met or not built yet: power-down, the drawing of ibias, vcgen and the drivers,
+the on-chip reference, the macro's decoupling and area, the t3 hazard at 31/32, a check of the array's dummy ring,
+vcgen's cascode headroom at 2.7 V, and the `.option noopiter` that the benches keep at -40 C (below).
+
+The operating point at -40 C was repaired in ibias. Its vcn bias used to be a loop with a state of no current,
+which at -40 C only leakage defined, so every ss_cold run fell back to ngspice's transient operating point and
+at 3.3 V and -40 C none was found at all. vcn is now fed straight from vbn (doc/failures.rst, Operating point at
+-40 C). The project row full_scale_cold_nominal judges that point in CI, and `make crossings` covers tt and ss at
+3.3 V, at -40 C and at 125 C (doc/crossings.rst, run at commit 8e27855, every row met). With ngspice's default options
+the benches still find no operating point at tt and ss at -40 C, because the first Newton run from zero leaves the
+sparse solver unable to pivot its way back, while a lower pivtol or KLU converges. The fixture therefore keeps
+`.option noopiter`, and signoff/pending lists it (newton_from_zero_cold).
 
 The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
 the model over 64 periods and through the transistors over three settled periods at tt, with the full-scale step of
@@ -104,10 +113,6 @@ The three drawn leaves take 59,340 um² in all.
 ![mirror_core layout](doc/mirror_core_layout.png)
 ![array layout](doc/array_layout.png)
 ![sink layout](doc/sink_layout.png)
-
-The supply, temperature and passive crossings that no locked corner reaches are run outside CI by `make crossings`
-(doc/crossings.rst). It was not rerun on this circuit: doc/crossings.rst still holds the run on the working tree of
-commit 3bd7e60, before the segment and the drawn array and sink.
 
 ## Using it
 
@@ -159,6 +164,7 @@ it is clocked, so the logic bench, the reset test, the OpenROAD flow and the log
 | tools/plots.py, tools/mt_short.py, tools/datasheet_table.py | the datasheet's figures, the copy with MT shorted and the characteristics table |
 | signoff/ | idac.toml, the drawn leaves' mirror_core.toml, array.toml and sink.toml, the locked limits copy, and pending |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| tests/cases/ | own test inputs, among them newton_from_zero_cold.toml, the fullscale point with ngspice's default options (outside CI) |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, the records spectrum.rst, linearity_yield.rst and crossings.rst (generated), plots/ and the layout picture |
 
 ## Bench run times
@@ -179,15 +185,33 @@ of commit 3b422fa with the array drawn too and the sink from its schematic (`-j 
 | model | 2 | 64 | |
 
 With the array drawn a linearity run ending every code in gmin stepping doubled, so the linearity bench became a
-staircase through every code (doc/failures.rst). With the sink drawn too, on the working tree of commit 7f1ca60
-(`-j 2`, other work on the machine), the glitch bench took 63 s at tt and 95 s at ss_cold a run, and the model bench
-about 100 s to 130 s a run at tt and the fast corners. At ss_cold in the 200 uA range every operating point fails
-gmin and source stepping since the array's units became separate instances (the hand-drawn array with m= converged)
-and ngspice's transient fallback settles it, which signoff notes; the model bench's staircase there takes about
-11 minutes.
+staircase through every code (doc/failures.rst). Until the operating point at -40 C was repaired, every ss_cold
+run fell back to ngspice's transient operating point: the 60 fullscale runs at ss_cold took 42 s to 132 s each and
+the model bench's staircase there about 11 minutes, and .ci/run on a fresh clone of commit baa0b60 took 3853 s.
 
-The whole of .ci/run on a fresh clone of commit baa0b60 with an empty HOME, on 8 cores, took 3853 s (64 minutes),
-far over the 30 minutes that the drawn leaves were budgeted for. `signoff run signoff/idac.toml` took 3778 s (its
-spec check 2444 s, its faults 1333 s) and ended in SIGNOFF FAIL on the fault above; the array, mirror_core and sink
-configurations took 13 s, 14 s and 25 s and ended in SIGNOFF PASS. signoff/pending lists the CI time, with the slow
-operating points as its cause.
+The whole of .ci/run on a fresh clone of commit aa21340 with an empty HOME, on 8 cores, took 1638 s (27.3 minutes),
+under the 30 minutes that the drawn leaves are budgeted for. `signoff run signoff/idac.toml` took 1587 s (its spec
+check 1024 s, its faults 562 s) and the array, mirror_core and sink configurations 10 s, 9 s and 11 s, all four
+ending in SIGNOFF PASS. The table gives each bench's runs in that spec check, timed from the files of each run's
+folder (from its deck to the last file written), so a run's time includes its wait for the kit's models to load but
+not its wait for a free core.
+
+| Bench | Runs | Mean a run (s) | Longest run (s) | ss_cold, mean a run (s) | All runs (s) |
+|---|---|---|---|---|---|
+| linearity (tt, 30 samples) | 60 | 56.0 | 62.7 | | 3361 |
+| fullscale | 314 | 5.6 | 9.8 | 5.8 | 1759 |
+| model | 10 | 101.3 | 114.4 | 108.6 | 1013 |
+| glitch | 10 | 48.6 | 51.0 | 49.1 | 486 |
+| function | 10 | 41.3 | 43.2 | 43.0 | 413 |
+| compliance | 10 | 25.8 | 28.3 | 26.7 | 258 |
+| settle | 10 | 19.5 | 21.0 | 20.7 | 195 |
+| startup | 10 | 12.1 | 13.2 | 12.8 | 121 |
+| ac | 30 | 3.5 | 4.4 | 3.4 | 105 |
+| oxide (ff_cold, ff_hot) | 4 | 26.0 | 27.0 | | 104 |
+| ratio | 30 | 3.4 | 4.5 | 3.3 | 103 |
+| vcloop | 10 | 5.8 | 7.5 | 5.9 | 58 |
+| rangestep (tt) | 2 | 15.9 | 16.3 | | 32 |
+| supply (tt) | 1 | 6.6 | 6.6 | | 7 |
+
+The 8015 s of runs over 8 cores match the spec check's 1024 s. Linearity is now the largest share, 42 %, so it is
+the bench to rework first when the remaining leaves are drawn.
