@@ -131,10 +131,10 @@ def startup():
     rows = table("startup.dat", 2)
     times, current = measure.column(rows, 0), measure.column(rows, 1)
     band = FULL_SCALE_UA[high_range()] / STEPS
-    emit("settle_us", measure.settling_time(times, current, 1e-6, times[-1], band) * 1e6)
+    final = measure.final_value(times, current, 1e-6, times[-1])
+    emit("settle_us", measure.settling_time(times, current, 1e-6, times[-1], band, final) * 1e6)
 
-    # overshoot and dip on the way up, against the settled code-32 current
-    final = measure.final_value(times, current, times[-1] - 1e-6, times[-1])
+    # overshoot and dip on the way up, against the same settled current
     emit("peak_ua", max(current) - final)
     emit("dip_ua", final - min(current))
 
