@@ -83,7 +83,7 @@ the sink, and ibias, vcgen and the drivers from their schematics, with estimated
 blocks. The model rows compare the Verilog-A model with that netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
-.ci/run ran it on a fresh clone of commit aa21340 with an empty HOME on 8 cores. Its spec check met every row, its
+.ci/run ran it on a fresh clone of commit 832568a with an empty HOME on 8 cores. Its spec check met every row, its
 three planted faults were caught, and it ended in SIGNOFF PASS. The tables are typed out from that run's values.csv
 by tools/datasheet_table.py.
 

@@ -292,8 +292,8 @@ is listed in signoff/pending.
        bottom, two-finger cascodes, one-finger bias copy). A linearity run at tt took 53.9 s with mirror_core alone
        extracted and 100.7 s with the array too, so the bench became a staircase transient of 62 s
        (doc/failures.rst). The drivers' schematic holds 160 devices against their budget of 140 (signoff/pending).
-       With three leaves drawn and the operating point at -40 C repaired, .ci/run took 1638 s (fresh clone of
-       commit aa21340, 8 cores), and linearity is 42 % of the spec check.
+       With three leaves drawn and the operating point at -40 C repaired, .ci/run took 1648 s (fresh clone of
+       commit 832568a, 8 cores), and linearity is 42 % of the spec check.
      - CI time and bench times in the README
    * - 34
      - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.
@@ -395,8 +395,8 @@ is listed in signoff/pending.
        -40 C, while a lower pivtol or the KLU solver converges, so that part is the sparse solver's pivoting at zero
        bias (signoff/pending, newton_from_zero_cold).
      - own row full_scale_cold_nominal (0.156 % worst, 20 s for four runs, commit 8e27855); signoff's fallback notes
-       in the CI log (none in the run at commit aa21340, whose .ci/run took 1638 s against 3853 s before, with the
-       spec check of idac at 1024 s against 2444 s and the fault mro_four_times_wide caught); the CI time in the README
+       in the CI log (none in the run at commit 832568a, whose .ci/run took 1648 s against 3853 s before, with the
+       spec check of idac at 1060 s against 2444 s and the fault mro_four_times_wide caught); the CI time in the README
    * - 47
      - The glitch that the segment leaves is the overlap of the cells: at ss_cold each major transition gives a dip of
        2 to 4 LSB and then a spike of 7 to 16 LSB, because the incoming cell conducts before the outgoing one stops.
@@ -489,7 +489,7 @@ is listed in signoff/pending.
        and the README's times were stale.
      - minor
      - model_table_ss_cold and the fault's row left signoff/pending and the record is written. ci_time left too,
-       once the CI run at commit aa21340 took 1638 s.
+       once the CI run at commit 832568a took 1648 s.
      - the CI run named in the README
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage

@@ -32,7 +32,7 @@ The Verilog-A model (model/idac6_model.va) takes its parameters at codes 1, 32 a
 DAC at each corner and follows the code between them. The table gives, for each row of the specification and the
 project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
 and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
-signoff/idac.toml` as .ci/run ran it on a fresh clone of commit aa21340 with an empty HOME. Its spec check met
+signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 832568a with an empty HOME. Its spec check met
 every row (26 of 26 items), its three planted faults were caught, and it ended in SIGNOFF PASS, with no note of an
 operating point that needed ngspice's transient fallback. doc/datasheet.rst gives the least, typical and greatest
 figure of every row from the same run.
@@ -189,29 +189,29 @@ staircase through every code (doc/failures.rst). Until the operating point at -4
 run fell back to ngspice's transient operating point: the 60 fullscale runs at ss_cold took 42 s to 132 s each and
 the model bench's staircase there about 11 minutes, and .ci/run on a fresh clone of commit baa0b60 took 3853 s.
 
-The whole of .ci/run on a fresh clone of commit aa21340 with an empty HOME, on 8 cores, took 1638 s (27.3 minutes),
-under the 30 minutes that the drawn leaves are budgeted for. `signoff run signoff/idac.toml` took 1587 s (its spec
-check 1024 s, its faults 562 s) and the array, mirror_core and sink configurations 10 s, 9 s and 11 s, all four
+The whole of .ci/run on a fresh clone of commit 832568a with an empty HOME, on 8 cores, took 1648 s (27.5 minutes),
+under the 30 minutes that the drawn leaves are budgeted for. `signoff run signoff/idac.toml` took 1598 s (its spec
+check 1060 s, its faults 537 s) and the array, mirror_core and sink configurations 10 s, 8 s and 12 s, all four
 ending in SIGNOFF PASS. The table gives each bench's runs in that spec check, timed from the files of each run's
 folder (from its deck to the last file written), so a run's time includes its wait for the kit's models to load but
 not its wait for a free core.
 
 | Bench | Runs | Mean a run (s) | Longest run (s) | ss_cold, mean a run (s) | All runs (s) |
 |---|---|---|---|---|---|
-| linearity (tt, 30 samples) | 60 | 56.0 | 62.7 | | 3361 |
-| fullscale | 314 | 5.6 | 9.8 | 5.8 | 1759 |
-| model | 10 | 101.3 | 114.4 | 108.6 | 1013 |
-| glitch | 10 | 48.6 | 51.0 | 49.1 | 486 |
-| function | 10 | 41.3 | 43.2 | 43.0 | 413 |
-| compliance | 10 | 25.8 | 28.3 | 26.7 | 258 |
-| settle | 10 | 19.5 | 21.0 | 20.7 | 195 |
-| startup | 10 | 12.1 | 13.2 | 12.8 | 121 |
-| ac | 30 | 3.5 | 4.4 | 3.4 | 105 |
-| oxide (ff_cold, ff_hot) | 4 | 26.0 | 27.0 | | 104 |
-| ratio | 30 | 3.4 | 4.5 | 3.3 | 103 |
-| vcloop | 10 | 5.8 | 7.5 | 5.9 | 58 |
-| rangestep (tt) | 2 | 15.9 | 16.3 | | 32 |
-| supply (tt) | 1 | 6.6 | 6.6 | | 7 |
+| linearity (tt, 30 samples) | 60 | 58.0 | 65.5 | | 3479 |
+| fullscale | 314 | 5.6 | 8.4 | 5.8 | 1743 |
+| model | 10 | 111.5 | 129.1 | 120.0 | 1115 |
+| glitch | 10 | 47.0 | 49.3 | 48.4 | 470 |
+| function | 10 | 39.5 | 43.9 | 43.2 | 395 |
+| compliance | 10 | 30.1 | 32.3 | 30.2 | 301 |
+| settle | 10 | 24.0 | 26.8 | 25.0 | 240 |
+| startup | 10 | 15.0 | 16.6 | 14.3 | 150 |
+| ac | 30 | 3.9 | 5.3 | 3.7 | 118 |
+| ratio | 30 | 3.4 | 4.3 | 3.2 | 101 |
+| oxide (ff_cold, ff_hot) | 4 | 24.5 | 26.7 | | 98 |
+| vcloop | 10 | 6.6 | 7.9 | 6.6 | 66 |
+| rangestep (tt) | 2 | 15.0 | 15.8 | | 30 |
+| supply (tt) | 1 | 7.2 | 7.2 | | 7 |
 
-The 8015 s of runs over 8 cores match the spec check's 1024 s. Linearity is now the largest share, 42 %, so it is
+The 8315 s of runs over 8 cores match the spec check's 1060 s. Linearity is now the largest share, 42 %, so it is
 the bench to rework first when the remaining leaves are drawn.
