@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import pytest
@@ -200,20 +201,22 @@ def test_truncated_raw_fails(tmp_path):
         oxide.read_raw(str(tmp_path / "t.raw"))
 
 
-def glitch_trace(spikes, lsb=800.0 / 63):
-    """Output of the glitch bench with a square spike of the given height (LSB) and 2 ns after each edge."""
-    from lambent_idac.measure import GLITCH_CODES, GLITCH_START_NS, GLITCH_STEP_NS
+def glitch_trace(spikes, lsb=800.0 / 63, shape=((1.0, 3.0, 1.0),)):
+    """Output of the glitch bench, one sample each 0.1 ns, with a spike of the given height (LSB) at some steps.
+
+    Each code starts at its step's earliest pin edge. shape holds the spike's pieces as (from, to, share of
+    the height), in ns after the step's nominal edge.
+    """
+    from lambent_idac.measure import GLITCH_CODES, GLITCH_START_NS, GLITCH_STEP_NS, glitch_step_start_ns
+    starts = [glitch_step_start_ns(index) for index in range(len(GLITCH_CODES))]
     rows = []
-    for k in range(12001):
-        t = k * 0.1e-9
-        index = max(0, min(len(GLITCH_CODES) - 1, int((t * 1e9 - GLITCH_START_NS) // GLITCH_STEP_NS)))
-        if t * 1e9 < GLITCH_START_NS:
-            index = 0
-        value = GLITCH_CODES[index] * lsb
-        since = t * 1e9 - (GLITCH_START_NS + index * GLITCH_STEP_NS)
-        if index > 0 and 1.0 <= since < 3.0:
-            value += spikes.get(index, 0.0) * lsb
-        rows.append((t, value))
+    for k in range((GLITCH_START_NS + len(GLITCH_CODES) * GLITCH_STEP_NS) * 10 + 1):
+        t = k / 10
+        value = GLITCH_CODES[max(0, bisect.bisect_right(starts, t) - 1)]
+        for step, height in spikes.items():
+            since = t - (GLITCH_START_NS + step * GLITCH_STEP_NS)
+            value += sum(height * share for begin, end, share in shape if begin <= since < end)
+        rows.append((t * 1e-9, value * lsb))
     return rows
 
 
@@ -240,6 +243,67 @@ def test_glitch_takes_the_worse_direction(run, capsys, up, down):
     assert out["glitch_down_31_32_lsbns"] == pytest.approx(2.0 * down, rel=0.05)
 
 
+@pytest.mark.parametrize("index, name", [(5, "down_31_32"), (10, "up_31_32_d5_early")])
+def test_glitch_net_charge_peak_and_dip_of_a_doublet(run, capsys, index, name):
+    # +h LSB for 2 ns, then -h/2 for 2 ns: net h LSB ns, area 3 h, peak h, dip h/2
+    doublet = ((1.0, 3.0, 1.0), (3.0, 5.0, -0.5))
+    write_rows(run / "glitch.dat", glitch_trace({index: 6.0}, shape=doublet))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    assert out[f"glitch_{name}_net_lsbns"] == pytest.approx(6.0, abs=0.3)
+    assert out[f"glitch_{name}_lsbns"] == pytest.approx(18.0, abs=0.5)
+    assert out[f"glitch_{name}_peak_lsb"] == pytest.approx(6.0, abs=1e-6)
+    assert out[f"glitch_{name}_dip_lsb"] == pytest.approx(3.0, abs=1e-6)
+    assert out["glitch_up_47_48_net_lsbns"] == pytest.approx(0.0, abs=0.1)
+    assert out["glitch_up_47_48_dip_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_glitch_puts_a_skew_spike_in_carry_and_skew_only(run, capsys):
+    # index 12 steps 31 to 32 with d5 late
+    write_rows(run / "glitch.dat", glitch_trace({12: 5.0}))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    assert out["glitch_up_31_32_d5_late_lsbns"] == pytest.approx(10.0, rel=0.05)
+    assert out["skew_lsbns"] == pytest.approx(10.0, rel=0.05)
+    assert out["carry_lsbns"] == pytest.approx(10.0, rel=0.05)
+    assert out["carry_aligned_lsbns"] < 0.5
+    assert out["minor_lsbns"] < 0.5
+
+
+@pytest.mark.parametrize("aligned, skewed", [(5.0, 2.0), (2.0, 5.0)])
+def test_glitch_carry_takes_the_worse_of_aligned_and_skewed(run, capsys, aligned, skewed):
+    # index 5 steps 32 to 31 with aligned edges, index 11 with d5 early
+    write_rows(run / "glitch.dat", glitch_trace({5: aligned, 11: skewed}))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    assert out["carry_lsbns"] == pytest.approx(2.0 * max(aligned, skewed), rel=0.05)
+    assert out["carry_aligned_lsbns"] == pytest.approx(2.0 * aligned, rel=0.05)
+    assert out["skew_lsbns"] == pytest.approx(2.0 * skewed, rel=0.05)
+
+
+@pytest.mark.parametrize("early, late", [(5.0, 2.0), (2.0, 5.0)])
+def test_glitch_skew_takes_the_worse_of_early_and_late(run, capsys, early, late):
+    # index 10 steps 31 to 32 with d5 early, index 13 back down with d5 late
+    write_rows(run / "glitch.dat", glitch_trace({10: early, 13: late}))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    assert out["skew_lsbns"] == pytest.approx(2.0 * max(early, late), rel=0.05)
+    assert out["glitch_down_31_32_d5_late_lsbns"] == pytest.approx(2.0 * late, rel=0.05)
+    assert out["carry_aligned_lsbns"] < 0.5
+
+
+def test_glitch_window_of_d5_early_opens_at_the_d5_edge(run, capsys):
+    # 10 LSB from 0.45 ns to 0.05 ns before the nominal edge at index 10 (d5 early) and index 12 (d5 late)
+    early = ((-0.45, -0.05, 1.0),)
+    write_rows(run / "glitch.dat", glitch_trace({10: 10.0, 12: 10.0}, shape=early))
+    assert cli.main(["glitch"]) == 0
+    out = figures(capsys)
+    # 10 LSB above the final 32 for 0.4 ns, against 0 for a window opened at the nominal edge
+    assert out["glitch_up_31_32_d5_early_lsbns"] == pytest.approx(4.0, abs=0.1)
+    assert out["glitch_up_31_32_d5_early_peak_lsb"] == pytest.approx(10.0, abs=1e-6)
+    assert out["glitch_up_31_32_d5_late_lsbns"] < 0.1
+
+
 def test_glitch_uses_the_range_lsb(run, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HIGH_RANGE", "0")
     write_rows(run / "glitch.dat", glitch_trace({4: 4.0}, lsb=200.0 / 63))
@@ -247,6 +311,15 @@ def test_glitch_uses_the_range_lsb(run, capsys, monkeypatch):
     assert figures(capsys)["carry_lsbns"] == pytest.approx(8.0, rel=0.05)
 
 
-def test_glitch_fails_on_a_short_trace(run):
-    write_rows(run / "glitch.dat", glitch_trace({})[:5000])
+@pytest.mark.parametrize("samples", [5000, 16500])
+def test_glitch_fails_on_a_short_trace(run, samples):
+    write_rows(run / "glitch.dat", glitch_trace({})[:samples])
     assert cli.main(["glitch"]) == 1
+
+
+def test_glitch_fails_on_a_garbled_trace(run, capsys):
+    rows = glitch_trace({})
+    rows[9000] = (rows[9000][0], math.nan)
+    write_rows(run / "glitch.dat", rows)
+    assert cli.main(["glitch"]) == 1
+    assert "not finite" in capsys.readouterr().err

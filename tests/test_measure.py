@@ -269,9 +269,22 @@ def test_glitch_area_needs_the_whole_window():
         measure.glitch_area([0.0, 1.0], [0.0], 0.0, 1.0, 1.0)
 
 
-def test_glitch_edges_are_the_six_major_transitions():
-    names = [name for name, _, _ in measure.glitch_edges()]
-    assert names == ["up_15_16", "down_15_16", "up_31_32", "down_31_32", "up_47_48", "down_47_48"]
-    _, edge, end = measure.glitch_edges()[2]
-    assert edge == pytest.approx(700e-9)
-    assert end == pytest.approx(799e-9)
+def test_glitch_net_peak_and_dip_keep_the_sign():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [5.0, 7.0, 4.0, 5.0]
+    # against 5: +1 up to t = 1, +0.5 from 1 to 2 (through the crossing), -0.5 from 2 to 3
+    assert measure.glitch_net(times, values, 0.0, 3.0, 5.0) == pytest.approx(1.0)
+    assert measure.glitch_peaks(times, values, 0.0, 3.0, 5.0) == (pytest.approx(2.0), pytest.approx(1.0))
+    assert measure.glitch_peaks(times, values, 2.0, 3.0, 3.0) == (pytest.approx(2.0), pytest.approx(0.0))
+
+
+def test_glitch_edges_are_the_major_and_the_skewed_transitions():
+    edges = {name: (start, end) for name, start, end in measure.glitch_edges()}
+    assert list(edges) == ["up_15_16", "down_15_16", "up_31_32", "down_31_32", "up_47_48", "down_47_48",
+                           "up_31_32_d5_early", "down_31_32_d5_early", "up_31_32_d5_late", "down_31_32_d5_late"]
+    assert edges["up_31_32"] == (pytest.approx(700e-9), pytest.approx(799e-9))
+    # d5 early opens the window 0.5 ns before the other bits; the level ends 1 ns before the next d5 edge
+    assert edges["up_31_32_d5_early"] == (pytest.approx(1299.5e-9), pytest.approx(1398.5e-9))
+    assert edges["down_31_32_d5_early"] == (pytest.approx(1399.5e-9), pytest.approx(1499e-9))
+    assert edges["up_31_32_d5_late"] == (pytest.approx(1500e-9), pytest.approx(1599e-9))
+    assert edges["down_31_32_d5_late"] == (pytest.approx(1600e-9), pytest.approx(1699e-9))

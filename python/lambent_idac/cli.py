@@ -90,15 +90,29 @@ def glitch():
     times, current = measure.column(rows, 0), measure.column(rows, 1)
     lsb = FULL_SCALE_UA[high_range()] / STEPS
     window = measure.GLITCH_WINDOW_NS * 1e-9
-    worst = {"carry": 0.0, "minor": 0.0}
-    for name, edge, end in measure.glitch_edges():
-        final = measure.final_value(times, current, edge, end, tail=0.1)
-        area = measure.glitch_area(times, current, edge, edge + window, final) / lsb * 1e9
+    worst = {"carry": [], "carry_aligned": [], "skew": [], "minor": []}
+    for name, start, end in measure.glitch_edges():
+        if times[-1] < end:
+            raise MeasureError(f"the trace ends before the level after {name} settles")
+        final = measure.final_value(times, current, start, end, tail=0.1)
+        area = measure.glitch_area(times, current, start, start + window, final) / lsb * 1e9
+        net = measure.glitch_net(times, current, start, start + window, final) / lsb * 1e9
+        peak, dip = measure.glitch_peaks(times, current, start, start + window, final)
         emit(f"glitch_{name}_lsbns", area)
-        kind = "carry" if name.endswith("_31_32") else "minor"
-        worst[kind] = max(worst[kind], area)
-    emit("carry_lsbns", worst["carry"])
-    emit("minor_lsbns", worst["minor"])
+        emit(f"glitch_{name}_net_lsbns", net)
+        emit(f"glitch_{name}_peak_lsb", peak / lsb)
+        emit(f"glitch_{name}_dip_lsb", dip / lsb)
+
+        if "_31_32" not in name:
+            kinds = ["minor"]
+        elif name.endswith("_31_32"):
+            kinds = ["carry", "carry_aligned"]
+        else:
+            kinds = ["carry", "skew"]
+        for kind in kinds:
+            worst[kind].append(area)
+    for kind, areas in worst.items():
+        emit(f"{kind}_lsbns", measure.worst_abs(areas))
 
 
 def function():

@@ -217,18 +217,33 @@ def drift_percent(voltages, currents, low, high, full_scale):
 
 # glitch at the major transitions
 
-# Codes of the glitch bench, one every 100 ns; code k applies from GLITCH_START_NS + k * 100 ns, and
-# the pairs 15/16, 31/32 and 47/48 are each stepped up and back down.
-GLITCH_CODES = (15, 16, 15, 31, 32, 31, 47, 48, 47)
+# Steps of the glitch bench, one every 100 ns from GLITCH_START_NS, each a code and the time of d5's edge
+# against the other bits' edge in ns. 15/16, 31/32 and 47/48 are stepped up and back down with aligned edges,
+# then 31/32 twice more, with d5 0.5 ns early and then 0.5 ns late.
+GLITCH_STEPS = ((15, 0.0), (16, 0.0), (15, 0.0), (31, 0.0), (32, 0.0), (31, 0.0), (47, 0.0), (48, 0.0), (47, 0.0),
+                (31, 0.0), (32, -0.5), (31, -0.5), (32, 0.5), (31, 0.5))
+GLITCH_CODES = tuple(code for code, _ in GLITCH_STEPS)
+GLITCH_SKEWS_NS = tuple(skew for _, skew in GLITCH_STEPS)
+GLITCH_SKEW_BIT = 5
 GLITCH_START_NS = 300
 GLITCH_STEP_NS = 100
 GLITCH_WINDOW_NS = 40
 
 
-def glitch_edges():
-    """(name, edge time, end of the settled level) in s of every measured transition of the glitch bench.
+def glitch_step_start_ns(index):
+    """Earliest pin edge of step index of the glitch bench, in ns."""
+    nominal = GLITCH_START_NS + index * GLITCH_STEP_NS
+    changed = GLITCH_CODES[index - 1] ^ GLITCH_CODES[index] if index > 0 else 0
+    pins = [nominal + (GLITCH_SKEWS_NS[index] if bit == GLITCH_SKEW_BIT else 0.0)
+            for bit in range(6) if changed >> bit & 1]
+    return min(pins, default=nominal)
 
-    The level ends 1 ns before the next code edge, so that no sample of the next step counts in it.
+
+def glitch_edges():
+    """(name, start, end of the settled level) in s of every measured transition of the glitch bench.
+
+    The window starts at the transition's earliest pin edge. The level ends 1 ns before the next step's
+    earliest pin edge, so that no sample of the next step counts in it.
     """
     edges = []
     for index in range(1, len(GLITCH_CODES)):
@@ -237,13 +252,19 @@ def glitch_edges():
             continue
         low = min(before, after)
         name = f"{'up' if after > before else 'down'}_{low}_{low + 1}"
-        edge = (GLITCH_START_NS + index * GLITCH_STEP_NS) * 1e-9
-        edges.append((name, edge, edge + (GLITCH_STEP_NS - 1) * 1e-9))
+        skew = GLITCH_SKEWS_NS[index]
+        if skew:
+            name += f"_d{GLITCH_SKEW_BIT}_{'early' if skew < 0 else 'late'}"
+        if index + 1 < len(GLITCH_CODES):
+            following = glitch_step_start_ns(index + 1)
+        else:
+            following = GLITCH_START_NS + (index + 1) * GLITCH_STEP_NS
+        edges.append((name, glitch_step_start_ns(index) * 1e-9, (following - 1) * 1e-9))
     return edges
 
 
-def glitch_area(times, values, start, stop, final):
-    """Area between values and final from start to stop (trapezoids, the crossings split), in value x s."""
+def glitch_window(times, values, start, stop):
+    """Samples from start to stop, with the trace interpolated at both ends."""
     if len(times) != len(values):
         raise MeasureError("times and values differ in length")
     if not stop > start:
@@ -262,7 +283,12 @@ def glitch_area(times, values, start, stop, final):
                 return values[k - 1] + share * (values[k] - values[k - 1])
         return values[-1]
 
-    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < stop] + [(stop, at(stop))]
+    return [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < stop] + [(stop, at(stop))]
+
+
+def glitch_area(times, values, start, stop, final):
+    """Area between values and final from start to stop (trapezoids, the crossings split), in value x s."""
+    points = glitch_window(times, values, start, stop)
     area = 0.0
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         e0, e1 = v0 - final, v1 - final
@@ -272,6 +298,18 @@ def glitch_area(times, values, start, stop, final):
         else:
             area += 0.5 * (abs(e0) + abs(e1)) * (t1 - t0)
     return area
+
+
+def glitch_net(times, values, start, stop, final):
+    """Signed area of values minus final from start to stop, positive above final, in value x s."""
+    points = glitch_window(times, values, start, stop)
+    return sum(0.5 * (v0 + v1 - 2.0 * final) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def glitch_peaks(times, values, start, stop, final):
+    """Peak above final and dip below it from start to stop, both at least 0."""
+    errors = [v - final for _, v in glitch_window(times, values, start, stop)]
+    return max(0.0, max(errors)), max(0.0, -min(errors))
 
 
 # stepped waveform
