@@ -17,25 +17,30 @@ PORTS = [("iopin", "vdd"), ("iopin", "vss")] + [("ipin", f"d{b}") for b in range
     ("opin", f"soff{c}") for c in CELLS] + [("opin", n) for n in ("rh", "rhb", "rl", "rlb", "vlow")]
 
 # (name, kind, drain, gate, source, bulk, w, l, ng, comment); kind p or n
+# vlow sits a diode and a resistor below vdd. The diode runs a little above its zero-TC density and rhigh
+# falls as it warms, so the swing vdd - vlow holds at about 1.48 V over temperature at 2.7 V.
 VLOW = [
-    ("MPstack1", "p", "mirror_gate", "mirror_gate", "vdd", "vdd", "16u", "1u", 4,
-     "diode near threshold; two of them set vdd - vlow near 1.45 V"),
-    ("MPstack2", "p", "vlow_replica", "vlow_replica", "mirror_gate", "mirror_gate", "16u", "1u", 4,
-     "own well, same as MPstack1"),
-    ("MPreplica", "p", "pass_bias", "pass_bias", "vlow_replica", "vlow_replica", "8u", "1u", 2,
-     "one finger pair of MPsink at its current density"),
-    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "1u", 26,
-     "wide follower: low impedance for the switch gate charge"),
+    ("MPref", "p", "ref_a", "ref_a", "vdd", "vdd", "3u", "2u", 1,
+     "diode just above its zero-TC density at 9 to 21 uA, its rise with temperature taken out by Rtc"),
+    ("MPreplica", "p", "pass_bias", "pass_bias", "vlow_replica", "vlow_replica", "4u", "0.75u", 1,
+     "same L as MPsink, so vlow lands 0 to 0.13 V above the tap"),
+    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "0.75u", 4,
+     "follower in four 26 um fingers, sinks the drivers' switching current"),
 ]
 VLOW_R = [
-    ("Rbias", "rhigh", "pass_bias", "vss", "0.5e-6", "90e-6",
-     "string current, a few uA"),
-    ("Rsource", "rhigh", "vdd", "vlow", "1e-6", "10e-6",
-     "about 110 uA standing in MPsink: a stiff vlow keeps the drivers' DC solution direct"),
+    ("Rtc", "rhigh", "ref_a", "vlow_replica", "1e-6", "13e-6",
+     "adds 0.19 to 0.34 V and falls as it warms, which cancels the diode's rise"),
+    ("Rdiv", "rppd", "vlow_replica", "vss", "0.5e-6", "233e-6",
+     "string current from the tap, rppd because it barely moves with temperature"),
+    ("Rbias", "rhigh", "pass_bias", "vss", "0.5e-6", "100e-6",
+     "replica current, 0.6 to 5 uA"),
+    ("Rsource", "rppd", "vdd", "vlow", "1e-6", "58e-6",
+     "90 to 135 uA standing in MPsink keeps vlow stiff and the drivers' DC solution direct"),
 ]
 VLOW_C = [
-    ("Cvlow", "vdd", "vlow", "30e-6", "30e-6", 15, "13.7 pF holds vlow through the 31 to 32 step"),
-    ("Cbias", "pass_bias", "vss", "30e-6", "30e-6", 1, "quiet gate for MPsink and the pass devices"),
+    ("Cvlow", "vdd", "vlow", "68e-6", "68e-6", 3,
+     "about 20 pF in three plates, each under the 5625 um2 of MIM.g, holds vlow through a 31 to 32 step"),
+    ("Cbias", "pass_bias", "vss", "30e-6", "30e-6", 1, "quiet gate for MPsink and the pin clamps"),
 ]
 
 
@@ -66,21 +71,18 @@ RANGE = [
 ]
 RANGE += inverter("MPlow1", "MNlow1", "range_low", "range_low_b", "0.5u", "0.5u", (SWING, SWING),
                   rail="vlow", lp="0.5u", ln="0.6u")
-RANGE += inverter("MPlow2", "MNlow2", "range_low_b", "range_low_bb", "0.5u", "0.5u", MINIMUM,
-                  rail="vlow", lp="0.5u", ln="0.6u")
 RANGE += inverter("MPlowrl", "MNlowrl", "range_low_b", "rl", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
-                  rail="vlow", lp="0.5u", ln="0.6u", ngp=2, ngn=2)
-RANGE += inverter("MPlowrlb", "MNlowrlb", "range_low_bb", "rlb", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
-                  rail="vlow", lp="0.5u", ln="0.6u", ngp=2, ngn=2)
+                  rail="vlow", lp="0.5u", ln="0.6u")
+RANGE += inverter("MPlowrlb", "MNlowrlb", "range_low", "rlb", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
+                  rail="vlow", lp="0.5u", ln="0.6u")
 
 # high domain: range_high swings vlow to vdd
 RANGE += high_receiver("MPpass_rh", "MNkeep_rh", "range", "range_high", "range_high_b", "1u")
 RANGE += inverter("MPhigh1", "MNhigh1", "range_high", "range_high_b", "0.5u", "0.5u", MINIMUM)
-RANGE += inverter("MPhigh2", "MNhigh2", "range_high_b", "range_high_bb", "0.5u", "0.5u", MINIMUM)
 RANGE += inverter("MPhighrh", "MNhighrh", "range_high_b", "rh", "2u", "2u",
-                  ("drives the mirror's cascode gate switches, static",) * 2, ngp=2, ngn=2)
-RANGE += inverter("MPhighrhb", "MNhighrhb", "range_high_bb", "rhb", "2u", "2u",
-                  ("drives the vcgen switches, static",) * 2, ngp=2, ngn=2)
+                  ("drives the mirror's cascode gate switches, static",) * 2)
+RANGE += inverter("MPhighrhb", "MNhighrhb", "range_high", "rhb", "2u", "2u",
+                  ("drives the vcgen switches, static",) * 2)
 
 
 def fmt(x):
@@ -90,22 +92,26 @@ def fmt(x):
 
 
 def receiver(b):
-    """Pin clamp, receiver and buffer of input d<b>: high_buf<b> follows the pin, high_inb<b> is its inverse.
+    """Pin clamp and receiver of input d<b>: high_in<b> follows the pin, high_inb<b> is its inverse.
 
-    The receiver of an input that drives k decoding gates is k times as wide throughout, clamp and keeper
-    included, so that every input reaches its gates with the delays of a one-gate receiver.
+    The on paths take high_in directly and the off paths take high_inb, so a falling pin passes one
+    stage more than a rising one. That stage makes up for the input threshold, which sits near
+    vdd - 0.7 V, so a falling pin crosses it earlier than a rising pin by about a third of the edge.
+    Every device scales with the decoding gates that the input drives.
     """
     k = fan_out(b)
-    d = high_receiver(f"MPpass{b}", f"MNkeep{b}", f"d{b}", f"high_in{b}", f"high_inb{b}", fmt(2 * k),
-                      fmt(0.3 * k))
-    d += inverter(f"MPin{b}", f"MNin{b}", f"high_in{b}", f"high_inb{b}", fmt(k), fmt(k),
-                  (f"receiver inverter, vdd to vlow, {k:.1f} x for its decoding gates",) * 2)
-    d += inverter(f"MPbuf{b}", f"MNbuf{b}", f"high_inb{b}", f"high_buf{b}", fmt(k), fmt(k), MINIMUM)
-    return d
+    return [(f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", f"high_in{b}", fmt(2 * k), "0.5u", 1,
+             "pin clamp in its own well at high_in: no body effect, so high_in falls to vlow as fast as it rises"),
+            (f"MNkeep{b}", "n", f"high_in{b}", f"high_inb{b}", "vlow", "vss", fmt(0.3 * k), "1u", 1,
+             "weak keeper, holds high_in at vlow, loses to the clamp"),
+            (f"MPin{b}", "p", f"high_inb{b}", f"high_in{b}", "vdd", "vdd", fmt(max(0.3, k / 2)), "0.4u", 1,
+             "half the NMOS: trips low, so a falling pin reaches the off paths as late as a rising one"),
+            (f"MNin{b}", "n", f"high_inb{b}", f"high_in{b}", "vlow", "vss", fmt(k), "0.45u", 1,
+             f"receiver inverter, {k:.1f} x for its decoding gates")]
 
 
 def gate_load(net):
-    """Gate width (um) that a receiver node drives in the decoding gates."""
+    """Gate width (um) that a receiver node drives in the decoding gates and the receiver itself."""
     total = 0.0
     for cell in CELLS:
         for side in ("on", "off"):
@@ -116,73 +122,96 @@ def gate_load(net):
 
 
 def fan_out(b):
-    """Width of the receiver of d<b> against that of d3, from the gate loads of its buffer."""
-    return round(gate_load(f"high_buf{b}") / gate_load("high_buf3"), 1) if b > 3 else 1.0
+    """Width of the receiver of d<b> against that of d0, from the gate loads of its two outputs."""
+    load = gate_load(f"high_in{b}") + gate_load(f"high_inb{b}")
+    return round(load / (gate_load("high_in0") + gate_load("high_inb0")), 1)
 
 
-def nand2(prefix, a, b, out, w, note):
-    """Two-input NAND between vdd and vlow. Its falling edge sets the switch edge, so the series NMOS are
-    twice w and it falls like an inverter of w; the PMOS only start the final stage's slow fall."""
+def nand2(prefix, a, b, out, w, note, rise):
+    """Two-input NAND between vdd and vlow. The series NMOS are twice w, so it falls like an inverter of w;
+    the PMOS are rise times w (at least 0.3 um)."""
     middle = f"{prefix}_n"
     wn = fmt(2 * float(w[:-1]))
-    wp = fmt(max(0.5, float(w[:-1]) / 2))
+    wp = fmt(max(0.3, float(w[:-1]) * rise))
+    strength = "full" if rise >= 1 else "half"
     return [(f"MP{prefix}_a", "p", out, a, "vdd", "vdd", wp, "0.4u", 1, note),
-            (f"MP{prefix}_b", "p", out, b, "vdd", "vdd", wp, "0.4u", 1, "parallel pull-up, slow edge"),
+            (f"MP{prefix}_b", "p", out, b, "vdd", "vdd", wp, "0.4u", 1, f"parallel pull-up, {strength} strength"),
             (f"MN{prefix}_a", "n", out, a, middle, "vss", wn, "0.45u", 1, "series pull-down, twice as wide"),
             (f"MN{prefix}_b", "n", middle, b, "vlow", "vss", wn, "0.45u", 1, "series pull-down, twice as wide")]
 
 
-def nor2(prefix, a, b, out, w, note):
-    """Two-input NOR between vdd and vlow, falling like an inverter of w, as nand2."""
+def nor2(prefix, a, b, out, w, note, rise):
+    """Two-input NOR between vdd and vlow, falling like an inverter of w; the series PMOS are 2 rise times w."""
     middle = f"{prefix}_p"
-    return [(f"MP{prefix}_a", "p", middle, a, "vdd", "vdd", w, "0.4u", 1, note),
-            (f"MP{prefix}_b", "p", out, b, middle, "vdd", w, "0.4u", 1, "series pull-up, slow edge"),
+    wp = fmt(2 * float(w[:-1]) * rise)
+    strength = "full" if rise >= 1 else "half"
+    return [(f"MP{prefix}_a", "p", middle, a, "vdd", "vdd", wp, "0.4u", 1, note),
+            (f"MP{prefix}_b", "p", out, b, middle, "vdd", wp, "0.4u", 1, f"series pull-up, {strength} strength"),
             (f"MN{prefix}_a", "n", out, a, "vlow", "vss", w, "0.45u", 1, "parallel pull-down"),
             (f"MN{prefix}_b", "n", out, b, "vlow", "vss", w, "0.45u", 1, "parallel pull-down")]
 
 
-# Decoding gate of each path: (kind, inputs). The gate's output is inverted once more by the final
-# stage, so an on path needs the gate to give the inverse of the cell's state. An input tied to vdd
-# leaves a NAND with one switching input and its series pair. The two NOR paths (t1 on, t3 off)
-# switch through a series pull-up pair and one parallel pull-down instead; both gates are sized to
-# fall like an inverter, and the NOR's edge leads the NAND's by 0.03 ns at tt and 0.05 ns at ss_cold.
+# Decoding gate of each path: (kind, inputs). The final stage inverts the gate's output, so an on path
+# takes the pin's own level (high_in) and an off path its inverse (high_inb). An input tied to vdd leaves
+# a NAND with one switching input and its series pair, so every path passes the same gates. The two
+# NOR paths (t1 on, t3 off) switch through one parallel pull-down instead of the series pair.
 DECODE = {
-    "t1": {"on": ("nor", "high_buf4", "high_buf5"), "off": ("nand", "high_inb4", "high_inb5")},
-    "t2": {"on": ("nand", "high_buf5", "vdd"), "off": ("nand", "high_inb5", "vdd")},
-    "t3": {"on": ("nand", "high_buf4", "high_buf5"), "off": ("nor", "high_inb4", "high_inb5")},
+    "t1": {"on": ("nor", "high_in4", "high_in5"), "off": ("nand", "high_inb4", "high_inb5")},
+    "t2": {"on": ("nand", "high_in5", "vdd"), "off": ("nand", "high_inb5", "vdd")},
+    "t3": {"on": ("nand", "high_in4", "high_in5"), "off": ("nor", "high_inb4", "high_inb5")},
 }
 for bit in range(4):
-    DECODE[str(bit)] = {"on": ("nand", f"high_buf{bit}", "vdd"), "off": ("nand", f"high_inb{bit}", "vdd")}
+    DECODE[str(bit)] = {"on": ("nand", f"high_in{bit}", "vdd"), "off": ("nand", f"high_inb{bit}", "vdd")}
 
 UNITS = {"0": 1, "1": 2, "2": 4, "3": 8, "t1": 16, "t2": 16, "t3": 16}
 
+# switch gate of one unit (1.5 um by 0.6 um) and the route of a binary and a thermometer cell, fF
+UNIT_FF = 3.4
+WIRE_FF = {"0": 10, "1": 10, "2": 10, "3": 10, "t1": 15, "t2": 15, "t3": 15}
+
+
+def load_ff(cell):
+    return UNITS[cell] * UNIT_FF + WIRE_FF[cell]
+
+
+def scale(cell):
+    """Load of a cell's switch gates against that of cell 0; every stage of its path scales with it."""
+    return load_ff(cell) / load_ff("0")
+
 
 def final_width(cell):
-    """Final PMOS: about 1 ns rise into n units of 2 fF plus wire."""
-    return round(0.6 + 0.16 * UNITS[cell], 1)
+    """Final PMOS: 0.8 um into cell 0's 13.4 fF, the same rise time for every cell."""
+    return round(0.8 * scale(cell), 1)
+
+
+# Rise strength of the decoding gates against their fall. A cell's current moves when the later of its two
+# gate edges arrives, and that is the off path's in both directions: soff falls after son rises when the
+# cell turns on, and soff rises after son falls when it turns off. The off path's gate therefore rises at
+# full strength, so that soff falls as promptly as it rises; the on path's rises at half strength, so that
+# son falls after soff has risen and the pair crosses high.
+RISE = {"on": 0.5, "off": 1.0}
 
 
 def decoding_gate(cell, side):
-    wp = final_width(cell)
-    wpre = round(max(0.5, wp / 3), 1)  # fan-out of three
+    wpre = round(0.5 * scale(cell), 1)  # fan-out of about two into the final stage
     kind, a, b = DECODE[cell][side]
     gate = nand2 if kind == "nand" else nor2
-    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, drives a third of the final {fmt(wp)}")
+    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, {scale(cell):.1f} x cell 0's",
+                RISE[side])
 
 
 def cell_devices(cell):
     """Decoding gate and final stage of both paths of one switch cell; outputs swing vlow to vdd."""
     n = UNITS[cell]
     wp = final_width(cell)
-    wn = round(max(0.3, wp / 4), 1)    # final NMOS a quarter: slow fall, so son and soff cross high
-    ngp = max(1, round(wp / 2))
+    wn = round(max(0.3, wp / 2), 1)
     d = []
     for side in ("on", "off"):
         middle, out = f"{side}_a{cell}", f"s{side}{cell}"
         d += decoding_gate(cell, side)
         d += inverter(f"MP{side}{cell}_2", f"MN{side}{cell}_2", middle, out, fmt(wp), fmt(wn),
-                      (f"fast rise into {n} unit switch gate{'s' if n > 1 else ''} and wire",
-                       "a quarter of the PMOS: slow fall, so son and soff cross high"), ngp=ngp)
+                      (f"rise into {n} unit switch gate{'s' if n > 1 else ''} and the route",
+                       "half the PMOS, so both edges are sharp"))
     return d
 
 
@@ -239,18 +268,18 @@ def main():
     s = Sch()
     s.header("drivers: receivers, skewed switch drivers, range drivers and the vlow rail", "gen_drivers.py",
              PORTS, -1400, -1200)
-    s.text(0, -1300, "vlow rail, vdd - 1.45 V", 0.3)
+    s.text(0, -1300, "vlow rail, about 1.5 V below vdd", 0.3)
     for i, dev in enumerate(VLOW):
         s.mos(0, -1200 + 160 * i, dev)
     for i, dev in enumerate(VLOW_R):
         s.res(600, -1200 + 160 * i, dev)
     for i, dev in enumerate(VLOW_C):
-        s.cap(600, -880 + 160 * i, dev)
+        s.cap(600, -560 + 160 * i, dev)
     s.text(1300, -1300, "range: low domain (vss to vlow) and high domain (vlow to vdd)", 0.3)
     for i, dev in enumerate(RANGE):
         s.mos(1300 + 500 * (i // 5), -1200 + 160 * (i % 5), dev)
-    s.text(-40, -300, "Each input: pin clamp, receiver and buffer. Each cell: two paths, a decoding gate and a final stage that rises fast and falls slowly,", 0.25)
-    s.text(-40, -260, "so son and soff cross high and both switches never turn off together. t1 = d4 or d5, t2 = d5, t3 = d4 and d5. No latch: the DC solution is unique.", 0.25)
+    s.text(-40, -300, "Each input: pin clamp and receiver. Each cell: two paths, a decoding gate that falls fast and rises at half strength, and a final stage,", 0.25)
+    s.text(-40, -260, "so each switch gate rises before its partner falls and both switches never turn off together. t1 = d4 or d5, t2 = d5, t3 = d4 and d5. No latch: the DC solution is unique.", 0.25)
     for b in range(6):
         x0 = 600 * b
         s.text(x0, -180, f"input d{b}", 0.3)
