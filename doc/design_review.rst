@@ -291,7 +291,8 @@ is listed in signoff/pending.
        switches; the ring is diffusion and poly that form no transistor), the sink 41 (six 140 um fingers a unit's
        bottom, two-finger cascodes, one-finger bias copy). A linearity run at tt took 53.9 s with mirror_core alone
        extracted and 100.7 s with the array too, so the bench became a staircase transient of 62 s
-       (doc/failures.rst). The drivers' schematic holds 160 devices against their budget of 140 (signoff/pending).
+       (doc/failures.rst). The drivers' schematic holds 138 devices, every finger and plate counted, against their
+       budget of 140.
        With three leaves drawn and the operating point at -40 C repaired, .ci/run took 1648 s (fresh clone of
        commit 832568a, 8 cores), and linearity is 42 % of the spec check.
      - CI time and bench times in the README
@@ -326,16 +327,18 @@ is listed in signoff/pending.
        down_31_32 is 26.09 LSB ns against 17.18 going up (ss_cold, 800 uA range, commit 7f1ca60, three leaves
        extracted). Skew between the d4 and d5 pins would widen it.
      - moderate
-     - Recorded in doc/failures.rst. glitch_carry is met with it. Receivers with equal edges and a glitch case with
-       d5 skewed against d4 are not built yet (signoff/pending, t3_hazard).
-     - own row glitch_carry at every corner
+     - Repaired with finding 47. The pin clamps fall as fast as they rise, and at 31/32 with aligned edges son_t3
+       moves by less than 90 mV at every corner (a copy of the glitch deck with ibias, the drivers and the array
+       alone and node A held at vdd - 0.93 V, commit 2ffed6e). The glitch bench steps 31/32 with d5 0.5 ns early and
+       late.
+     - own row glitch_carry with the skew case at every corner
    * - 38
      - The drivers' schematic holds 144 MOS devices (190 fingers) against the 140 that the drawn leaf may extract,
        before any layout.
      - moderate
-     - Listed in signoff/pending (drawn_drivers): the count comes down, or the budget is redistributed within the
-       total, before the drivers are drawn.
-     - device count of the extracted drivers once drawn
+     - The reworked drivers hold 133 instances, 138 devices with every finger and plate counted: the vlow follower
+       in four wide fingers, its MIM in three plates, one inverter fewer in each receiver and each range path.
+     - device count of the extracted drivers once drawn (signoff/pending, drawn_drivers)
    * - 39
      - The README's bench times and CI time still came from commit 5e030be with mirror_core alone extracted, and
        called linearity a .dc sweep.
@@ -401,9 +404,12 @@ is listed in signoff/pending.
      - The glitch that the segment leaves is the overlap of the cells: at ss_cold each major transition gives a dip of
        2 to 4 LSB and then a spike of 7 to 16 LSB, because the incoming cell conducts before the outgoing one stops.
      - moderate
-     - Not built yet. Equal rise and fall delays from the pins to the switch gates, the t3 hazard repaired and the
-       crossing held by drive levels follow in the drivers (signoff/pending, t3_hazard).
-     - glitch rows with a skew case, once built
+     - The drivers were reworked (doc/failures.rst, "Cells that did not change together"). The pin clamps sit in
+       wells of their own, the on paths take the pin's level and the off paths its inverse, every stage scales with
+       its cell's load, the off path's gates rise at full strength and vdd - vlow holds 1.48 V over temperature at
+       2.7 V. The worst aligned figures fell from 26.46 to 6.95 LSB ns at 31/32 and from 21.31 to 7.29 LSB ns at
+       15/16 and 47/48, and the skew case from 39.65 to 27.35 LSB ns (tables below).
+     - own rows glitch_carry (skew case included), glitch_carry_half and glitch_minor_half at every corner
    * - 48
      - The MIM decoupling (about 80,000 um2) is larger than the three drawn leaves together, and the macro's area has
        never been measured.
@@ -422,8 +428,10 @@ is listed in signoff/pending.
      - A common-gate device between the summing node and node A would not remove the glitch, since gate-drain
        feedthrough is only about 0.25 LSB ns net and the rest is cell current.
      - serious
-     - No such device is built. The step aligns the cells' edges (finding 47).
-     - glitch rows with the skew case, once built
+     - No such device is built. The step aligns the cells' edges (finding 47). With the edges aligned the net charge
+       of a transition is -1.4 to -4.5 LSB ns going up and -0.8 to +2.4 LSB ns going down, most of it the output's
+       own delay (tables below).
+     - glitch rows with the skew case
    * - 51
      - With a device between the summing node and node A, the ac bench at isum would miss the summing node's pole.
      - serious
@@ -545,3 +553,105 @@ other leaves from their schematics), worst of both directions:
      - 33.17
      - 18.80
      - 35.54
+
+The same bench with the skew case, in LSB ns, worst of both directions, before the drivers were reworked (commit
+0ffff79) and after (commit 2ffed6e), `signoff sim signoff/idac.toml glitch --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--samples 0` with the array, the sink and mirror_core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - 31/32 aligned
+     - 15/16 and 47/48
+     - 31/32 with d5 skewed
+   * - tt, 800 uA
+     - 12.44 to 5.22
+     - 12.74 to 5.66
+     - 26.15 to 26.50
+   * - tt, 200 uA
+     - 12.03 to 4.98
+     - 12.43 to 5.10
+     - 25.67 to 24.32
+   * - ss_hot, 800 uA
+     - 14.92 to 6.95
+     - 15.49 to 7.29
+     - 22.39 to 14.27
+   * - ss_hot, 200 uA
+     - 15.07 to 6.70
+     - 15.58 to 7.01
+     - 22.45 to 13.31
+   * - ss_cold, 800 uA
+     - 26.46 to 6.16
+     - 21.31 to 6.47
+     - 39.65 to 15.54
+   * - ss_cold, 200 uA
+     - 25.68 to 5.98
+     - 20.71 to 6.22
+     - 39.10 to 14.45
+   * - ff_cold, 800 uA
+     - 9.33 to 5.53
+     - 10.20 to 5.64
+     - 23.55 to 27.35
+   * - ff_cold, 200 uA
+     - 8.44 to 5.24
+     - 9.13 to 5.00
+     - 21.62 to 25.11
+   * - ff_hot, 800 uA
+     - 15.38 to 5.14
+     - 15.88 to 5.38
+     - 24.04 to 26.95
+   * - ff_hot, 200 uA
+     - 14.02 to 4.90
+     - 14.39 to 4.85
+     - 21.81 to 24.68
+
+Net charge of each aligned transition in the 800 uA range, in LSB ns, positive above the final value, before and
+after, from the same runs. A clean step has a net of minus its delay going up and plus its delay going down, so
+the before figures of 5 to 24 LSB ns going down are the spike of the overlapping cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 15 to 16
+     - 16 to 15
+     - 31 to 32
+     - 32 to 31
+     - 47 to 48
+     - 48 to 47
+   * - tt
+     - -0.80 to -3.47
+     - 11.66 to 0.39
+     - -1.50 to -3.70
+     - 10.90 to 0.06
+     - -1.45 to -3.86
+     - 10.56 to 0.26
+   * - ss_hot
+     - -4.46 to -1.42
+     - 14.53 to 2.12
+     - -6.06 to -1.44
+     - 13.59 to 1.93
+     - -4.56 to -2.11
+     - 13.76 to 2.23
+   * - ss_cold
+     - 7.37 to -2.35
+     - 20.55 to 1.98
+     - 6.73 to -2.79
+     - 23.65 to 1.72
+     - 6.59 to -3.22
+     - 19.35 to 1.76
+   * - ff_cold
+     - -2.76 to -4.27
+     - 6.68 to -0.36
+     - -3.34 to -4.31
+     - 6.19 to -0.78
+     - -3.34 to -4.46
+     - 5.88 to -0.47
+   * - ff_hot
+     - -7.57 to -3.86
+     - 6.16 to 0.03
+     - -8.05 to -3.80
+     - 5.20 to -0.26
+     - -7.91 to -4.00
+     - 5.46 to 0.02

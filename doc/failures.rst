@@ -374,8 +374,8 @@ up and 20.91 LSB ns at 16/15 (glitch bench at ss_cold, `--samples 0`, working tr
 mirror_core extracted, son and soff probed on a copy of the generated deck). At tt the bump is 90 mV and costs
 nothing. t1 = d4 or d5 never glitches, since its rising input always leads. glitch_carry is met with this hazard
 (35.56 LSB ns allowed), but the bench drives d4 and d5 with identical edges, so skew between the pins would widen the
-pulse. Not repaired yet: the repair (receivers with equal rise and fall delays, or a delayed rise at t3's NAND) and
-a glitch case with d5 0.5 ns early and late against d4 are listed in signoff/pending.
+pulse. The drivers that align the cells' edges (below, "Cells that did not change together") repair it: at 31/32
+with aligned edges son_t3 now moves by less than 90 mV at every corner.
 
 Output capacitance not flat with the sink drawn
 -----------------------------------------------
@@ -491,3 +491,43 @@ noopiter`, which starts at gmin stepping and changes no factorization, with its 
 (no bench sweeps with .dc any more). signoff/pending keeps the row newton_from_zero_cold, and
 tests/cases/newton_from_zero_cold.toml runs the first fullscale point with the defaults, where it is expected to
 find no operating point. A user who simulates the DAC at -40 C needs the same option, and the datasheet says so.
+
+Cells that did not change together
+----------------------------------
+
+With the thermometer segment the incoming cell still conducted before the outgoing one stopped (findings 47 and
+50). The glitch bench with its new skew case (d5 0.5 ns early and late against the other bits at 31/32) put numbers
+on it. On commit 0ffff79, which has the new bench and the old drivers, the worst aligned figures were 26.46 LSB ns at
+31/32 and 21.31 LSB ns at 15/16, and the skew case reached 39.65 LSB ns (32 to 31 with d5 late), over glitch_carry's
+35.56. All three are at ss_cold in the 800 uA range (`signoff sim signoff/idac.toml glitch --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, array, sink and mirror_core extracted). The target was half of the
+binary array's figures, 25.40 LSB ns at 31/32 and 10.48 LSB ns at 15/16 and 47/48, at every corner.
+
+1. Pin clamps in a well of their own, tied to high_in, with the rest of the drivers unchanged. With its well at vdd
+   the clamp's body effect left high_in 0.3 V above vlow on a falling pin, so the receiver's PMOS had little drive
+   and the off paths were 0.7 ns to 0.9 ns late at ss_cold. With the well at high_in the clamp falls as fast as it
+   rises, and ss_cold dropped to 13.21 and 14.12 LSB ns. ss_hot rose to 29.14 and 28.47 LSB ns, though, and
+   ff_hot to 19.54 and 20.51. The off path is one inverter shorter than the on path, and once the clamp was fast
+   that inverter made the falling pins lead. It weighed most where the drivers were slowest, since vdd - vlow fell
+   to 1.16 V at ss_hot and a pin took 4.5 ns to reach its switch gate. These figures come from a copy of the glitch
+   deck of commit 841962a (aligned edges only) with the drivers' netlist edited.
+2. The on paths take high_in directly, without the buffer, so a rising pin passes one stage less and makes up for
+   the input threshold near vdd - 0.7 V, which a falling pin crosses first. Every stage of a cell's path scales with
+   that cell's switch-gate load, from 0.8 um for cell 0 to 4.1 um for the thermometer cells, so the seven cells
+   have the same delay. The final NMOS is half the PMOS instead of a quarter, so both gate edges are sharp. A new
+   vlow generator (a PMOS diode just above its zero-TC density and a rhigh resistor below vdd) keeps vdd - vlow at
+   1.48 V over temperature at 2.7 V, which halves the delay at ss_hot. The worst aligned figures fell to 9.69 LSB ns
+   at 31/32 and 10.19 LSB ns at 47/48, both at ss_hot in the 800 uA range, and the skew case to 31.63 LSB ns at tt.
+   That met the target with 0.29 LSB ns to spare. The remaining dip came from the off path. A cell's current moves
+   when the later of its two gate edges arrives, and in both directions that is soff. The off path's decoding
+   gates rose at half strength, so on a cell that turned on soff fell late. Making those gates narrower to delay
+   the falling pins made every figure worse (11.43 LSB ns at ss_hot with 0.7 of their width). These runs used the
+   bench above on the uncommitted drivers.
+3. The off path's decoding gates rise at full strength, and the receiver's PMOS is half its NMOS, so a falling pin
+   reaches the off paths as late as a rising one. The worst aligned figures are 6.95 LSB ns at 31/32 and 7.29 LSB ns
+   at 47/48, both at ss_hot in the 800 uA range, and the skew case is 27.35 LSB ns at ff_cold (31 to 32, d5 late).
+   That is 0.27 and 0.70 of the target, from the same bench on commit 2ffed6e.
+
+The rows glitch_carry_half and glitch_minor_half now hold the target at every corner in both ranges. The skew case
+stays under glitch_carry, which includes it. It is above 25.40 LSB ns at tt, ff_cold and ff_hot, because for 0.5 ns
+the output is at code 0 or code 63. No decoding can avoid that when the pins themselves are skewed.
