@@ -13,7 +13,7 @@ xbias vdd vss iref vbn vcn vcp vbs vcs ibias
 * receivers and switch drivers
 xdrv vdd vss d0 d1 d2 d3 d4 d5 range
 + son0 son1 son2 son3 sont1 sont2 sont3 soff0 soff1 soff2 soff3 sofft1 sofft2 sofft3
-+ rh rhb rl rlb vlow drivers
++ rh rl rlb vlow drivers
 
 * reference diode, current cells and pedestal into node A (isum)
 xarr vdd vss iref vbn vcn isum
@@ -40,7 +40,6 @@ xcwvc vc vss cparasitic C=20f
 xcwnr nr vss cparasitic C=10f
 xcwnro nro vss cparasitic C=10f
 xcwrh rh vss cparasitic C=10f
-xcwrhb rhb vss cparasitic C=10f
 xcwrl rl vss cparasitic C=10f
 xcwrlb rlb vss cparasitic C=10f
 xcwon0 son0 vss cparasitic C=10f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out xschem/drivers.sch: receivers, skewed switch drivers, range drivers, vlow rail.
+"""Type out xschem/drivers.sch: receivers, thermometer decoder, switch drivers, range drivers, vlow rail.
 
 The six bit drivers differ only in their final widths, so this script writes the
 schematic from the tables below; the reason for each size is in the table and goes
@@ -14,7 +14,7 @@ CELLS = ["0", "1", "2", "3", "t1", "t2", "t3"]
 
 PORTS = [("iopin", "vdd"), ("iopin", "vss")] + [("ipin", f"d{b}") for b in range(6)] + [
     ("ipin", "range")] + [("opin", f"son{c}") for c in CELLS] + [
-    ("opin", f"soff{c}") for c in CELLS] + [("opin", n) for n in ("rh", "rhb", "rl", "rlb", "vlow")]
+    ("opin", f"soff{c}") for c in CELLS] + [("opin", n) for n in ("rh", "rl", "rlb", "vlow")]
 
 # (name, kind, drain, gate, source, bulk, w, l, ng, comment); kind p or n
 # vlow sits a diode and a resistor below vdd. The diode runs a little above its zero-TC density and rhigh
@@ -71,9 +71,11 @@ RANGE = [
 ]
 RANGE += inverter("MPlow1", "MNlow1", "range_low", "range_low_b", "0.5u", "0.5u", (SWING, SWING),
                   rail="vlow", lp="0.5u", ln="0.6u")
+RANGE += inverter("MPlow2", "MNlow2", "range_low_b", "range_low_bb", "0.5u", "0.5u", MINIMUM,
+                  rail="vlow", lp="0.5u", ln="0.6u")
 RANGE += inverter("MPlowrl", "MNlowrl", "range_low_b", "rl", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
                   rail="vlow", lp="0.5u", ln="0.6u")
-RANGE += inverter("MPlowrlb", "MNlowrlb", "range_low", "rlb", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
+RANGE += inverter("MPlowrlb", "MNlowrlb", "range_low_bb", "rlb", "2u", "2u", ("drives the sink's gate switches, static",) * 2,
                   rail="vlow", lp="0.5u", ln="0.6u")
 
 # high domain: range_high swings vlow to vdd
@@ -81,8 +83,6 @@ RANGE += high_receiver("MPpass_rh", "MNkeep_rh", "range", "range_high", "range_h
 RANGE += inverter("MPhigh1", "MNhigh1", "range_high", "range_high_b", "0.5u", "0.5u", MINIMUM)
 RANGE += inverter("MPhighrh", "MNhighrh", "range_high_b", "rh", "2u", "2u",
                   ("drives the mirror's cascode gate switches, static",) * 2)
-RANGE += inverter("MPhighrhb", "MNhighrhb", "range_high", "rhb", "2u", "2u",
-                  ("drives the vcgen switches, static",) * 2)
 
 
 def fmt(x):
@@ -97,13 +97,15 @@ def receiver(b):
     The on paths take high_in directly and the off paths take high_inb, so a falling pin passes one
     stage more than a rising one. That stage makes up for the input threshold, which sits near
     vdd - 0.7 V, so a falling pin crosses it earlier than a rising pin by about a third of the edge.
-    Every device scales with the decoding gates that the input drives.
+    Every device scales with the decoding gates that the input drives, except MNfloor. A keeper that held a low
+    high_in at vlow would draw tens of uA through the clamp into the pin, and with nothing there high_in would
+    leak down to the pin's 0 V and put the full supply across MPin. MNfloor holds it a threshold below vlow.
     """
     k = fan_out(b)
     return [(f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", f"high_in{b}", fmt(2 * k), "0.5u", 1,
-             "pin clamp in its own well at high_in: no body effect, so high_in falls to vlow as fast as it rises"),
-            (f"MNkeep{b}", "n", f"high_in{b}", f"high_inb{b}", "vlow", "vss", fmt(0.3 * k), "1u", 1,
-             "weak keeper, holds high_in at vlow, loses to the clamp"),
+             "pin clamp in its own well at high_in: no body effect, so high_in falls as fast as it rises"),
+            (f"MNfloor{b}", "n", "vdd", "vlow", f"high_in{b}", "vss", "0.3u", "2u", 1,
+             "weak follower holds a low high_in a threshold below vlow, where the clamp is off"),
             (f"MPin{b}", "p", f"high_inb{b}", f"high_in{b}", "vdd", "vdd", fmt(max(0.3, k / 2)), "0.4u", 1,
              "half the NMOS: trips low, so a falling pin reaches the off paths as late as a rising one"),
             (f"MNin{b}", "n", f"high_inb{b}", f"high_in{b}", "vlow", "vss", fmt(k), "0.45u", 1,

@@ -43,12 +43,12 @@ C {lab_pin.sym} -120 180 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} -80 210 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -80 180 0 1 {name=l16 lab=vss}
 T {5 Iu} -50 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -60 0 0 {name=MSA l=0.6u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -60 0 0 {name=MSA l=0.6u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l17 lab=nro}
 C {lab_pin.sym} 80 -60 0 0 {name=l18 lab=rlb}
 C {lab_pin.sym} 120 -30 0 1 {name=l19 lab=s3}
 C {lab_pin.sym} 120 -60 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MSB l=0.6u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MSB l=0.6u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=l21 lab=nr}
 C {lab_pin.sym} 280 -60 0 0 {name=l22 lab=rl}
 C {lab_pin.sym} 320 -30 0 1 {name=l23 lab=s3}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 120 150 0 1 {name=l29 lab=a3}
 C {lab_pin.sym} 80 180 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 120 210 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 120 180 0 1 {name=l32 lab=vss}
-T {2 Iu steered with the range} 150 170 0 0 0.2 0.2 {}
+T {2 Iu steered with the range; 4 um switches stay on with vlow at 1.17 V and MC3 saturated} 150 170 0 0 0.2 0.2 {}
 
 T {OTA bias} 500 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -60 0 0 {name=MPB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
