@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Type out xschem/drivers.sch: receivers, thermometer decoder, switch drivers, range drivers, vlow rail.
 
-The six bit drivers differ only in their final widths, so this script writes the
-schematic from the tables below; the reason for each size is in the table and goes
-into the schematic as the comment beside the device. Run it from the project root.
+The seven cell drivers differ only in widths, which scale with each cell's load, so this
+script writes the schematic from the tables below; the reason for each size is in the table
+and goes into the schematic as the comment beside the device. Run it from the project root.
 """
 from pathlib import Path
 
