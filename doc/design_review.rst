@@ -8,7 +8,8 @@ reviewer who had no part in them (findings 14 to 17), and the Verilog-A model an
 to 26). The signed-off design was reviewed by reading and rerunning it (findings 27 to 30), the plan of the work
 beyond the specification by hand (findings 31 to 36), the changes that carried it out by another reviewer (findings
 37 to 45), the drawn array and sink by rerunning them (findings 46 to 53), and the repair of the operating point by
-another reviewer (findings 54 onwards). We keep each finding here with the case that fails, its severity,
+another reviewer (findings 54 to 58), and the rework of the drivers for the glitch by another (findings 59
+onwards). We keep each finding here with the case that fails, its severity,
 what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
@@ -499,6 +500,46 @@ is listed in signoff/pending.
      - model_table_ss_cold and the fault's row left signoff/pending and the record is written. ci_time left too,
        once the CI run at commit 832568a took 1648 s.
      - the CI run named in the README
+   * - 59
+     - With the clamp's well at high_in a low pin no longer turns the clamp off, so the receivers' keepers, which held
+       high_in at vlow, fed current through the clamps into the pins: 29.9 uA into d5 and 64.2 uA into all six at
+       ff_cold, 38.4 uA at ss_cold, and vlow moved with the code by 74 mV at ff_hot (operating points at codes 0 and
+       63 on commit 2ffed6e).
+     - moderate
+     - The keepers are gone. A weak follower (MNfloor, gate at vlow) holds a low high_in a threshold below vlow, where
+       the clamp is off. Without it high_in leaked to 0 V and the oxide bench found 3.6 V across MPin3 at ff_cold. A
+       low pin now sources at most 8.3 nA and vlow does not move with the code (commit c9f70ae, doc/failures.rst).
+     - own row oxide at every corner; the pins' current in the datasheet
+   * - 60
+     - The drivers balance a rising pin against a falling one for the bench's 0.5 ns edges only. The receivers switch
+       high in the pin's swing, so a falling pin is seen 0.3 to 0.4 of the edge time before a rising one, and the
+       off path's extra stage makes up a fixed time. With 1 ns edges the worst 15/16 or 47/48 figure is 10.89 LSB ns
+       and the skew case 36.65 LSB ns at ff_cold, and with 2 ns edges 31/32 reaches 37.84 LSB ns (the glitch bench's
+       sources with longer edges through the same 50 ohm, commit 2ffed6e). The old drivers gave 43.85 LSB ns there.
+     - moderate
+     - The datasheet gives 0.5 ns as the longest code edge for which the glitch rows hold. A receiver whose rising
+       and falling decisions see the same threshold is not built (signoff/pending, input_edges).
+     - glitch rows at the bench's 0.5 ns edges
+   * - 61
+     - rlb came from range_low directly, whose top the weak pull-up finishes, so at ss_cold a range change left rl
+       and rlb both low for 5 ns and vcgen's steering node s3 fell to 11 mV (commit 2ffed6e).
+     - minor
+     - The second low-domain inverter is back, so rlb again comes from a buffered node (commit c9f70ae).
+     - range_recovery, 373 ns to 434 ns at tt on commit c9f70ae
+   * - 62
+     - With vdd - vlow held at 1.48 V, vlow is 1.17 V to 1.22 V at 2.7 V, and vcgen's 1.5 um range switches pushed MC3
+       and MN3 into triode at ss_hot: the steered current varied with the code through vlow, replica_offset went to
+       3.07 mV and 4.03 mV and r at code 26 rose 2.6 % in the 200 uA range (commit 2ffed6e).
+     - minor
+     - MSA and MSB are 4 um wide. replica_offset is back to -1.64 mV to +1.48 mV over the five corners (vcloop bench,
+       commit c9f70ae).
+     - replica_offset and ratio_r (stretch rows)
+   * - 63
+     - rhb drove nothing but its wire-load capacitor.
+     - minor
+     - Its inverter and the port are gone, so the drivers hold 133 instances, 138 devices with every finger and
+       plate counted.
+     - device count in signoff/pending (drawn_drivers)
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,
@@ -515,6 +556,16 @@ feed carries 0.36 % to 1.47 % more than the cascoded unit and moves vcn by 7 mV 
 the new devices are 505 mV or more, of Minc 86 mV at ff, 125 C and 440 mV at ss_cold, and of the array's cascodes
 453 mV; start-up at ss_cold settles in 2.47 us and 2.51 us; full scale at ss_cold is 0.079 % and 0.038 % at 2.7 V;
 dropping itl2 is safe, and the new row has the right corners and would have caught the old loop.
+
+Checked and found to hold by the reviewer of the drivers' rework (findings 59 to 63), on the schematic drivers with
+the array, the sink and mirror_core extracted, commit 2ffed6e: the clamp's source-well junction is forward biased by
+at most 0.39 V on a rising pin (ff_hot), so it conducts nothing to speak of; n-well capacitance, which neither the
+models nor the extraction include, added as junction diodes with estimated outlines moved the glitch by less than
+0.3 LSB ns; no driver device exceeds 2.79 V of oxide, nor 2.55 V on a 1 us supply ramp; at ss_cold the higher switch
+gate of every cell stays at least 0.74 V above its tail node; the glitch rows hold at the sf and fs crossings and
+at ss 3.6 V -40 C and ff 2.7 V 125 C (6.42, 6.42 and 26.77 LSB ns at worst); full scale is within 0.52 %, the vc
+loop's phase margin is about 88 deg and start-up, supply current and the device count are as stated; the glitch
+post's windows, edges, levels and worst-picking are right.
 
 The binary array's glitch, in LSB ns, from `signoff sim signoff/idac.toml glitch --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the working tree of commit 13d62f5 (mirror_core extracted, the

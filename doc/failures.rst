@@ -528,6 +528,16 @@ binary array's figures, 25.40 LSB ns at 31/32 and 10.48 LSB ns at 15/16 and 47/4
    at 47/48, both at ss_hot in the 800 uA range, and the skew case is 27.35 LSB ns at ff_cold (31 to 32, d5 late).
    That is 0.27 and 0.70 of the target, from the same bench on commit 2ffed6e.
 
+A review of attempt 3 found that the pin clamps, with no body effect left, conducted at their bias when a pin sat
+low, so the receivers' keepers fed 17.8 uA (ss_cold) to 29.9 uA (ff_cold) through d5's clamp into its pin and 38 uA
+to 64 uA through all six, and vlow moved by up to 74 mV with the code (doc/design_review.rst, finding 59). Without
+the keepers a low high_in leaked down to the pin's 0 V, and the oxide bench then found 3.6 V across MPin3 at ff_cold.
+A weak NMOS follower (MNfloor, 0.3 um by 2 um, gate at vlow) now holds a low high_in a threshold below vlow, where the
+clamp is off. A low pin then sources at most 8.3 nA (d5 at ff_hot) and vlow no longer moves with the code (an
+operating point at codes 0 and 63 at each corner on commit c9f70ae, a copy of the glitch deck's circuit with the code
+decoder). The glitch figures barely moved: 7.12 LSB ns at 31/32 and 7.53 LSB ns at 47/48 at ss_hot, and 27.66 LSB ns
+for the skew case at ff_cold (the glitch bench at the five corners, commit c9f70ae), and the oxide row is at 2.98 V.
+
 The rows glitch_carry_half and glitch_minor_half now hold the target at every corner in both ranges. The skew case
 stays under glitch_carry, which includes it. It is above 25.40 LSB ns at tt, ff_cold and ff_hot, because for 0.5 ns
 the output is at code 0 or code 63. No decoding can avoid that when the pins themselves are skewed.
