@@ -9,6 +9,12 @@
 * noopiter because it changes no factorization. itl2 is gone, since no bench sweeps with .dc any more.
 .option noopiter
 
+* The series stacks of the t1 and t3 decoding gates in the drivers have nodes that only a held device
+* ties when a gate's inputs disagree, and at tt gmin stepping lost its way there at codes 26 and 32 and
+* fell back to the transient operating point. A 1 Tohm shunt on every node, a few pA at most, lets it
+* converge (doc/failures.rst, cells that did not change together).
+.option rshunt=1e12
+
 * supply, with its own reference supply so that idd is the DAC's alone
 * The startup bench sets supply_from to 0, so the supplies and the reference ramp up.
 .param supply_from=1 supply_ramp=1u

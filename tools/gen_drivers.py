@@ -129,38 +129,58 @@ def fan_out(b):
     return round(load / (gate_load("high_in0") + gate_load("high_inb0")), 1)
 
 
+def inverse(net):
+    """The receiver node of the opposite level: high_in<b> and high_inb<b>."""
+    return net.replace("high_inb", "high_in") if "high_inb" in net else net.replace("high_in", "high_inb")
+
+
 def nand2(prefix, a, b, out, w, note, rise):
     """Two-input NAND between vdd and vlow. The series NMOS are twice w, so it falls like an inverter of w;
-    the PMOS are rise times w (at least 0.3 um)."""
+    the PMOS are rise times w (at least 0.3 um).
+
+    With b tied to vdd its PMOS could never conduct and is left out. With two switching inputs the stack
+    node would float whenever both are low, and ngspice then finds no operating point by gmin stepping,
+    so a minimum NMOS gated by a's inverse ties it to vlow while MN_a is off.
+    """
     middle = f"{prefix}_n"
     wn = fmt(2 * float(w[:-1]))
     wp = fmt(max(0.3, float(w[:-1]) * rise))
     strength = "full" if rise >= 1 else "half"
-    return [(f"MP{prefix}_a", "p", out, a, "vdd", "vdd", wp, "0.4u", 1, note),
-            (f"MP{prefix}_b", "p", out, b, "vdd", "vdd", wp, "0.4u", 1, f"parallel pull-up, {strength} strength"),
-            (f"MN{prefix}_a", "n", out, a, middle, "vss", wn, "0.45u", 1, "series pull-down, twice as wide"),
-            (f"MN{prefix}_b", "n", middle, b, "vlow", "vss", wn, "0.45u", 1, "series pull-down, twice as wide")]
+    gate = [(f"MP{prefix}_a", "p", out, a, "vdd", "vdd", wp, "0.4u", 1, note)]
+    if b != "vdd":
+        gate.append((f"MP{prefix}_b", "p", out, b, "vdd", "vdd", wp, "0.4u", 1, f"parallel pull-up, {strength} strength"))
+    gate += [(f"MN{prefix}_a", "n", out, a, middle, "vss", wn, "0.45u", 1, "series pull-down, twice as wide"),
+             (f"MN{prefix}_b", "n", middle, b, "vlow", "vss", wn, "0.45u", 1, "series pull-down, twice as wide")]
+    if b != "vdd":
+        gate.append((f"MN{prefix}_hold", "n", middle, inverse(a), "vlow", "vss", "0.3u", "0.45u", 1,
+                     "holds the stack node at vlow while MN_a is off"))
+    return gate
 
 
 def nor2(prefix, a, b, out, w, note, rise):
-    """Two-input NOR between vdd and vlow, falling like an inverter of w; the series PMOS are 2 rise times w."""
+    """Two-input NOR between vdd and vlow, falling like an inverter of w; the series PMOS are 2 rise times w.
+    A minimum PMOS gated by b's inverse ties the stack node to vdd while MP_b is off, as in nand2."""
     middle = f"{prefix}_p"
     wp = fmt(2 * float(w[:-1]) * rise)
     strength = "full" if rise >= 1 else "half"
     return [(f"MP{prefix}_a", "p", middle, a, "vdd", "vdd", wp, "0.4u", 1, note),
             (f"MP{prefix}_b", "p", out, b, middle, "vdd", wp, "0.4u", 1, f"series pull-up, {strength} strength"),
+            (f"MP{prefix}_hold", "p", middle, inverse(b), "vdd", "vdd", "0.3u", "0.4u", 1,
+             "holds the stack node at vdd while MP_b is off"),
             (f"MN{prefix}_a", "n", out, a, "vlow", "vss", w, "0.45u", 1, "parallel pull-down"),
             (f"MN{prefix}_b", "n", out, b, "vlow", "vss", w, "0.45u", 1, "parallel pull-down")]
 
 
 # Decoding gate of each path: (kind, inputs). The final stage inverts the gate's output, so an on path
 # takes the pin's own level (high_in) and an off path its inverse (high_inb). An input tied to vdd leaves
-# a NAND with one switching input and its series pair, so every path passes the same gates. The two
-# NOR paths (t1 on, t3 off) switch through one parallel pull-down instead of the series pair.
+# a NAND with one switching input and its series pair, so every path falls through the same stack. The two
+# NOR paths (t1 on, t3 off) switch through one parallel pull-down instead of the series pair. d4 drives
+# the device of each stack next to the output; with d5 there the operating point at tt needed ngspice's
+# transient fallback at code 32.
 DECODE = {
-    "t1": {"on": ("nor", "high_in4", "high_in5"), "off": ("nand", "high_inb4", "high_inb5")},
+    "t1": {"on": ("nor", "high_in5", "high_in4"), "off": ("nand", "high_inb5", "high_inb4")},
     "t2": {"on": ("nand", "high_in5", "vdd"), "off": ("nand", "high_inb5", "vdd")},
-    "t3": {"on": ("nand", "high_in4", "high_in5"), "off": ("nor", "high_inb4", "high_inb5")},
+    "t3": {"on": ("nand", "high_in5", "high_in4"), "off": ("nor", "high_inb5", "high_inb4")},
 }
 for bit in range(4):
     DECODE[str(bit)] = {"on": ("nand", f"high_in{bit}", "vdd"), "off": ("nand", f"high_inb{bit}", "vdd")}
