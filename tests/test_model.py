@@ -433,9 +433,13 @@ def compiled(tmp_path_factory):
 
 def run_deck(folder, osdi, high_range, code, control, values=None, source=None):
     (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+    # without the fixture's node shunt, whose pA would blur the exact node equations
+    with open(os.path.join(ROOT, "benches", "fixture.inc")) as handle:
+        fixture = handle.read()
+    (folder / "fixture.inc").write_text(fixture.replace(".option rshunt=1e12", ""))
     deck = f"""* idac6_model against its node equations
 .param vdd=3.3 high_range={high_range} code={code} iref_nom=50.79u vcm_level=1.2
-.include {ROOT}/benches/fixture.inc
+.include fixture.inc
 .include {ROOT}/benches/decode.inc
 vcode code 0 {source or code}
 {model.model_card("idac6m", values or all_parameters())}
