@@ -58,11 +58,16 @@ point of the model bench in the CI run below), so the source needs its headroom 
 this current, so its accuracy and temperature drift pass straight to the full scale. The benches feed it through 50 Mohm and
 2 pF, with a clamp that stops the source at its supply as a real source does.
 
-The code and range pins take full-swing CMOS levels of the vdd domain. Their receivers clamp the input, so no gate
-oxide sees more than 3.3 V at a 3.6 V supply. The benches drive them through 50 ohm with 0.5 ns edges. A full-scale
-step settles within 1 LSB in about 9 ns at the slowest corner (settling rows below). A change of
-range moves the bias rails, and the output takes about 0.4 us to come within 1 LSB of the new range at code 63
-(range_recovery), so change the range between bursts, not within one.
+The code and range pins take full-swing CMOS levels of the vdd domain, and a low code pin sources at most 8.3 nA
+(d5 at ff_hot, from an operating point at codes 0 and 63 at each corner on commit c9f70ae). Their receivers clamp
+the input, so no gate oxide sees more than 3.3 V at a 3.6 V supply. The benches drive them through 50 ohm with
+0.5 ns edges. The receivers switch about 0.7 V below vdd rather than at mid-supply, and the drivers balance a rising
+code pin against a falling one for those 0.5 ns edges. Slower edges delay the rising pins. With 1 ns edges the
+glitch at 47/48 grows to 10.9 LSB ns and the skewed step at 31/32 to 36.7 LSB ns at ff_cold, above their rows (the
+glitch bench with 1 ns edges on commit 2ffed6e, signoff/pending input_edges), so drive the code pins with edges of
+about 0.5 ns. A full-scale step settles within 1 LSB in about 7 ns at the slowest corner (settling rows below). A
+change of range moves the bias rails, and the output takes about 0.4 us to come within 1 LSB of the new range at
+code 63 (range_recovery), so change the range between bursts, not within one.
 
 Every row holds into 500 ohm in parallel with 1 pF, returned to 1.2 V. The output stays accurate from 0.6 V up to
 vdd - 1.0 V (compliance row). Full scale is the code-63 current less the code-0 current, and it is untrimmed.
@@ -83,7 +88,7 @@ the sink, and ibias, vcgen and the drivers from their schematics, with estimated
 blocks. The model rows compare the Verilog-A model with that netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
-.ci/run ran it on a fresh clone of commit 832568a with an empty HOME on 8 cores. Its spec check met every row, its
+.ci/run ran it on a fresh clone of commit a7f1cb8 with an empty HOME on 8 cores. Its spec check met every row, its
 three planted faults were caught, and it ended in SIGNOFF PASS. The tables are typed out from that run's values.csv
 by tools/datasheet_table.py.
 
@@ -98,12 +103,14 @@ The output overshoots hard while the supply ramps up. At code 32 it rises up to 
 and falls up to 1.7 mA below it (startup_peak and startup_dip, ff_cold and ff_hot in the 800 uA range) before it
 settles within 2.7 us, so a load that must not see this is best switched in after start-up.
 
-glitch_carry and glitch_minor are the area between the output current and its final value over the 40 ns after a
-code edge at 31/32 and at 15/16 and 47/48, worst of both directions. Their limits are 0.7 and 1.1 of the binary
-array's worst figures before the thermometer segment went in (50.80 LSB ns and 20.96 LSB ns, both at ss_cold), so
-the segment halves the glitch at the major carry: 26.4 LSB ns at worst, against 50.8. At ss_cold t3 = d4 and d5
-pulses on for about 2 ns at 32/31, since the pins' rising edges lead their falling edges, and this costs about
-5 LSB ns there (doc/failures.rst). Drive d4 and d5 with matched edges.
+glitch_carry and glitch_minor are the area between the output current and its final value over the 40 ns after
+the first pin edge of a code step at 31/32 and at 15/16 and 47/48, worst of both directions. glitch_carry also steps
+31/32 with d5 0.5 ns early and 0.5 ns late against the other bits. Their limits are 0.7 and 1.1 of the binary
+array's worst figures before the thermometer segment went in (50.80 LSB ns and 20.96 LSB ns, both at ss_cold), and
+glitch_carry_half and glitch_minor_half hold the steps with aligned edges to half of those. With aligned edges the
+worst figures are 7.05 LSB ns at 31/32 and 7.42 LSB ns at 47/48, both at ss_hot in the 800 uA range. While d5
+disagrees with the other bits the output sits at code 0 or code 63, so a skew adds about 32 LSB times its length,
+and the skew case reaches 27.69 LSB ns (ff_cold, 31 to 32 with d5 late). Drive d4 and d5 with matched edges.
 
 Main curves
 -----------

@@ -292,10 +292,11 @@ is listed in signoff/pending.
        switches; the ring is diffusion and poly that form no transistor), the sink 41 (six 140 um fingers a unit's
        bottom, two-finger cascodes, one-finger bias copy). A linearity run at tt took 53.9 s with mirror_core alone
        extracted and 100.7 s with the array too, so the bench became a staircase transient of 62 s
-       (doc/failures.rst). The drivers' schematic holds 138 devices, every finger and plate counted, against their
+       (doc/failures.rst). The drivers' schematic holds 132 devices, every finger and plate counted, against their
        budget of 140.
        With three leaves drawn and the operating point at -40 C repaired, .ci/run took 1648 s (fresh clone of
-       commit 832568a, 8 cores), and linearity is 42 % of the spec check.
+       commit 832568a, 8 cores), and linearity is 42 % of the spec check. With the drivers reworked and the glitch
+       bench's skew case it took 1973 s (commit a7f1cb8), over the budget (signoff/pending, ci_time).
      - CI time and bench times in the README
    * - 34
      - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.
@@ -337,8 +338,9 @@ is listed in signoff/pending.
      - The drivers' schematic holds 144 MOS devices (190 fingers) against the 140 that the drawn leaf may extract,
        before any layout.
      - moderate
-     - The reworked drivers hold 133 instances, 138 devices with every finger and plate counted: the vlow follower
-       in four wide fingers, its MIM in three plates, one inverter fewer in each receiver and each range path.
+     - The reworked drivers hold 127 instances, 132 devices with every finger and plate counted: the vlow follower
+       in four wide fingers, its MIM in three plates, one inverter fewer in each receiver and no dead PMOS in the
+       NANDs with a tied input.
      - device count of the extracted drivers once drawn (signoff/pending, drawn_drivers)
    * - 39
      - The README's bench times and CI time still came from commit 5e030be with mirror_core alone extracted, and
@@ -537,8 +539,9 @@ is listed in signoff/pending.
    * - 63
      - rhb drove nothing but its wire-load capacitor.
      - minor
-     - Its inverter and the port are gone, so the drivers hold 133 instances, 138 devices with every finger and
-       plate counted.
+     - Its inverter and the port are gone. With the held stack nodes of t1 and t3 and without the dead PMOS of the
+       tied NANDs (doc/failures.rst) the drivers hold 127 instances, 132 devices with every finger and plate
+       counted.
      - device count in signoff/pending (drawn_drivers)
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage

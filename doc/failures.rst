@@ -538,6 +538,21 @@ operating point at codes 0 and 63 at each corner on commit c9f70ae, a copy of th
 decoder). The glitch figures barely moved: 7.12 LSB ns at 31/32 and 7.53 LSB ns at 47/48 at ss_hot, and 27.66 LSB ns
 for the skew case at ff_cold (the glitch bench at the five corners, commit c9f70ae), and the oxide row is at 2.98 V.
 
+The first CI run of these drivers (commit 36c28ce) then failed full_scale, since 2 of its 300 mismatch runs at tt
+found no operating point, and at tt every bench needed ngspice's transient fallback at least once. The cause was
+the series stacks of t1's and t3's decoding gates. Their stack node has no DC path while both devices of the stack
+are off, and once the gates were scaled to the thermometer cells' load (2.6 um and 5.2 um against 1.1 um and 2.2 um
+before) gmin stepping lost its way at codes 32 and 63. A 1 Gohm resistor on those four nodes alone, in a copy of
+the fullscale deck, was enough to converge, which located them. The NANDs with a tied input lost their dead PMOS,
+each two-input stack got a minimum device that holds its node while the device next to the output is off, and d4
+now drives the device next to the output, since with d5 there code 32 still fell back. After that function,
+compliance, fullscale, ac, settle, oxide and glitch at the five corners and supply and rangestep at tt converged
+without the fallback, but vcloop at tt (code 26) did not. The fixture therefore shunts every node with 1 Tohm, a
+few pA at most, as the benches once did for the drivers' old latches, and then vcloop, fullscale and function
+converged at tt, ss_cold and ff_hot (`signoff sim --samples 0`, commit 9f5d03d). The test of the model's exact
+table runs without the shunt, because its comparison at 1e-6 sees those pA. The drivers hold 127 instances, 132
+devices with every finger and plate counted.
+
 The rows glitch_carry_half and glitch_minor_half now hold the target at every corner in both ranges. The skew case
 stays under glitch_carry, which includes it. It is above 25.40 LSB ns at tt, ff_cold and ff_hot, because for 0.5 ns
 the output is at code 0 or code 63. No decoding can avoid that when the pins themselves are skewed.

@@ -32,41 +32,42 @@ The Verilog-A model (model/idac6_model.va) takes its parameters at codes 1, 32 a
 DAC at each corner and follows the code between them. The table gives, for each row of the specification and the
 project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
 and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
-signoff/idac.toml` as .ci/run ran it on a fresh clone of commit 832568a with an empty HOME. Its spec check met
-every row (26 of 26 items), its three planted faults were caught, and it ended in SIGNOFF PASS, with no note of an
+signoff/idac.toml` as .ci/run ran it on a fresh clone of commit a7f1cb8 with an empty HOME. Its spec check met
+every row (28 of 28 items), its three planted faults were caught, and it ended in SIGNOFF PASS, with no note of an
 operating point that needed ngspice's transient fallback. doc/datasheet.rst gives the least, typical and greatest
 figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Corners, samples | Source |
 |---|---|---|---|---|---|
 | function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | 200 uA | five corners | transistors |
-| full_scale | within ±3 % | 1.23 % | 200 uA | five corners, 30 samples | transistors |
-| full_scale_sigma (own, stretch) | at most 0.7 % | 0.37 % | 200 uA | five corners, 30 samples | transistors |
+| full_scale | within ±3 % | 1.17 % | 200 uA | five corners, 30 samples | transistors |
+| full_scale_sigma (own, stretch) | at most 0.7 % | 0.39 % | 800 uA | five corners, 30 samples | transistors |
 | zero_code (stretch) | reported | -1.26 uA to 0.43 uA | 800 uA | five corners | transistors |
-| dnl | at most 0.5 LSB | 0.083 LSB | | tt, 30 samples | transistors |
-| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.104 LSB | 200 uA | tt, 30 samples | transistors |
-| bandwidth_high | at least 100 MHz | 213.1 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
-| bandwidth_low | at least 40 MHz | 191.1 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
-| peaking | at most 2 dB | 0.75 dB | 800 uA | five corners, codes 1, 32, 63 | transistors |
-| settling_high, settling_low | at most 25 ns, 60 ns | 9.10 ns, 9.14 ns | | five corners | transistors |
+| dnl | at most 0.5 LSB | 0.065 LSB | | tt, 30 samples | transistors |
+| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.082 LSB | 200 uA | tt, 30 samples | transistors |
+| bandwidth_high | at least 100 MHz | 205.5 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
+| bandwidth_low | at least 40 MHz | 191.5 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
+| peaking | at most 2 dB | 0.69 dB | 800 uA | five corners, codes 1, 32, 63 | transistors |
+| settling_high, settling_low | at most 25 ns, 60 ns | 6.66 ns, 6.21 ns | | five corners | transistors |
 | compliance | at most 1 % | 0.48 % | 200 uA | five corners | transistors |
-| supply_current | at most 4.5 mA | 2.31 mA | tt, 800 uA, code 63 | tt | transistors |
+| supply_current | at most 4.5 mA | 2.34 mA | tt, 800 uA, code 63 | tt | transistors |
 | vc_loop_stability | at least 60 deg | 86.6 deg | 800 uA | five corners | transistors |
 | startup | at most 10 us | 2.70 us | 800 uA | five corners | transistors |
-| model_agreement | within ±15 % | -5.8 % to +2.8 % | code 32 | five corners | model against transistors |
-| model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.6 % to +4.4 % | | five corners | model against transistors |
-| model_peaking (own) | at most 2 dB | 0.17 dB | 800 uA | five corners | model |
-| model_table (own) | within ±0.3 uA | -0.033 uA | 800 uA | five corners | model against transistors |
-| full_scale_cold_nominal (own) | within ±3 % | 0.16 % | 200 uA | tt and ss_cold at 3.3 V and -40 C | transistors |
-| glitch_carry (own) | at most 35.56 LSB ns | 26.46 LSB ns | 800 uA | five corners | transistors |
-| glitch_minor (own) | at most 23.05 LSB ns | 21.31 LSB ns | 800 uA | five corners | transistors |
-| oxide (own) | at most 3.3 V | 2.96 V | 800 uA | ff_cold, ff_hot | transistors |
-| steer_leak (own) | at most 0.06 uA | 4.3e-13 uA | 200 uA | five corners | transistors |
-| range_recovery (own, stretch) | reported | 370 ns to 432 ns | | tt | transistors |
+| model_agreement | within ±15 % | -5.8 % to +4.6 % | code 32 | five corners | model against transistors |
+| model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.7 % to +7.2 % | | five corners | model against transistors |
+| model_peaking (own) | at most 2 dB | 0.18 dB | 800 uA | five corners | model |
+| model_table (own) | within ±0.3 uA | -0.027 uA | 800 uA | five corners | model against transistors |
+| full_scale_cold_nominal (own) | within ±3 % | 0.155 % | 200 uA | tt and ss_cold at 3.3 V and -40 C | transistors |
+| glitch_carry (own, d5 skewed included) | at most 35.56 LSB ns | 27.69 LSB ns | 800 uA | five corners | transistors |
+| glitch_carry_half (own, aligned edges) | at most 25.40 LSB ns | 7.05 LSB ns | 800 uA | five corners | transistors |
+| glitch_minor, glitch_minor_half (own) | at most 23.05 LSB ns, 10.48 LSB ns | 7.42 LSB ns | 800 uA | five corners | transistors |
+| oxide (own) | at most 3.3 V | 2.99 V | 800 uA | ff_cold, ff_hot | transistors |
+| steer_leak (own) | at most 0.06 uA | 8.5e-11 uA | 200 uA | five corners | transistors |
+| range_recovery (own, stretch) | reported | 373 ns to 434 ns | | tt | transistors |
 | ratio_r (own, stretch) | reported | 1.63 to 3.69 | codes 1 to 63 | five corners, codes 1, 26, 63 | transistors |
-| step_dip, step_overshoot (own, stretch) | reported | 9.6 %, 20.9 % | | five corners | transistors |
+| step_dip, step_overshoot (own, stretch) | reported | 13.3 %, 16.2 % | | five corners | transistors |
 | startup_peak, startup_dip (own, stretch) | reported | 3416 uA, 1666 uA above and below the settled current | 800 uA | five corners | transistors |
-| replica_offset (own, stretch) | reported | -1.65 mV to -0.55 mV | | five corners | transistors |
+| replica_offset (own, stretch) | reported | -1.64 mV to +1.48 mV | | five corners | transistors |
 
 "Transistors" is the whole DAC with the extracted netlists of mirror_core, the array and the sink, and ibias, vcgen
 and the drivers from their schematics (signoff's status column calls this "on the schematic", since not every block
@@ -78,17 +79,27 @@ the glitch bench measured on the schematic before the segment went in (doc/desig
 All three planted circuit faults were caught in that run: mt_four_times_long and mro_four_times_wide on the peaking
 row and mt_four_times_long_model on the model's model_peaking row. Rows marked stretch are printed and gate nothing.
 signoff/pending lists what is not met or not built yet: power-down, the drawing of ibias, vcgen and the drivers,
-the on-chip reference, the macro's decoupling and area, the t3 hazard at 31/32, a check of the array's dummy ring,
-vcgen's cascode headroom at 2.7 V, and the `.option noopiter` that the benches keep at -40 C (below).
+the on-chip reference, the macro's decoupling and area, code edges slower than 0.5 ns, the CI time over 30 minutes,
+a check of the array's dummy ring, vcgen's cascode headroom at 2.7 V, and the `.option noopiter` that the benches
+keep at -40 C (below). The benches also shunt every node with 1 Tohm (benches/fixture.inc), which the stack nodes
+of the drivers' t1 and t3 gates need at tt (doc/failures.rst).
 
 The operating point at -40 C was repaired in ibias. Its vcn bias used to be a loop with a state of no current,
 which at -40 C only leakage defined, so every ss_cold run fell back to ngspice's transient operating point and
 at 3.3 V and -40 C none was found at all. vcn is now fed straight from vbn (doc/failures.rst, Operating point at
 -40 C). The project row full_scale_cold_nominal judges that point in CI, and `make crossings` covers tt and ss at
-3.3 V, at -40 C and at 125 C (doc/crossings.rst, run at commit 8e27855, every row met). With ngspice's default options
+3.3 V, at -40 C and at 125 C (doc/crossings.rst, run at commit 8e27855 before the drivers were reworked, every row met). With ngspice's default options
 the benches still find no operating point at tt and ss at -40 C, because the first Newton run from zero leaves the
 sparse solver unable to pivot its way back, while a lower pivtol or KLU converges. The fixture therefore keeps
 `.option noopiter`, and signoff/pending lists it (newton_from_zero_cold).
+
+The drivers were reworked so that the cells of a code step change together. The pin clamps sit in wells of their
+own, so a falling pin reaches its switch gates as fast as a rising one; the on paths take the pin's level and the
+off paths its inverse; every stage scales with its cell's load; and vdd - vlow holds 1.48 V over temperature at
+2.7 V. The worst glitch with aligned edges fell from 26.46 to 7.05 LSB ns at 31/32 and from 21.31 to 7.42 LSB ns
+at 15/16 and 47/48, well under half of the binary array's figures (25.40 and 10.48 LSB ns, own rows
+glitch_carry_half and glitch_minor_half), and t3 no longer pulses at 31/32. The glitch bench also steps 31/32 with
+d5 0.5 ns early and late, which glitch_carry includes (doc/failures.rst, Cells that did not change together).
 
 The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
 the model over 64 periods and through the transistors over three settled periods at tt, with the full-scale step of
@@ -189,29 +200,31 @@ staircase through every code (doc/failures.rst). Until the operating point at -4
 run fell back to ngspice's transient operating point: the 60 fullscale runs at ss_cold took 42 s to 132 s each and
 the model bench's staircase there about 11 minutes, and .ci/run on a fresh clone of commit baa0b60 took 3853 s.
 
-The whole of .ci/run on a fresh clone of commit 832568a with an empty HOME, on 8 cores, took 1648 s (27.5 minutes),
-under the 30 minutes that the drawn leaves are budgeted for. `signoff run signoff/idac.toml` took 1598 s (its spec
-check 1060 s, its faults 537 s) and the array, mirror_core and sink configurations 10 s, 8 s and 12 s, all four
-ending in SIGNOFF PASS. The table gives each bench's runs in that spec check, timed from the files of each run's
-folder (from its deck to the last file written), so a run's time includes its wait for the kit's models to load but
-not its wait for a free core.
+The whole of .ci/run on a fresh clone of commit a7f1cb8 with an empty HOME, on 8 cores, took 1973 s (32.9 minutes),
+over the 30 minutes that the drawn leaves are budgeted for (signoff/pending, ci_time). `signoff run
+signoff/idac.toml` took 1904 s (its spec check 1228 s, its faults 676 s) and the array, mirror_core and sink
+configurations 14 s, 13 s and 15 s, all four ending in SIGNOFF PASS. The run before the drivers were reworked, at
+commit 832568a, took 1648 s. The glitch bench now runs 1700 ns with its skew case, and with the reworked drivers a
+function, fullscale or linearity run takes 10 % to 30 % longer. The table gives each bench's runs in the spec check
+of commit a7f1cb8, timed from the files of each run's folder (from its deck to the last file written), so a run's
+time includes its wait for the kit's models to load but not its wait for a free core.
 
 | Bench | Runs | Mean a run (s) | Longest run (s) | ss_cold, mean a run (s) | All runs (s) |
 |---|---|---|---|---|---|
-| linearity (tt, 30 samples) | 60 | 58.0 | 65.5 | | 3479 |
-| fullscale | 314 | 5.6 | 8.4 | 5.8 | 1743 |
-| model | 10 | 111.5 | 129.1 | 120.0 | 1115 |
-| glitch | 10 | 47.0 | 49.3 | 48.4 | 470 |
-| function | 10 | 39.5 | 43.9 | 43.2 | 395 |
-| compliance | 10 | 30.1 | 32.3 | 30.2 | 301 |
-| settle | 10 | 24.0 | 26.8 | 25.0 | 240 |
-| startup | 10 | 15.0 | 16.6 | 14.3 | 150 |
-| ac | 30 | 3.9 | 5.3 | 3.7 | 118 |
-| ratio | 30 | 3.4 | 4.3 | 3.2 | 101 |
-| oxide (ff_cold, ff_hot) | 4 | 24.5 | 26.7 | | 98 |
-| vcloop | 10 | 6.6 | 7.9 | 6.6 | 66 |
-| rangestep (tt) | 2 | 15.0 | 15.8 | | 30 |
-| supply (tt) | 1 | 7.2 | 7.2 | | 7 |
+| linearity (tt, 30 samples) | 60 | 63.9 | 76.7 | | 3831 |
+| fullscale | 314 | 6.5 | 12.2 | 6.9 | 2048 |
+| model | 10 | 111.5 | 125.9 | 121.3 | 1115 |
+| glitch | 10 | 81.3 | 89.5 | 80.6 | 813 |
+| function | 10 | 52.3 | 54.5 | 51.7 | 523 |
+| compliance | 10 | 29.3 | 34.3 | 31.1 | 293 |
+| settle | 10 | 23.6 | 25.6 | 23.0 | 236 |
+| startup | 10 | 15.4 | 20.1 | 19.5 | 154 |
+| ac | 30 | 4.0 | 5.7 | 4.1 | 121 |
+| ratio | 30 | 3.7 | 4.9 | 3.6 | 110 |
+| oxide (ff_cold, ff_hot) | 4 | 26.2 | 26.9 | | 105 |
+| vcloop | 10 | 7.5 | 10.8 | 7.2 | 75 |
+| rangestep (tt) | 2 | 16.2 | 16.3 | | 32 |
+| supply (tt) | 1 | 7.7 | 7.7 | | 8 |
 
-The 8315 s of runs over 8 cores match the spec check's 1060 s. Linearity is now the largest share, 42 %, so it is
-the bench to rework first when the remaining leaves are drawn.
+The 9465 s of runs over 8 cores match the spec check's 1228 s. Linearity is the largest share, 40 %, so it is the
+bench to rework first, before the remaining leaves are drawn.
