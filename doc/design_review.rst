@@ -410,8 +410,8 @@ is listed in signoff/pending.
      - The drivers were reworked (doc/failures.rst, "Cells that did not change together"). The pin clamps sit in
        wells of their own, the on paths take the pin's level and the off paths its inverse, every stage scales with
        its cell's load, the off path's gates rise at full strength and vdd - vlow holds 1.48 V over temperature at
-       2.7 V. The worst aligned figures fell from 26.46 to 6.95 LSB ns at 31/32 and from 21.31 to 7.29 LSB ns at
-       15/16 and 47/48, and the skew case from 39.65 to 27.35 LSB ns (tables below).
+       2.7 V. The worst aligned figures fell from 26.46 to 7.05 LSB ns at 31/32 and from 21.31 to 7.42 LSB ns at
+       15/16 and 47/48, and the skew case from 39.65 to 27.69 LSB ns (the CI run at commit a7f1cb8, tables below).
      - own rows glitch_carry (skew case included), glitch_carry_half and glitch_minor_half at every corner
    * - 48
      - The MIM decoupling (about 80,000 um2) is larger than the three drawn leaves together, and the macro's area has
@@ -432,8 +432,8 @@ is listed in signoff/pending.
        feedthrough is only about 0.25 LSB ns net and the rest is cell current.
      - serious
      - No such device is built. The step aligns the cells' edges (finding 47). With the edges aligned the net charge
-       of a transition is -1.4 to -4.5 LSB ns going up and -0.8 to +2.4 LSB ns going down, most of it the output's
-       own delay (tables below).
+       of a transition is -1.8 to -4.7 LSB ns going up and -1.0 to +4.4 LSB ns going down, most of it the output's
+       own delay (the CI run at commit a7f1cb8, tables below).
      - glitch rows with the skew case
    * - 51
      - With a device between the summing node and node A, the ac bench at isum would miss the summing node's pole.
@@ -609,8 +609,8 @@ other leaves from their schematics), worst of both directions:
      - 35.54
 
 The same bench with the skew case, in LSB ns, worst of both directions, before the drivers were reworked (commit
-0ffff79) and after (commit 2ffed6e), `signoff sim signoff/idac.toml glitch --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
---samples 0` with the array, the sink and mirror_core extracted:
+0ffff79, `signoff sim signoff/idac.toml glitch --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`) and after
+(the CI run at commit a7f1cb8), both with the array, the sink and mirror_core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -620,45 +620,45 @@ The same bench with the skew case, in LSB ns, worst of both directions, before t
      - 15/16 and 47/48
      - 31/32 with d5 skewed
    * - tt, 800 uA
-     - 12.44 to 5.22
-     - 12.74 to 5.66
-     - 26.15 to 26.50
+     - 12.44 to 5.30
+     - 12.74 to 5.74
+     - 26.15 to 26.89
    * - tt, 200 uA
      - 12.03 to 4.98
-     - 12.43 to 5.10
-     - 25.67 to 24.32
+     - 12.43 to 5.17
+     - 25.67 to 24.68
    * - ss_hot, 800 uA
-     - 14.92 to 6.95
-     - 15.49 to 7.29
-     - 22.39 to 14.27
+     - 14.92 to 7.05
+     - 15.49 to 7.42
+     - 22.39 to 14.78
    * - ss_hot, 200 uA
-     - 15.07 to 6.70
-     - 15.58 to 7.01
-     - 22.45 to 13.31
+     - 15.07 to 6.77
+     - 15.58 to 7.09
+     - 22.45 to 13.75
    * - ss_cold, 800 uA
-     - 26.46 to 6.16
-     - 21.31 to 6.47
-     - 39.65 to 15.54
+     - 26.46 to 6.27
+     - 21.31 to 6.64
+     - 39.65 to 17.15
    * - ss_cold, 200 uA
-     - 25.68 to 5.98
-     - 20.71 to 6.22
-     - 39.10 to 14.45
+     - 25.68 to 6.04
+     - 20.71 to 6.32
+     - 39.10 to 15.93
    * - ff_cold, 800 uA
-     - 9.33 to 5.53
-     - 10.20 to 5.64
-     - 23.55 to 27.35
+     - 9.33 to 5.50
+     - 10.20 to 5.79
+     - 23.55 to 27.69
    * - ff_cold, 200 uA
-     - 8.44 to 5.24
-     - 9.13 to 5.00
-     - 21.62 to 25.11
+     - 8.44 to 5.18
+     - 9.13 to 5.15
+     - 21.62 to 25.43
    * - ff_hot, 800 uA
      - 15.38 to 5.14
-     - 15.88 to 5.38
-     - 24.04 to 26.95
+     - 15.88 to 5.53
+     - 24.04 to 27.41
    * - ff_hot, 200 uA
-     - 14.02 to 4.90
-     - 14.39 to 4.85
-     - 21.81 to 24.68
+     - 14.02 to 4.87
+     - 14.39 to 4.97
+     - 21.81 to 25.07
 
 Net charge of each aligned transition in the 800 uA range, in LSB ns, positive above the final value, before and
 after, from the same runs. A clean step has a net of minus its delay going up and plus its delay going down, so
@@ -675,37 +675,37 @@ the before figures of 5 to 24 LSB ns going down are the spike of the overlapping
      - 47 to 48
      - 48 to 47
    * - tt
-     - -0.80 to -3.47
-     - 11.66 to 0.39
-     - -1.50 to -3.70
-     - 10.90 to 0.06
-     - -1.45 to -3.86
-     - 10.56 to 0.26
+     - -0.80 to -4.26
+     - 11.66 to -0.46
+     - -1.50 to -3.83
+     - 10.90 to -0.05
+     - -1.45 to -4.01
+     - 10.56 to 1.76
    * - ss_hot
-     - -4.46 to -1.42
-     - 14.53 to 2.12
-     - -6.06 to -1.44
-     - 13.59 to 1.93
-     - -4.56 to -2.11
-     - 13.76 to 2.23
+     - -4.46 to -3.20
+     - 14.53 to 0.71
+     - -6.06 to -1.81
+     - 13.59 to 1.52
+     - -4.56 to -2.34
+     - 13.76 to 4.14
    * - ss_cold
-     - 7.37 to -2.35
-     - 20.55 to 1.98
-     - 6.73 to -2.79
-     - 23.65 to 1.72
-     - 6.59 to -3.22
-     - 19.35 to 1.76
+     - 7.37 to -3.98
+     - 20.55 to 0.36
+     - 6.73 to -3.15
+     - 23.65 to 1.39
+     - 6.59 to -3.37
+     - 19.35 to 3.56
    * - ff_cold
-     - -2.76 to -4.27
-     - 6.68 to -0.36
-     - -3.34 to -4.31
-     - 6.19 to -0.78
-     - -3.34 to -4.46
-     - 5.88 to -0.47
+     - -2.76 to -4.59
+     - 6.68 to -0.98
+     - -3.34 to -4.40
+     - 6.19 to -0.80
+     - -3.34 to -4.63
+     - 5.88 to 0.58
    * - ff_hot
-     - -7.57 to -3.86
-     - 6.16 to 0.03
-     - -8.05 to -3.80
-     - 5.20 to -0.26
-     - -7.91 to -4.00
-     - 5.46 to 0.02
+     - -7.57 to -4.40
+     - 6.16 to -0.62
+     - -8.05 to -3.92
+     - 5.20 to -0.37
+     - -7.91 to -4.21
+     - 5.46 to 1.38
