@@ -300,7 +300,7 @@ def main():
     s.text(1300, -1300, "range: low domain (vss to vlow) and high domain (vlow to vdd)", 0.3)
     for i, dev in enumerate(RANGE):
         s.mos(1300 + 500 * (i // 5), -1200 + 160 * (i % 5), dev)
-    s.text(-40, -300, "Each input: pin clamp and receiver. Each cell: two paths, a decoding gate that falls fast and rises at half strength, and a final stage,", 0.25)
+    s.text(-40, -300, "Each input: pin clamp and receiver. Each cell: two paths, a decoding gate that falls fast and rises at half (on) or full (off) strength, and a final stage,", 0.25)
     s.text(-40, -260, "so each switch gate rises before its partner falls and both switches never turn off together. t1 = d4 or d5, t2 = d5, t3 = d4 and d5. No latch: the DC solution is unique.", 0.25)
     for b in range(6):
         x0 = 600 * b
