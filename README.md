@@ -201,7 +201,9 @@ run fell back to ngspice's transient operating point: the 60 fullscale runs at s
 the model bench's staircase there about 11 minutes, and .ci/run on a fresh clone of commit baa0b60 took 3853 s.
 
 The whole of .ci/run on a fresh clone of commit a7f1cb8 with an empty HOME, on 8 cores, took 1973 s (32.9 minutes),
-over the 30 minutes that the drawn leaves are budgeted for (signoff/pending, ci_time). `signoff run
+over the 30 minutes that the drawn leaves are budgeted for (signoff/pending, ci_time). A second run on a fresh
+clone of commit 9a32b51, which changes only a note on the drivers' schematic, took 1786 s and also ended in
+SIGNOFF PASS everywhere. `signoff run
 signoff/idac.toml` took 1904 s (its spec check 1228 s, its faults 676 s) and the array, mirror_core and sink
 configurations 14 s, 13 s and 15 s, all four ending in SIGNOFF PASS. The run before the drivers were reworked, at
 commit 832568a, took 1648 s. The glitch bench now runs 1700 ns with its skew case, and with the reworked drivers a
