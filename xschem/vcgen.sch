@@ -205,28 +205,29 @@ C {lab_pin.sym} 1320 90 0 1 {name=l127 lab=n1}
 C {lab_pin.sym} 1320 60 0 1 {name=l128 lab=ts}
 T {input pair in ABBA, one 10 um finger an instance: 20 um2 a side for an offset sigma near 2 mV;
 wells on ts, input near 0.7 V at ss_cold} 1350 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 180 0 0 {name=ML1_c1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 180 0 0 {name=ML1_c1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l129 lab=n1}
 C {lab_pin.sym} 980 180 0 0 {name=l130 lab=n1}
 C {lab_pin.sym} 1020 210 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 180 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 180 0 0 {name=ML2_c2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 180 0 0 {name=ML2_c2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 150 0 1 {name=l133 lab=vc}
 C {lab_pin.sym} 1080 180 0 0 {name=l134 lab=n1}
 C {lab_pin.sym} 1120 210 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1120 180 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 180 0 0 {name=ML2_c3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 180 0 0 {name=ML2_c3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 1 {name=l137 lab=vc}
 C {lab_pin.sym} 1180 180 0 0 {name=l138 lab=n1}
 C {lab_pin.sym} 1220 210 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1220 180 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 180 0 0 {name=ML1_c4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 180 0 0 {name=ML1_c4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 1 {name=l141 lab=n1}
 C {lab_pin.sym} 1280 180 0 0 {name=l142 lab=n1}
 C {lab_pin.sym} 1320 210 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 180 0 1 {name=l144 lab=vss}
-T {loads in ABBA like the pair, 4 um / 2 um a side:
-long L for a mirror pole well above the loop's crossover} 1350 170 0 0 0.2 0.2 {}
+T {loads in ABBA like the pair, one 4 um / 4 um finger an instance: vc sits up to 0.7 V
+from n1, and the long loads give the gain that keeps the systematic offset within 2 mV;
+their mirror pole stays above the loop's crossover} 1350 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1650 180 0 0 {name=CV model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 150 0 1 {name=l145 lab=vc}
 C {lab_pin.sym} 1650 210 0 1 {name=l146 lab=vss}
