@@ -1,11 +1,7 @@
 # vcgen layout, written to build/gds/vcgen.gds
 
 # Device sizes, the order of the unit row and the ABBA order of the OTA's pair and loads come from
-# the schematic's netlist, the one that LVS compares with. Every device is one finger. All of them
-# stand in one row, left to right: the level shifter, the steering pair, MC1, the unit row, MC2,
-# MC4, the OTA bias, the input pair, the loads and the MIM. Sources and drains reach Metal3 lanes
-# below the row through Metal2 stubs, gates reach Metal2 lanes above it through Metal1, and a
-# Metal4 jumper joins the two where a net is both.
+# the schematic's netlist, the one that LVS compares with. Every device is one finger.
 source layout/netlist.tcl
 set leaf vcgen
 set devices [read_netlist $leaf]
@@ -78,7 +74,9 @@ source layout/draw.tcl
 cellname rename (UNNAMED) vcgen_draw
 snap internal
 
-# Lanes: a net shares a lane with others whose spans do not overlap, which the script checks.
+# All devices stand in one row. Sources and drains reach Metal3 lanes below the row through Metal2
+# stubs, gates reach Metal2 lanes above it through Metal1, and a Metal4 jumper joins the two where a
+# net is both. A net shares a lane with others whose spans do not overlap, which the script checks.
 array set gate_lane {rl 0 vbn 0 vbp 0 nro 0 n1 0 rlb 1 vcn 1 vfb 1 ga 2 gb 3}
 array set drain_lane {vss 0 nro 1 ga 2 a1 2 vbp 2 gb 3 a2 3 ts 3 vcn 4 s3 4 vdd 4 n1 4 nr 5 a4 5 vc 5}
 
@@ -119,13 +117,8 @@ proc finger {name type left gate right cx} {
     set bottom [expr {-$w / 2.0 + 0.07}]
     stub [stripe $l 1 $cx 0] $bottom $left
     stub [stripe $l 1 $cx 1] $bottom $right
-    if {$gate eq "vss"} {
-        rect m1 [expr {$cx - 0.13}] [expr {$::ring_y1 + 0.1}] [expr {$cx + 0.13}] [expr {-$w / 2.0 - 0.14}]
-    } else {
-        gate_stub $cx [expr {$w / 2.0 + 0.14}] [gate_y $::gate_lane($gate)]
-        lappend ::gate_reach($gate) $cx
-    }
-    set ::cx_of($name) $cx
+    gate_stub $cx [expr {$w / 2.0 + 0.14}] [gate_y $::gate_lane($gate)]
+    lappend ::gate_reach($gate) $cx
     return [half_width $l 1]
 }
 
@@ -155,8 +148,9 @@ proc place {name type flip} {
     set ::x [p_tie [expr {$cx + $half + $::gap}]]
 }
 
-# PMOS devices in a well of their own on net, with an N+ tie strip at both ends
-proc well {net names flips} {
+# PMOS devices in a well of their own on net, with an N+ tie strip at both ends; x ends at the
+# well's edge, and the next substrate tie goes at least well_clear beyond it
+proc well {net names flips between} {
     set ::x [expr {$::x + $::well_clear}]
     set x1 $::x
     set height 1.0
@@ -165,10 +159,6 @@ proc well {net names flips} {
     }
     set tie1 [expr {$x1 + $::well_margin}]
     set x [expr {$tie1 + $::tap + $::gap}]
-    set between $::gap
-    if {[llength $names] > 2} {
-        set between $::close
-    }
     set first 1
     foreach name $names flip $flips {
         lassign [nets_of $name] drain gate source
@@ -192,7 +182,11 @@ proc well {net names flips} {
     }
     set x2 [expr {$tie2 + $::tap + $::well_margin}]
     rect nwell $x1 [expr {-$height - $::well_margin}] $x2 [expr {$height + $::well_margin}]
-    set ::x [expr {$x2 + $::well_clear}]
+    set ::x $x2
+}
+
+proc tie_after_well {x_well} {
+    set ::x [p_tie [expr {max($::x, $x_well + $::well_clear)}]]
 }
 
 # a Metal4 jumper at x from a net's Metal3 lane up to its Metal2 gate lane
@@ -205,7 +199,8 @@ proc jumper {net} {
     lappend ::gate_reach($net) $x
 }
 
-# x plan, left to right
+# x plan, left to right: the level shifter, the steering pair, MC1, the unit row, MC2, MC4, the
+# OTA bias, the input pair, the loads and the MIM
 set x 0.0
 set ring_x1 0.0
 set x [p_tie $x]
@@ -213,12 +208,12 @@ set x [p_tie $x]
 # level shifter of the steering gates
 place MIB nmos 0
 place MID nmos 0
-well vcn {MIA MIC} {0 1}
-set x [expr {$x - $well_clear}]
+well vcn {MIA MIC} {0 1} $gap
+set well_end $x
 jumper ga
 jumper gb
 jumper vcn
-set x [p_tie [expr {$x + 0.2}]]
+tie_after_well $well_end
 
 # steering pair and MC1
 place MSA nmos 0
@@ -234,7 +229,6 @@ for {set c 0} {$c < [string length $row]} {incr c} {
     set key [string index $row $c]
     set name [expr {$key eq "-" ? "dummy_$c" : "MN${key}_c$c"}]
     set cx [expr {$x + $gap + $unit_half}]
-    set column_cx($c) $cx
     if {$key eq "-"} {
         fet $name nmos $unit_w $unit_l 1 $cx 0
         set bottom [expr {-$unit_w / 2.0 + 0.07}]
@@ -264,14 +258,14 @@ place MC4 nmos 1
 
 # OTA bias, input pair and loads
 jumper vbp
-well vdd {MPB MPT} {0 1}
-set x [expr {$x - $well_clear}]
+well vdd {MPB MPT} {0 1} $gap
+set well_end $x
 jumper nro
-set x [p_tie [expr {$x + 0.2}]]
-well ts $abba(MP) {0 0 1 1}
-set x [expr {$x - $well_clear}]
+tie_after_well $well_end
+well ts $abba(MP) {0 0 1 1} $close
+set well_end $x
 jumper n1
-set x [p_tie [expr {$x + 0.2}]]
+tie_after_well $well_end
 set load_half [half_width [lindex [size_of [lindex $abba(ML) 0]] 1] 1]
 set x [expr {$x + $gap - $close}]
 foreach name $abba(ML) flip {0 0 1 1} {
