@@ -3,7 +3,7 @@
 import os
 import sys
 
-from . import measure, model, oxide, ratio, sink_ratio
+from . import measure, model, oxide, ratio, sink_ratio, vcgen_loop
 from .measure import MeasureError
 
 FULL_SCALE_UA = {0: 200.0, 1: 800.0}
@@ -221,6 +221,15 @@ def sink_ratio_bench():
     emit("bias_error_pct", bias_error)
 
 
+def vcgen_loop_bench():
+    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    figures = vcgen_loop.run(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], os.getcwd(),
+                             high_range(), pdk_root)
+    for name, value in figures.items():
+        emit(name, value)
+
+
 BENCHES = {
     "linearity": linearity,
     "ac": ac,
@@ -234,6 +243,7 @@ BENCHES = {
     "ratio": ratio_r,
     "model": model_bench,
     "sink_ratio": sink_ratio_bench,
+    "vcgen_loop": vcgen_loop_bench,
 }
 
 
