@@ -8,8 +8,8 @@ vcode code 0 {code}
 xdut vdd vss iref d0 d1 d2 d3 d4 d5 range iout isum idac6
 
 * Each group's current is read where it leaves the leaf's cascodes and steering pair, which carry it
-* whole and keep their names on the schematic: MC1 for MN1 (2 units), MC2 for MN2 (5), MSA and MSB
-* for MN3 (2).
+* whole: MC1 for MN1 (2 units), MC2 for MN2 (5), MSA and MSB for MN3 (2). They are read by name, so
+* the deck runs on the schematic (signoff sim with --schematic once vcgen is drawn).
 .control
 set num_threads=1
 op

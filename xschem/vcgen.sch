@@ -174,7 +174,7 @@ C {lab_pin.sym} 620 -90 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 580 -60 0 0 {name=l106 lab=vbp}
 C {lab_pin.sym} 620 -30 0 1 {name=l107 lab=vbp}
 C {lab_pin.sym} 620 -60 0 1 {name=l108 lab=vdd}
-T {diode for the 8 Iu of MN4} 650 -70 0 0 0.2 0.2 {}
+T {diode for the 8 Iu (25 uA) of MN4, 10 um / 1 um like the tail that copies it} 650 -70 0 0 0.2 0.2 {}
 T {single-stage PMOS-input OTA in unity gain, dominant pole on vc;
 vfb is its inverting input, tied to vc at the top level} 900 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -60 0 0 {name=MPT l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
