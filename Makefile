@@ -79,6 +79,7 @@ check: netlist layout model
 	signoff run signoff/mirror_core.toml
 	signoff run signoff/array.toml
 	signoff run signoff/sink.toml
+	signoff run signoff/vcgen.toml
 	signoff run signoff/idac.toml
 
 # outside CI: the short benches at the crossings of tools/crossings.toml, into doc/crossings.rst

@@ -95,19 +95,25 @@ def read_figures(text, names):
     return figures
 
 
-def run(folder, header, netlist, root, high_range, code, pdk_root):
-    """Write the deck into folder, run ngspice there, and return r, gm1 and the MT conductance (mS)."""
-    diode, triode = mirror_devices(netlist)
+def run_deck(folder, name, text, pdk_root):
+    """Write name.sp into folder with the kit's OSDI models, run ngspice there and return its output."""
     kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
             handle.write(f"osdi {kit}/{model}.osdi\n")
-    with open(os.path.join(folder, "ratio.sp"), "w") as handle:
-        handle.write(deck(header, netlist, root, high_range, code, diode, triode))
-    result = subprocess.run(["ngspice", "-b", "ratio.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "ratio.log"), "w") as handle:
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, flags=re.MULTILINE):
-        raise MeasureError(f"ngspice failed on ratio.sp (exit {result.returncode}), see ratio.log")
-    figures = read_figures(result.stdout, ("gm1_ms", "gmt_ms", "r_ratio"))
+        raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
+    return result.stdout
+
+
+def run(folder, header, netlist, root, high_range, code, pdk_root):
+    """Write the deck into folder, run ngspice there, and return r, gm1 and the MT conductance (mS)."""
+    diode, triode = mirror_devices(netlist)
+    output = run_deck(folder, "ratio", deck(header, netlist, root, high_range, code, diode, triode), pdk_root)
+    figures = read_figures(output, ("gm1_ms", "gmt_ms", "r_ratio"))
     return figures["r_ratio"], figures["gm1_ms"], figures["gmt_ms"]

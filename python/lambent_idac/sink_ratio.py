@@ -7,11 +7,10 @@ their currents are added to benches/sink_ratio.sp before it runs.
 
 import os
 import re
-import subprocess
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import read_figures
+from .ratio import read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 SINK = "sink"
@@ -82,19 +81,9 @@ def run(folder, header, netlist, root, pdk_root):
             template = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {DECK}: {error.strerror}") from None
-    kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-            handle.write(f"osdi {kit}/{model}.osdi\n")
-    with open(os.path.join(folder, "sink_ratio.sp"), "w") as handle:
-        handle.write(deck(template, header, netlist, fingers))
-    result = subprocess.run(["ngspice", "-b", "sink_ratio.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "sink_ratio.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, flags=re.MULTILINE):
-        raise MeasureError(f"ngspice failed on sink_ratio.sp (exit {result.returncode}), see sink_ratio.log")
+    output = run_deck(folder, "sink_ratio", deck(template, header, netlist, fingers), pdk_root)
     names = [f"unit{unit}_ua" for unit in UNITS] + ["iout_ua", "bias_ua"]
-    printed = read_figures(result.stdout, names)
+    printed = read_figures(output, names)
     currents = {unit: printed[f"unit{unit}_ua"] for unit in UNITS}
     total = sum(currents.values())
     if abs(total - printed["iout_ua"]) > 1e-3 * printed["iout_ua"]:

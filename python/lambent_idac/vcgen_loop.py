@@ -6,11 +6,10 @@ between nro and s3 is MSA and the one between nr and s3 is MSB, whatever their n
 
 import os
 import re
-import subprocess
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import read_figures
+from .ratio import read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 CELL = "vcgen"
@@ -67,15 +66,5 @@ def run(folder, header, netlist, root, high_range, pdk_root):
     to_nro, to_nr = steering_pair(netlist)
     with open(os.path.join(root, "benches", "vcloop.sp")) as handle:
         template = handle.read()
-    kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-            handle.write(f"osdi {kit}/{model}.osdi\n")
-    with open(os.path.join(folder, "vcloop.sp"), "w") as handle:
-        handle.write(deck(template, header, netlist, root, to_nro, to_nr, high_range))
-    result = subprocess.run(["ngspice", "-b", "vcloop.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "vcloop.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, flags=re.MULTILINE):
-        raise MeasureError(f"ngspice failed on vcloop.sp (exit {result.returncode}), see vcloop.log")
-    return read_figures(result.stdout, FIGURES)
+    output = run_deck(folder, "vcloop", deck(template, header, netlist, root, to_nro, to_nr, high_range), pdk_root)
+    return read_figures(output, FIGURES)
