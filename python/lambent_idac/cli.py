@@ -3,7 +3,7 @@
 import os
 import sys
 
-from . import measure, model, oxide, ratio, sink_ratio
+from . import ibias_ratio, measure, model, oxide, ratio, sink_ratio
 from .measure import MeasureError
 
 FULL_SCALE_UA = {0: 200.0, 1: 800.0}
@@ -221,6 +221,18 @@ def sink_ratio_bench():
     emit("bias_error_pct", bias_error)
 
 
+def ibias_ratio_bench():
+    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    currents, errors, worst = ibias_ratio.run(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
+                                              os.getcwd(), pdk_root)
+    for copy, value in currents.items():
+        emit(f"{copy}_ua", value)
+    for copy, value in errors.items():
+        emit(f"{copy}_error_pct", value)
+    emit("copy_error_pct", worst)
+
+
 BENCHES = {
     "linearity": linearity,
     "ac": ac,
@@ -234,6 +246,7 @@ BENCHES = {
     "ratio": ratio_r,
     "model": model_bench,
     "sink_ratio": sink_ratio_bench,
+    "ibias_ratio": ibias_ratio_bench,
 }
 
 
