@@ -2,9 +2,8 @@
 
 # Sizes and the order of both matched rows come from the schematic's netlist. Every device hangs
 # off one channel of Metal3 tracks, one a net: NMOS devices and the resistors below it, PMOS
-# devices in one n-well above it, each device in an x range of its own so that the Metal2 drops
-# from the devices never meet, and the MIM decoupling to the right of all devices, its Metal4
-# drops reaching the same tracks.
+# devices in one n-well above it, each joined to its tracks by straight Metal2 drops, and the MIM
+# decoupling above and below both bands, its Metal4 drops reaching the same tracks.
 source layout/netlist.tcl
 set leaf ibias
 set devices [read_netlist $leaf]
@@ -245,48 +244,15 @@ set tie_x2 [expr {$x - $gap + 0.3}]
 tie_bar hvpsd hvpsc $tie_x1 $ptap_y1 $tie_x2 $ptap_y2
 set lower_x2 $tie_x2
 
-# Upper band: the PMOS row, then the cascodes, vcq, the vcn feed and the vcp diode, bottoms aligned
+# Upper band: the wide cascodes above the lower band's left part, then, clear of the lower band,
+# the PMOS row, the master's cascode, vcq, the vcn feed and the vcp diode, bottoms aligned. Their
+# drops share x with the lower band's only where the two reach tracks that do not overlap, which
+# the drop check confirms.
 set p_rows_top [expr {$p_bottom + $row_w(p)}]
 set ntap_y1 [expr {$p_rows_top + 0.37 + $gap}]
 set ntap_y2 [expr {$ntap_y1 + $tap}]
-set x [expr {$lower_x2 + $slot_gap + $well_margin + 0.6}]
-set well_x1 [expr {$x - $well_margin - 0.6}]
-set p_units [llength $row(p)]
-set p_middle [expr {($p_units - 1) / 2}]
-set unit_half [half_width $row_l(p) 1]
-set column 0
-foreach name [list - {*}$row(p) -] {
-    set cx [expr {$x + $unit_half}]
-    if {$name eq "-"} {
-        pmos_above P_dummy_$column $row_w(p) $row_l(p) $cx $p_cy vdd vdd vdd
-    } else {
-        lassign [size_of $name] w l
-        lassign [nets_of $name] drain gate source
-        if {$column - 1 < $p_middle} {
-            pmos_above $name $w $l $cx $p_cy $source $drain $gate
-        } else {
-            pmos_above $name $w $l $cx $p_cy $drain $source $gate
-        }
-    }
-    set x [expr {$x + 2 * $unit_half + $gap}]
-    incr column
-}
-set x [expr {$x - $gap + $slot_gap}]
-
-foreach name {Mpc0 Mq Mpv Mpv2 M3r} {
-    lassign [size_of $name] w l nf
-    if {$nf != 1} {
-        error "$name has $nf fingers; the script draws one"
-    }
-    if {$w > $row_w(p)} {
-        error "$name is taller than the PMOS row, which sets the tie bar"
-    }
-    lassign [nets_of $name] drain gate source
-    set half [half_width $l 1]
-    pmos_above $name $w $l [expr {$x + $half}] [expr {$p_bottom + $w / 2.0}] $source $drain $gate
-    set x [expr {$x + 2 * $half + $slot_gap}]
-}
-
+set well_x1 0.0
+set x [expr {$well_x1 + $well_margin + 0.6}]
 # Mpc1 and Mpc2 lie on their side, so that their one wide finger stays within reach of the tie bar
 # (LU.a). The lower stripe is the drain, the upper the source; the gate leaves at the left end.
 set head 0.37
@@ -325,14 +291,55 @@ foreach name {Mpc1 Mpc2} {
     to_track $gate $gate_x [expr {$cy + 0.15}]
     set x [expr {$cx + $w / 2.0 + $head + $slot_gap}]
 }
+set x [expr {max($x, $lower_x2 + $slot_gap) + $gap}]
+set p_units [llength $row(p)]
+set p_middle [expr {($p_units - 1) / 2}]
+set unit_half [half_width $row_l(p) 1]
+set column 0
+foreach name [list - {*}$row(p) -] {
+    set cx [expr {$x + $unit_half}]
+    if {$name eq "-"} {
+        pmos_above P_dummy_$column $row_w(p) $row_l(p) $cx $p_cy vdd vdd vdd
+    } else {
+        lassign [size_of $name] w l
+        lassign [nets_of $name] drain gate source
+        if {$column - 1 < $p_middle} {
+            pmos_above $name $w $l $cx $p_cy $source $drain $gate
+        } else {
+            pmos_above $name $w $l $cx $p_cy $drain $source $gate
+        }
+    }
+    set x [expr {$x + 2 * $unit_half + $gap}]
+    incr column
+}
+set x [expr {$x - $gap + $slot_gap}]
+
+foreach name {Mpc0 Mq Mpv Mpv2 M3r} {
+    lassign [size_of $name] w l nf
+    if {$nf != 1} {
+        error "$name has $nf fingers; the script draws one"
+    }
+    if {$w > $row_w(p)} {
+        error "$name is taller than the PMOS row, which sets the tie bar"
+    }
+    lassign [nets_of $name] drain gate source
+    set half [half_width $l 1]
+    pmos_above $name $w $l [expr {$x + $half}] [expr {$p_bottom + $w / 2.0}] $source $drain $gate
+    set x [expr {$x + 2 * $half + $slot_gap}]
+}
+
 set upper_x2 [expr {$x - $slot_gap}]
 set well_x2 [expr {$upper_x2 + $well_margin + 0.6}]
 tie_bar hvnsd hvnsc [expr {$well_x1 + $well_margin}] $ntap_y1 [expr {$well_x2 - $well_margin}] $ntap_y2
 rect nwell $well_x1 [expr {$p_bottom - 0.37 - $well_margin}] $well_x2 [expr {$ntap_y2 + $well_margin}]
 
-# MIM decoupling, right of every device: vcs and vcn above the channel, vcp, vbn and vbs below it.
-# Each plate hangs on a tab: the Metal5 plate through a Metal5 tab and via4, the TopMetal1 plate
-# through a TopMetal1 tab, TopVia1 and a Metal5 island, both down to their tracks by Metal4.
+# MIM decoupling beside the devices, never over them: vcs and vcn above the n-well, vcp, vbn and vbs
+# below the NMOS band. Each plate hangs on a tab: the Metal5 plate through a Metal5 tab and via4,
+# the TopMetal1 plate through a TopMetal1 tab, TopVia1 and a Metal5 island, both on to their tracks
+# by Metal4 drops that pass over the bands.
+set lower_bottom [expr {min($ptap_y1, [lindex $resistor(Rref) 1], [lindex $resistor(Rp) 1])}]
+set mim_above [expr {$ntap_y2 + $well_margin + 7.0}]
+set mim_below [expr {$lower_bottom - 7.0}]
 proc mim {name x side} {
     global channel_top
     set entry [device_of $::devices $name ibias]
@@ -350,8 +357,7 @@ proc mim {name x side} {
     select cell C_$name
     lassign [box values] bx1 by1 bx2 by2
     set height [expr {$by2 - $by1}]
-    # the plates' edge faces the channel from 7 um away
-    set y1 [expr {$side > 0 ? $channel_top + 7.0 : -7.0 - $height}]
+    set y1 [expr {$side > 0 ? $::mim_above : $::mim_below - $height}]
     move to [grid $x] [grid $y1]
     select clear
     set edge [expr {$side > 0 ? $y1 : $y1 + $height}]
@@ -383,7 +389,7 @@ proc mim {name x side} {
     via_at via3 $tx $::track_y($top) 0.2 0.2
     return [expr {$x + $width}]
 }
-set mim_x [expr {max($upper_x2, $lower_x2) + 6.0}]
+set mim_x 0.0
 set x $mim_x
 foreach name [lsort -dictionary [dict keys $devices]] {
     if {[string match Cvc\[sn\]* $name]} {
@@ -398,7 +404,7 @@ foreach name [lsort -dictionary [dict keys $devices]] {
         set x [expr {[mim $name $x -1] + 3.0}]
     }
 }
-set right [expr {max($right, $x)}]
+set right [expr {max($right, $x, $upper_x2, $lower_x2)}]
 
 # tracks from their first to their last drop, each labelled at its left end
 foreach net $nets {
