@@ -80,7 +80,7 @@ set channel_top [expr {$y - $track_pitch + $track_width}]
 # layer stops the script, since the drops are meant never to meet.
 set drops {}
 proc drop {layer net x y1 y2} {
-    global drops line track_y track_half
+    global drops line
     set low [expr {min($y1, $y2)}]
     set high [expr {max($y1, $y2)}]
     foreach other $drops {
@@ -138,7 +138,6 @@ proc nmos_below {name w l cx left right gate} {
         gate_stub $cx $pad $via_y
         to_track $gate $cx [expr {$via_y - 0.15}]
     }
-    return [list [expr {$cx - [half_width $l 1]}] [expr {$cx + [half_width $l 1]}]]
 }
 
 # PMOS device above the channel, one finger centred at cx cy; a vdd stripe also rises to the tie bar
@@ -241,6 +240,18 @@ foreach name [list - {*}$row(n) -] {
     incr column
 }
 set tie_x2 [expr {$x - $gap + 0.3}]
+
+# Drop along the vss track under the NMOS row, at most 1 mV from the first unit to the last. The
+# units' 3.175 uA each enter the track evenly along the row and leave towards its left end, so the
+# far unit sits I R_sheet L / (2 W) above the near one; Metal3 is 0.103 ohm/sq at the kit's high
+# corner (ihp-sg13g2-extract.tech).
+set row_current [expr {$n_units * 200e-6 / 63}]
+set row_length [expr {$tie_x2 - $n_row_x1}]
+set vss_drop [expr {$row_current * 0.103 * $row_length / (2.0 * $rail_width)}]
+if {$vss_drop > 1e-3} {
+    error "the vss track drops more than 1 mV along the NMOS row"
+}
+puts [format "vss track: %.1f uA over %.1f um, %.3f mV" [expr {$row_current * 1e6}] $row_length [expr {$vss_drop * 1e3}]]
 tie_bar hvpsd hvpsc $tie_x1 $ptap_y1 $tie_x2 $ptap_y2
 set lower_x2 $tie_x2
 
