@@ -137,86 +137,86 @@ C {lab_pin.sym} 20 1300 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1300 0 0 {name=l78 sig_type=std_logic lab=vcn}
 T {unit cascode} 80 1290 0 0 0.16 0.16 {}
 T {PMOS copies of vbp: one row, named by column (c1 to c13), dummies at both ends in the layout} 3180 -620 0 0 0.3 0.3 {}
-T {Mpa1 and Mpa2 take 6 units of 16u/4u each, twice the master's width: 12 Iu from 6 fingers instead of 12,} 3180 -580 0 0 0.2 0.2 {}
-T {0.3 % to 0.7 % below twelve 8 um units over the corners, inside the 1 % that ibias_ratio allows} 3180 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -400 0 0 {name=Mpa1_c1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Mpa1 and Mpa2 take 6 units each, 2 Iu a unit: 12 Iu from 6 fingers instead of 12. A unit of twice the master's width} 3180 -580 0 0 0.2 0.2 {}
+T {carries 0.3 % to 0.7 % less than two 8 um units over the corners, so it is drawn 16.08 um wide, 0.5 % over, which centres tt} 3180 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -400 0 0 {name=Mpa1_c1 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -430 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 -370 0 1 {name=l80 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 3220 -400 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3180 -400 0 0 {name=l82 sig_type=std_logic lab=vbp}
-T {sixth of the vbs copy: 16u/4u, twice the master's width, 2 Iu} 3280 -410 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -400 0 0 {name=Mpa2_c2 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vbs copy: 16.08u/4u, 2 Iu} 3280 -410 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -400 0 0 {name=Mpa2_c2 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -430 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3820 -370 0 1 {name=l84 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 3820 -400 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 -400 0 0 {name=l86 sig_type=std_logic lab=vbp}
-T {sixth of the vcs copy: 16u/4u, twice the master's width, 2 Iu} 3880 -410 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -400 0 0 {name=Mpa1_c3 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vcs copy: 16.08u/4u, 2 Iu} 3880 -410 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -400 0 0 {name=Mpa1_c3 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -430 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 -370 0 1 {name=l88 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 4420 -400 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4380 -400 0 0 {name=l90 sig_type=std_logic lab=vbp}
-T {sixth of the vbs copy: 16u/4u, twice the master's width, 2 Iu} 4480 -410 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -400 0 0 {name=Mpa2_c4 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vbs copy: 16.08u/4u, 2 Iu} 4480 -410 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -400 0 0 {name=Mpa2_c4 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -430 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5020 -370 0 1 {name=l92 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 5020 -400 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4980 -400 0 0 {name=l94 sig_type=std_logic lab=vbp}
-T {sixth of the vcs copy: 16u/4u, twice the master's width, 2 Iu} 5080 -410 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -400 0 0 {name=Mpa2_c5 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vcs copy: 16.08u/4u, 2 Iu} 5080 -410 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -400 0 0 {name=Mpa2_c5 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -430 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5620 -370 0 1 {name=l96 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 5620 -400 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5580 -400 0 0 {name=l98 sig_type=std_logic lab=vbp}
-T {sixth of the vcs copy: 16u/4u, twice the master's width, 2 Iu} 5680 -410 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -240 0 0 {name=Mpa1_c6 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vcs copy: 16.08u/4u, 2 Iu} 5680 -410 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -240 0 0 {name=Mpa1_c6 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -270 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 -210 0 1 {name=l100 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 3220 -240 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3180 -240 0 0 {name=l102 sig_type=std_logic lab=vbp}
-T {sixth of the vbs copy: 16u/4u, twice the master's width, 2 Iu} 3280 -250 0 0 0.16 0.16 {}
+T {sixth of the vbs copy: 16.08u/4u, 2 Iu} 3280 -250 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -240 0 0 {name=Mpa0_c7 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -270 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3820 -210 0 1 {name=l104 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} 3820 -240 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 -240 0 0 {name=l106 sig_type=std_logic lab=vbp}
 T {master: W/L 2 at 1 Iu, long for matching; at the row's centre} 3880 -250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -240 0 0 {name=Mpa1_c8 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -240 0 0 {name=Mpa1_c8 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -270 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 -210 0 1 {name=l108 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 4420 -240 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4380 -240 0 0 {name=l110 sig_type=std_logic lab=vbp}
-T {sixth of the vbs copy: 16u/4u, twice the master's width, 2 Iu} 4480 -250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -240 0 0 {name=Mpa2_c9 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vbs copy: 16.08u/4u, 2 Iu} 4480 -250 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -240 0 0 {name=Mpa2_c9 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -270 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5020 -210 0 1 {name=l112 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 5020 -240 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4980 -240 0 0 {name=l114 sig_type=std_logic lab=vbp}
-T {sixth of the vcs copy: 16u/4u, twice the master's width, 2 Iu} 5080 -250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -240 0 0 {name=Mpa2_c10 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vcs copy: 16.08u/4u, 2 Iu} 5080 -250 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -240 0 0 {name=Mpa2_c10 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -270 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5620 -210 0 1 {name=l116 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 5620 -240 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5580 -240 0 0 {name=l118 sig_type=std_logic lab=vbp}
-T {sixth of the vcs copy: 16u/4u, twice the master's width, 2 Iu} 5680 -250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -80 0 0 {name=Mpa1_c11 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vcs copy: 16.08u/4u, 2 Iu} 5680 -250 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -80 0 0 {name=Mpa1_c11 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -110 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 -50 0 1 {name=l120 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 3220 -80 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3180 -80 0 0 {name=l122 sig_type=std_logic lab=vbp}
-T {sixth of the vbs copy: 16u/4u, twice the master's width, 2 Iu} 3280 -90 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -80 0 0 {name=Mpa2_c12 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vbs copy: 16.08u/4u, 2 Iu} 3280 -90 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -80 0 0 {name=Mpa2_c12 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -110 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3820 -50 0 1 {name=l124 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 3820 -80 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 -80 0 0 {name=l126 sig_type=std_logic lab=vbp}
-T {sixth of the vcs copy: 16u/4u, twice the master's width, 2 Iu} 3880 -90 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -80 0 0 {name=Mpa1_c13 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sixth of the vcs copy: 16.08u/4u, 2 Iu} 3880 -90 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -80 0 0 {name=Mpa1_c13 l=4u w=16.08u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -110 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 -50 0 1 {name=l128 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 4420 -80 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4380 -80 0 0 {name=l130 sig_type=std_logic lab=vbp}
-T {sixth of the vbs copy: 16u/4u, twice the master's width, 2 Iu} 4480 -90 0 0 0.16 0.16 {}
+T {sixth of the vbs copy: 16.08u/4u, 2 Iu} 4480 -90 0 0 0.16 0.16 {}
 T {Mpa1: 12 Iu into the vbs stack, which carries the sink's 13000 um2 of bottom gates} 3180 100 0 0 0.2 0.2 {}
 T {Mpa2: 12 Iu into the vcs replica, which charges its 45 pF at start-up} 3180 130 0 0 0.2 0.2 {}
 T {PMOS cascodes, vcq and the vcn feed} 3180 300 0 0 0.3 0.3 {}
