@@ -6,7 +6,6 @@ their currents are added to benches/sink_ratio.sp before it runs.
 """
 
 import os
-import re
 
 from . import oxide
 from .measure import MeasureError
