@@ -556,3 +556,40 @@ devices with every finger and plate counted.
 The rows glitch_carry_half and glitch_minor_half now hold the target at every corner in both ranges. The skew case
 stays under glitch_carry, which includes it. It is above 25.40 LSB ns at tt, ff_cold and ff_hot, because for 0.5 ns
 the output is at code 0 or code 63. No decoding can avoid that when the pins themselves are skewed.
+
+ibias drawn within 60 devices
+-----------------------------
+
+The schematic ibias held 78 MOS fingers, two resistors and nine MIM plates, and six of the plates were larger than the
+kit's largest MIM device (MIM.g, 5625 um²). The vbs and vcs copies were twelve 8 um by 4 um PMOS units each, so we
+made them six units of 16 um against the one 8 um master. That ran the copies 0.49 % low at tt and 0.67 % low at
+ff_cold in the copy_current row, and the code-0 output current rose by 1.0 uA and 3.9 uA, because a 16 um finger
+does not carry twice what an 8 um one does (`signoff run signoff/ibias.toml`, extracted ibias). Units of 16.08 um
+centre the copies at tt, and the row then reads +0.009 %, +0.186 % and -0.172 % at tt, ss_hot and ff_cold. The NMOS
+copies of vbn kept their 2 um by 10 um units, since a 4 um unit carries 3.6 % to 4.8 % more than two 2 um units at
+those corners, which would move them away from the array's units. The cascodes and the vcp diode became single wide
+fingers, and the plates were split with the same area on each net. The drawn leaf holds 58 devices.
+
+Two faults of the first layout were in the drawing. LVS reported a resistor without EXTBlock, because Magic writes
+only the first rectangle of a hint with several, so Rref and Rp now stand side by side under one hint. Metal4 drops of
+the MIMs ended on the wrong side of their Via3 (13 to 26 errors each of M4.b, M4.c1 and M4.d), a sign error in the
+script. Magic's cap_cmim generator also stops at 30 um unless wmax and lmax are given.
+
+vcgen drawn within 40 devices
+-----------------------------
+
+Drawing vcgen was also the time to repair finding 56, where MN3 carried 1.4 % less than its share at ss_cold. The
+recorded plan was to drop MC3 and bias MC2 from a lower level. With MC3 dropped alone, MN3's drain sat at vlow less
+the steering device's Vgs, about 0.35 V at ss_cold, against the 0.45 V the unit needs, and MN3 still carried 2.7 %
+(200 uA range) and 1.9 % (800 uA range) less than MN1 a unit. No lower level for MC2 exists either, since nro falls
+to 0.50 V at ss_cold in the 200 uA range. The steering pair is now MN3's cascode, with the on side's gate at vcn
+through a cross-coupled level shifter driven by rl and rlb, and MC2 is 20 um wide. MN3 a unit against MN1 went from
+-3.54 % to -0.29 % at ss_cold and from -7.99 % to -0.57 % at ss_hot in the 200 uA range, and from -2.56 % to +0.05 %
+and -6.75 % to +0.06 % in the 800 uA range (benches/vcgen_share.sp on the schematic vcgen, before and after).
+What remains in the 200 uA range is set by nro's level (signoff/pending, vcgen_cascode_headroom).
+
+The drawn OTA first had 2 um long loads and an offset of -3.26 mV at ff_cold in its own ota_offset row, where vc sits
+0.68 V above n1. Loads of 4 um by 4 um give the gain that brings it to -1.95 mV, at a cost of 3 to 4 degrees of
+vc-loop phase margin (83.5 degrees at tt against 87.2 before). With vcgen extracted the vcloop deck could no longer
+read the steering pair's currents by their instance names, which extraction renumbers, so the vcloop bench became a
+command bench that finds the pair by its connections, as the ratio and sink benches do.
