@@ -5,6 +5,7 @@ The seven cell drivers differ only in widths, which scale with each cell's load,
 script writes the schematic from the tables below; the reason for each size is in the table
 and goes into the schematic as the comment beside the device. Run it from the project root.
 """
+import math
 from pathlib import Path
 
 OUT = Path("xschem/drivers.sch")
@@ -24,8 +25,8 @@ VLOW = [
      "diode just above its zero-TC density at 9 to 21 uA, its rise with temperature taken out by Rtc"),
     ("MPreplica", "p", "pass_bias", "pass_bias", "vlow_replica", "vlow_replica", "4u", "0.75u", 1,
      "same L as MPsink, so vlow lands 0 to 0.13 V above the tap"),
-    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "0.75u", 4,
-     "follower in four 26 um fingers, sinks the drivers' switching current"),
+    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "0.75u", 6,
+     "follower in six 17.3 um fingers, each within 20 um of its well tie (LU.a), sinks the drivers' switching current"),
 ]
 VLOW_R = [
     ("Rtc", "rhigh", "ref_a", "vlow_replica", "1e-6", "13e-6",
@@ -102,7 +103,8 @@ def receiver(b):
     leak down to the pin's 0 V and put the full supply across MPin. MNfloor holds it a threshold below vlow.
     """
     k = fan_out(b)
-    return [(f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", f"high_in{b}", fmt(2 * k), "0.5u", 1,
+    fingers = math.ceil(2 * k / PASS_FINGER)
+    return [(f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", f"high_in{b}", fmt(2 * k), "0.5u", fingers,
              "pin clamp in its own well at high_in: no body effect, so high_in falls as fast as it rises"),
             (f"MNfloor{b}", "n", "vdd", "vlow", f"high_in{b}", "vss", "0.3u", "2u", 1,
              "weak follower holds a low high_in a threshold below vlow, where the clamp is off"),
@@ -110,6 +112,10 @@ def receiver(b):
              "half the NMOS: trips low, so a falling pin reaches the off paths as late as a rising one"),
             (f"MNin{b}", "n", f"high_inb{b}", f"high_in{b}", "vlow", "vss", fmt(k), "0.45u", 1,
              f"receiver inverter, {k:.1f} x for its decoding gates")]
+
+
+# A clamp wider than this is drawn in fingers, so that all of it lies within 20 um of its well tie (LU.a).
+PASS_FINGER = 18.0
 
 
 def gate_load(net):
