@@ -3,8 +3,9 @@
 # Every device of the schematic's netlist stands in one of two rows, PMOS above and NMOS below,
 # with a channel of horizontal Metal2 tracks between them, one track a net. Each device terminal
 # takes a vertical stub to its net's track (Metal3 from a source or drain, Metal1 from a gate) and
-# every stub has an x of its own, so no stub crosses another. The resistors lie above the PMOS
-# row and the MIMs over everything, each joined to its tracks by stubs of the same kind.
+# every stub has an x of its own, so no stub crosses another. The resistors lie below the NMOS
+# row and the MIMs over everything, each joined to its tracks by stubs of the same kind, so that
+# nothing stands above the PMOS row, where the outputs leave.
 source layout/netlist.tcl
 set leaf drivers
 set devices [read_netlist $leaf]
@@ -18,19 +19,24 @@ set well_space 1.8     ;# NWell to NWell of another net (NW.b1)
 set tap 0.36           ;# tie bar: 0.16 contact and 0.1 of diffusion each side
 set end_clear 0.9      ;# device end to a tie bar, clear of the far gate pad
 set track_w 0.3
-set track_gap 0.3
+set track_gap 0.5
 set power_w 2.0        ;# vdd and vlow tracks
 set vss_w 1.0
 
-# device order, left to right: vlow generator with the resistors' stubs, the range domains, the
-# receivers, then the seven cells, all drawn alike
+# Device order, left to right: vlow generator with the resistors' stubs, the range domains, then
+# each binary cell after its own receiver, and the thermometer cells after the receivers of d4
+# and d5. A receiver's two outputs switch against each other, so they are kept short: drawn 60 um
+# apart from their cell, high_in0 and high_inb0 coupled 9 fF and doubled cell 0's delay.
 set order {MPreplica MPsink MNpass_rl MPpull_rl MPlow1 MNlow1 MPlow2 MNlow2 MPlowrl MNlowrl MPlowrlb MNlowrlb
            MPref MPpass_rh MNkeep_rh MPhigh1 MNhigh1 MPhighrh MNhighrh}
-for {set b 0} {$b < 6} {incr b} {
-    lappend order MPpass$b MNfloor$b MPin$b MNin$b
-}
 set cells {0 1 2 3 t1 t2 t3}
+array set receivers_before {0 0 1 1 2 2 3 3 t1 {4 5}}
 foreach cell $cells {
+    if {[info exists receivers_before($cell)]} {
+        foreach b $receivers_before($cell) {
+            lappend order MPpass$b MNfloor$b MPin$b MNin$b
+        }
+    }
     foreach side {on off} {
         foreach name [dict keys $devices] {
             if {[regexp "^M\[PN\]${side}${cell}_(a|b|hold)\$" $name]} {
@@ -85,8 +91,8 @@ foreach name [dict keys $devices] {
     set model [dict get $devices $name model]
     if {$model in {rppd rhigh}} {
         lassign [dict get $devices $name nets] plus minus
-        set x1 [take_column $plus m3 p -1e9 [list resistor $name]]
-        set x2 [take_column $minus m3 p -1e9 [list resistor $name]]
+        set x1 [take_column $plus m3 n -1e9 [list resistor $name]]
+        set x2 [take_column $minus m3 n -1e9 [list resistor $name]]
         lappend resistors [list $name $model [dict get $devices $name w] [dict get $devices $name l] $x1 $x2]
     }
 }
@@ -95,8 +101,8 @@ foreach name [dict keys $devices] {
 set cbias [device_of $devices Cbias $leaf]
 set cvlow [device_of $devices Cvlow $leaf]
 lassign [dict get $cbias nets] cbias_top cbias_bottom
-set cbias_bottom_x [take_column $cbias_bottom m3 p -1e9 {mim_bottom Cbias}]
-set cbias_top_x [take_column $cbias_top m3 p -1e9 {mim_top Cbias}]
+set cbias_bottom_x [take_column $cbias_bottom m3 n -1e9 {mim_bottom Cbias}]
+set cbias_top_x [take_column $cbias_top m3 n -1e9 {mim_top Cbias}]
 
 # devices
 foreach name $order {
@@ -146,8 +152,8 @@ set cvlow_span [expr {$cvlow_m * ($cvlow_w + 1.2) + ($cvlow_m - 1) * $mim_gap}]
 set cvlow_x1_min [expr {$cbias_x2 + $mim_gap}]
 take_column vss m3 n 0.0 {tie}
 lassign [dict get $cvlow nets] cvlow_top cvlow_bottom
-set cvlow_top_x [take_column $cvlow_top m3 p [expr {$cvlow_x1_min + $cvlow_span - 1.6}] {mim_top Cvlow}]
-set cvlow_bottom_x [take_column $cvlow_bottom m3 p -1e9 {mim_bottom Cvlow}]
+set cvlow_top_x [take_column $cvlow_top m3 n [expr {$cvlow_x1_min + $cvlow_span - 1.6}] {mim_top Cvlow}]
+set cvlow_bottom_x [take_column $cvlow_bottom m3 n -1e9 {mim_bottom Cvlow}]
 set cvlow_x2 [expr {$cvlow_bottom_x + 1.0}]
 set cvlow_x1 [expr {$cvlow_x2 - $cvlow_span}]
 
@@ -172,7 +178,7 @@ foreach entry $packed {
     lassign $entry net a b
     set placed 0
     for {set t 0} {$t < [llength $free]} {incr t} {
-        if {[lindex $free $t] + 0.9 <= $a} {
+        if {[lindex $free $t] + 1.1 <= $a} {
             lset free $t $b
             set track_of($net) [expr {$t + 2}]
             set placed 1
@@ -228,19 +234,21 @@ set ptie_y2 [expr {$y_n_top - $max_n - $end_clear}]
 set well_y1 [expr {$y_p_bot - $well_margin}]
 set well_y2 [expr {$ntie_y1 + $tap + $well_margin}]
 
-# resistor lines above the wells, one a resistor
+# resistor lines below the substrate tie, one a resistor
 set line_pitch 3.0
-set line_y [expr {$well_y2 + 2.0}]
+set line_y [expr {$ptie_y2 - $tap - 2.0}]
 foreach r $resistors {
     set resistor_y([lindex $r 0]) $line_y
-    set line_y [expr {$line_y + $line_pitch}]
+    set line_y [expr {$line_y - $line_pitch}]
 }
 
-# MIMs start above the PMOS row's foot; their islands and top-plate bus lie above the plates
-set mim_y1 $y_p_bot
-set cbias_y2 [expr {$mim_y1 + $cbias_w + 1.2}]
+# MIMs end at most level with the wells' top and reach below the last resistor line; their
+# islands and top-plate bus lie below the plates
+set mim_y1 [expr {min($well_y2 - $cvlow_w - 1.2, $line_y - 1.0)}]
 set cvlow_y2 [expr {$mim_y1 + $cvlow_w + 1.2}]
-set y_top [expr {max($line_y, $cvlow_y2 + 3.5, $cbias_y2 + 3.5)}]
+set cbias_y2 [expr {$mim_y1 + $cbias_w + 1.2}]
+set y_top [expr {$well_y2 + 0.5}]
+set y_bottom [expr {$mim_y1 - 3.0}]
 
 cellname rename (UNNAMED) drivers_draw
 snap internal
@@ -312,7 +320,7 @@ foreach column $columns {
             stack $x $y0 2 4
         }
         mim_top {
-            set y0 [expr {($owner eq "Cbias" ? $cbias_y2 : $cvlow_y2) + 1.6}]
+            set y0 [expr {$mim_y1 - 1.6}]
             stack $x $y0 2 4
         }
     }
@@ -396,17 +404,17 @@ proc island {x y} {
     rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 }
-set bus_y1 [expr {$cvlow_y2 + 0.5}]
-set bus_y2 [expr {$cvlow_y2 + 2.7}]
-island $cvlow_top_x [expr {$cvlow_y2 + 1.6}]
+set bus_y1 [expr {$mim_y1 - 2.7}]
+set bus_y2 [expr {$mim_y1 - 0.5}]
+island $cvlow_top_x [expr {$mim_y1 - 1.6}]
 for {set k 0} {$k < $cvlow_m} {incr k} {
     lassign $tm_x($k) a b
-    rect m6 $a [expr {$cvlow_y2 - 1.0}] $b $bus_y2
+    rect m6 $a $bus_y1 $b [expr {$mim_y1 + 1.0}]
 }
 rect m6 [lindex $tm_x(0) 0] $bus_y1 [expr {$cvlow_top_x + 1.0}] $bus_y2
-island $cbias_top_x [expr {$cbias_y2 + 1.6}]
-rect m6 [expr {$cbias_top_x - 1.0}] [expr {$cbias_y2 - 1.0}] [expr {$cbias_top_x + 1.0}] [expr {$cbias_y2 + 2.7}]
-rect m6 [expr {$cbias_x1 + 0.8}] [expr {$cbias_y2 - 1.0}] [expr {$cbias_x1 + 0.8 + $cbias_w - 0.4}] [expr {$cbias_y2 - 0.3}]
+island $cbias_top_x [expr {$mim_y1 - 1.6}]
+rect m6 [expr {$cbias_top_x - 1.0}] $bus_y1 [expr {$cbias_top_x + 1.0}] [expr {$mim_y1 + 1.0}]
+rect m6 [expr {$cbias_x1 + 0.8}] [expr {$mim_y1 + 0.3}] [expr {$cbias_x1 + 0.8 + $cbias_w - 0.4}] [expr {$mim_y1 + 1.0}]
 
 # outputs: Metal4 from the final PMOS drain straight up to the top edge
 foreach cell $cells {
@@ -492,6 +500,6 @@ proc add_boxes {path cell layer datatype boxes} {
 }
 add_boxes build/gds/drivers.gds drivers 7 0 $nsd
 add_boxes build/gds/drivers.gds drivers 111 0 $extblock
-puts [format "drivers: %.1f x %.1f um, %d tracks, %d columns" [expr {$x_right - $x_left}] [expr {$y_top - $ptie_y2}] \
+puts [format "drivers: %.1f x %.1f um, %d tracks, %d columns" [expr {$x_right - $x_left}] [expr {$y_top - $y_bottom}] \
     [expr {$regular + 3}] [llength $columns]]
 quit -noprompt
