@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist of $* has no subcircuit"; exit 1; }
 	@! grep -qi 'error\|not found' build/netlist/$*.log || { cat build/netlist/$*.log; exit 1; }
 
-layout: build/gds/mirror_core.gds build/gds/array.gds build/gds/sink.gds
+layout: build/gds/mirror_core.gds build/gds/array.gds build/gds/sink.gds build/gds/drivers.gds
 
 # Each script reads its sizes (and the placement of matched units) from the leaf's netlist, so the
 # netlist is made first. Magic exits 0 after a Tcl error in the script, so the GDS is removed first
@@ -50,7 +50,7 @@ build/gds/%.gds: layout/%.tcl layout/netlist.tcl layout/draw.tcl build/netlist/%
 	@test -s $@ || { cat build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
 
-layout-png: doc/mirror_core_layout.png doc/array_layout.png doc/sink_layout.png
+layout-png: doc/mirror_core_layout.png doc/array_layout.png doc/sink_layout.png doc/drivers_layout.png
 
 doc/%_layout.png: build/gds/%.gds tools/draw_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/draw_layout.py $< $@

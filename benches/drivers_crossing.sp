@@ -66,10 +66,11 @@ xct1 vdd vss na sont1 sofft1 vbn vcn switch_cell units=16
 xct2 vdd vss na sont2 sofft2 vbn vcn switch_cell units=16
 xct3 vdd vss na sont3 sofft3 vbn vcn switch_cell units=16
 
-* Lower edge of the window: the gate level at which one switch alone, its source wherever the cell
-* lets it sit, still carries the cell's current, to 1 %. Below it the tail falls until the cascode
-* leaves saturation and the cell's current pauses. A replica cell with one switch on vdd, its
-* gate swept after the transient, finds it.
+* Lower edge of the window: the gate level at which one switch alone still carries the cell's
+* current to 1 %, its source wherever the cell's unit sources and cascode let it sit. Below it both
+* switches are off at the crossing. A replica cell with one switch on vdd, its gate swept after the
+* transient, finds it, and also the stricter level at which the cascode stays saturated, where the
+* unit sources' drain (bottom) has moved by 10 mV from its level with the gate at vdd.
 .subckt window_cell drain vss gate vbn vcn bottom units=1
 xsource bottom vbn vss vss sg13_hv_nmos w={2e-6*units} l=10u ng=1 m=1
 xcascode tail vcn bottom vss sg13_hv_nmos w={2e-6*units} l=1u ng=1 m=1
@@ -100,21 +101,29 @@ let top = v(vdd)
 let sweep_top = top + 0.01
 set top = "$&top"
 set sweep_top = "$&sweep_top"
-dc vgate 1 $sweep_top 0.002
+dc vgate 0.3 $sweep_top 0.002
 foreach cell 0 1 2 3 t1 t2 t3
-  meas dc full_$cell find v(bottom$cell) at=$top
-  let target = full_$cell - 0.01
-  meas dc edge_$cell when v(bottom$cell)=$&target
+  meas dc full_$cell find i(vsense$cell) at=$top
+  let target = 0.99 * full_$cell
+  meas dc edge_$cell when i(vsense$cell)=$&target
   let edge = edge_$cell
   echo "lower_edge_$cell = $&edge"
+  meas dc bottom_$cell find v(bottom$cell) at=$top
+  let target = bottom_$cell - 0.01
+  meas dc saturated_$cell when v(bottom$cell)=$&target
+  let edge = saturated_$cell
+  echo "cascode_edge_$cell = $&edge"
 end
 
 * The crossings: each event's level where son and soff meet, against the cell's lower edge and
 * the swing's top.
 tran 0.01n 150n 0 0.02n
 let worst = 10
+let cascode_worst = 10
 let lowest = 10
 let highest = -10
+let first = 10
+let last = -10
 foreach group 1 2 3 4 5 6
   if $group = 1
     set tag = on
@@ -159,6 +168,10 @@ foreach group 1 2 3 4 5 6
     if margin < worst
       let worst = margin
     end
+    let cascode_margin = level - dc1.saturated_$cell
+    if cascode_margin < cascode_worst
+      let cascode_worst = cascode_margin
+    end
     if level < lowest
       let lowest = level
     end
@@ -166,12 +179,23 @@ foreach group 1 2 3 4 5 6
       let highest = level
     end
     let delay_ns = (moment - $at) * 1e9
+    if $group < 3
+      if delay_ns < first
+        let first = delay_ns
+      end
+      if delay_ns > last
+        let last = delay_ns
+      end
+    end
     echo "crossing_$cell$tag = $&level"
     echo "crossing_delay_ns_$cell$tag = $&delay_ns"
   end
 end
 echo "crossing_margin = $&worst"
+echo "cascode_margin = $&cascode_worst"
 echo "crossing_lowest = $&lowest"
 echo "crossing_highest = $&highest"
+let skew = last - first
+echo "crossing_skew_ns = $&skew"
 .endc
 .end

@@ -19,9 +19,10 @@ set well_space 1.8     ;# NWell to NWell of another net (NW.b1)
 set tap 0.36           ;# tie bar: 0.16 contact and 0.1 of diffusion each side
 set end_clear 0.9      ;# device end to a tie bar, clear of the far gate pad
 set track_w 0.3
-set track_gap 0.5
-set power_w 2.0        ;# vdd and vlow tracks
-set vss_w 1.0
+set track_gap 0.3
+set power_w 1.0        ;# vdd and vlow tracks
+set vss_w 0.5
+set channel_margin 0.5  ;# row edge to the first track
 
 # Device order, left to right: vlow generator with the resistors' stubs, the range domains, then
 # each binary cell after its own receiver, and the thermometer cells after the receivers of d4
@@ -59,8 +60,8 @@ if {$mos_count != [llength $order]} {
     error "the drawing order names [llength $order] devices, the netlist has $mos_count"
 }
 
-# Columns: each is {net x kind row}. kind m3 is a stripe's or a tie's stub, m1 a gate's; row p
-# starts above the channel, n below it, top at the stack given in the column's extra fields.
+# Columns left to right, each {net x kind row what owner}. A stripe's, tie's, resistor's or MIM's
+# stub is Metal3 and a gate's Metal1; row p stubs come down into the channel, row n stubs up.
 set columns {}
 set last_column -1e9
 array set row_next {p 0.0 n 0.0}
@@ -178,7 +179,7 @@ foreach entry $packed {
     lassign $entry net a b
     set placed 0
     for {set t 0} {$t < [llength $free]} {incr t} {
-        if {[lindex $free $t] + 1.1 <= $a} {
+        if {[lindex $free $t] + 0.9 <= $a} {
             lset free $t $b
             set track_of($net) [expr {$t + 2}]
             set placed 1
@@ -201,7 +202,7 @@ set regular [expr {[llength $free] + 2}]
 
 # y plan: NMOS channel ends at y = 0
 set y_n_top 0.0
-set y [expr {$y_n_top + 0.8}]
+set y [expr {$y_n_top + $channel_margin}]
 set track_y(vlow) [expr {$y + $power_w / 2.0}]
 set y [expr {$y + $power_w + $track_gap}]
 set track_y(vss) [expr {$y + $vss_w / 2.0}]
@@ -212,7 +213,7 @@ for {set t 0} {$t < $regular} {incr t} {
 }
 set track_y(vdd) [expr {$y + $power_w / 2.0}]
 set y [expr {$y + $power_w}]
-set y_p_bot [expr {$y + 0.8}]
+set y_p_bot [expr {$y + $channel_margin}]
 foreach net [array names track_of] {
     set track_y($net) $regular_y($track_of($net))
 }

@@ -129,10 +129,14 @@ def gate_load(net):
     return total
 
 
+# decoding gate width (um) that a receiver with a 1 um NMOS drives
+RECEIVER_LOAD = 2.8
+
+
 def fan_out(b):
-    """Width of the receiver of d<b> against that of d0, from the gate loads of its two outputs."""
+    """Width of the receiver of d<b> in units of a 1 um NMOS, from the gate loads of its two outputs."""
     load = gate_load(f"high_in{b}") + gate_load(f"high_inb{b}")
-    return round(load / (gate_load("high_in0") + gate_load("high_inb0")), 1)
+    return round(load / RECEIVER_LOAD, 1)
 
 
 def inverse(net):
@@ -202,13 +206,22 @@ def load_ff(cell):
     return UNITS[cell] * UNIT_FF + WIRE_FF[cell]
 
 
+# Every node of the drawn drivers carries 6 to 7 fF of route (build/extracted/drivers.spice), which
+# slowed the binary paths, sized for a few fF, by up to 0.9 ns against the thermometer paths and made
+# the 15/16 and 47/48 glitches twice as large at ss_hot. Each path is therefore sized for its load plus
+# ROUTE_FF, an equivalent of those routes at the output, and the thermometer paths keep their widths.
+ROUTE_FF = 20
+
+
 def scale(cell):
-    """Load of a cell's switch gates against that of cell 0; every stage of its path scales with it."""
-    return load_ff(cell) / load_ff("0")
+    """Drive of a cell's path against one sized for cell 0's 13.4 fF without routes; every stage of the
+    path scales with it."""
+    with_route = (load_ff(cell) + ROUTE_FF) / (load_ff("t1") + ROUTE_FF)
+    return with_route * load_ff("t1") / load_ff("0")
 
 
 def final_width(cell):
-    """Final PMOS: 0.8 um into cell 0's 13.4 fF, the same rise time for every cell."""
+    """Final PMOS: 0.8 um for each 13.4 fF of scaled load, the same rise time for every cell."""
     return round(0.8 * scale(cell), 1)
 
 
@@ -224,7 +237,7 @@ def decoding_gate(cell, side):
     wpre = round(0.5 * scale(cell), 1)  # fan-out of about two into the final stage
     kind, a, b = DECODE[cell][side]
     gate = nand2 if kind == "nand" else nor2
-    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, {scale(cell):.1f} x cell 0's",
+    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, {scale(cell):.1f} x a bare cell 0's",
                 RISE[side])
 
 
