@@ -20,8 +20,8 @@ set tap 0.36           ;# tie bar: 0.16 contact and 0.1 of diffusion each side
 set end_clear 0.9      ;# device end to a tie bar, clear of the far gate pad
 set track_w 0.3
 set track_gap 0.3
-set power_w 1.0        ;# vdd and vlow tracks
-set vss_w 0.5
+set power_w 2.0        ;# vdd and vlow tracks
+set vss_w 1.0
 set channel_margin 0.5  ;# row edge to the first track
 
 # Device order, left to right: vlow generator with the resistors' stubs, the range domains, then
