@@ -5,6 +5,7 @@ The seven cell drivers differ only in widths, which scale with each cell's load,
 script writes the schematic from the tables below; the reason for each size is in the table
 and goes into the schematic as the comment beside the device. Run it from the project root.
 """
+import math
 from pathlib import Path
 
 OUT = Path("xschem/drivers.sch")
@@ -24,8 +25,8 @@ VLOW = [
      "diode just above its zero-TC density at 9 to 21 uA, its rise with temperature taken out by Rtc"),
     ("MPreplica", "p", "pass_bias", "pass_bias", "vlow_replica", "vlow_replica", "4u", "0.75u", 1,
      "same L as MPsink, so vlow lands 0 to 0.13 V above the tap"),
-    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "0.75u", 4,
-     "follower in four 26 um fingers, sinks the drivers' switching current"),
+    ("MPsink", "p", "vss", "pass_bias", "vlow", "vlow", "104u", "0.75u", 6,
+     "follower in six 17.3 um fingers, each within 20 um of its well tie (LU.a), sinks the drivers' switching current"),
 ]
 VLOW_R = [
     ("Rtc", "rhigh", "ref_a", "vlow_replica", "1e-6", "13e-6",
@@ -102,7 +103,8 @@ def receiver(b):
     leak down to the pin's 0 V and put the full supply across MPin. MNfloor holds it a threshold below vlow.
     """
     k = fan_out(b)
-    return [(f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", f"high_in{b}", fmt(2 * k), "0.5u", 1,
+    fingers = math.ceil(2 * k / PASS_FINGER)
+    return [(f"MPpass{b}", "p", f"high_in{b}", "pass_bias", f"d{b}", f"high_in{b}", fmt(2 * k), "0.5u", fingers,
              "pin clamp in its own well at high_in: no body effect, so high_in falls as fast as it rises"),
             (f"MNfloor{b}", "n", "vdd", "vlow", f"high_in{b}", "vss", "0.3u", "2u", 1,
              "weak follower holds a low high_in a threshold below vlow, where the clamp is off"),
@@ -110,6 +112,10 @@ def receiver(b):
              "half the NMOS: trips low, so a falling pin reaches the off paths as late as a rising one"),
             (f"MNin{b}", "n", f"high_inb{b}", f"high_in{b}", "vlow", "vss", fmt(k), "0.45u", 1,
              f"receiver inverter, {k:.1f} x for its decoding gates")]
+
+
+# A clamp wider than this is drawn in fingers, so that all of it lies within 20 um of its well tie (LU.a).
+PASS_FINGER = 18.0
 
 
 def gate_load(net):
@@ -123,10 +129,14 @@ def gate_load(net):
     return total
 
 
+# decoding gate width (um) that a receiver with a 1 um NMOS drives
+RECEIVER_LOAD = 2.8
+
+
 def fan_out(b):
-    """Width of the receiver of d<b> against that of d0, from the gate loads of its two outputs."""
+    """Width of the receiver of d<b> in units of a 1 um NMOS, from the gate loads of its two outputs."""
     load = gate_load(f"high_in{b}") + gate_load(f"high_inb{b}")
-    return round(load / (gate_load("high_in0") + gate_load("high_inb0")), 1)
+    return round(load / RECEIVER_LOAD, 1)
 
 
 def inverse(net):
@@ -196,13 +206,22 @@ def load_ff(cell):
     return UNITS[cell] * UNIT_FF + WIRE_FF[cell]
 
 
+# Every node of the drawn drivers carries 6 to 7 fF of route (build/extracted/drivers.spice), which
+# slowed the binary paths, sized for a few fF, by up to 0.9 ns against the thermometer paths and made
+# the 15/16 and 47/48 glitches twice as large at ss_hot. Each path is therefore sized for its load plus
+# ROUTE_FF, an equivalent of those routes at the output, and the thermometer paths keep their widths.
+ROUTE_FF = 20
+
+
 def scale(cell):
-    """Load of a cell's switch gates against that of cell 0; every stage of its path scales with it."""
-    return load_ff(cell) / load_ff("0")
+    """Drive of a cell's path against one sized for cell 0's 13.4 fF without routes; every stage of the
+    path scales with it."""
+    with_route = (load_ff(cell) + ROUTE_FF) / (load_ff("t1") + ROUTE_FF)
+    return with_route * load_ff("t1") / load_ff("0")
 
 
 def final_width(cell):
-    """Final PMOS: 0.8 um into cell 0's 13.4 fF, the same rise time for every cell."""
+    """Final PMOS: 0.8 um for each 13.4 fF of scaled load, the same rise time for every cell."""
     return round(0.8 * scale(cell), 1)
 
 
@@ -218,7 +237,7 @@ def decoding_gate(cell, side):
     wpre = round(0.5 * scale(cell), 1)  # fan-out of about two into the final stage
     kind, a, b = DECODE[cell][side]
     gate = nand2 if kind == "nand" else nor2
-    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, {scale(cell):.1f} x cell 0's",
+    return gate(f"{side}{cell}", a, b, f"{side}_a{cell}", fmt(wpre), f"decoding gate, {scale(cell):.1f} x a bare cell 0's",
                 RISE[side])
 
 
