@@ -593,3 +593,26 @@ The drawn OTA first had 2 um long loads and an offset of -3.26 mV at ff_cold in 
 vc-loop phase margin (83.5 degrees at tt against 87.2 before). With vcgen extracted the vcloop deck could no longer
 read the steering pair's currents by their instance names, which extraction renumbers, so the vcloop bench became a
 command bench that finds the pair by its connections, as the ratio and sink benches do.
+
+Drivers slower once drawn
+-------------------------
+
+The drivers are drawn as a PMOS row and an NMOS row around a channel of Metal2 tracks, one net a track. The first
+drawing put the MIMs and resistors above the PMOS row and the receivers at one end, so high_in0 and high_inb0 ran
+60 um side by side (9 fF between them) and the outputs rose 90 um to the edge. The binary cells then crossed 2.2 ns
+to 3.5 ns after the code edge against about 1.0 ns on the schematic, turning off at 1.70 V to 1.85 V, and
+glitch_minor_half reached 14.72 LSB ns at ss_hot (15/16 12.85, 47/48 14.71) against its 10.48 (`signoff sim
+signoff/idac.toml glitch --corner ss_hot --samples 0`, drivers extracted). Every drawn node carries 6 fF to 7 fF of
+route, which slowed the small binary paths most. Each receiver now sits beside its own cell, nothing stands above
+the PMOS row, and tools/gen_drivers.py sizes every path for its load plus 20 fF of route. The thermometer paths keep
+their widths, while the binary paths grow (cell 0's final PMOS from 0.8 um to 1.5 um). The worst glitch with the
+drivers extracted is then 8.89 LSB ns at 31/32 and 8.49 LSB ns at 15/16 and 47/48, both at ss_hot, and 25.84 LSB ns
+for the skew case at ff_cold.
+
+The kit's deck also found faults of the first drawing. LU.a failed in 57 places, because PMOS devices up to 30 um
+tall had their well tie only at the top, so MPsink has six fingers and the two widest pin clamps two each. TGO.f
+failed in 15 places where Magic grew the thick-oxide marker device by device and left slivers, which one marker hint
+over both rows removes. Metal5 filled across the three vlow plates broke Slt.c.M5 until narrow bridges joined them.
+LVS found four MIMs where the schematic has two, since Magic's cap_cmim generator stops at 30 um unless wmax and lmax
+are given, and three resistors without EXTBlock, since Magic writes only the first rectangle of a marker hint and
+has none for nSD. The script now adds the EXTBlock and rhigh's nSD rectangles to the GDS itself.
