@@ -296,7 +296,10 @@ is listed in signoff/pending.
        budget of 140.
        With three leaves drawn and the operating point at -40 C repaired, .ci/run took 1648 s (fresh clone of
        commit 832568a, 8 cores), and linearity is 42 % of the spec check. With the drivers reworked and the glitch
-       bench's skew case it took 1973 s (commit a7f1cb8), over the budget (signoff/pending, ci_time).
+       bench's skew case it took 1973 s (commit a7f1cb8), over the budget. The linearity staircase and the model's
+       code table now run at reltol 1e-3, which moves no level by more than 3e-5 LSB and halves a run (commit
+       ffaa5fc). ibias extracts 58 devices (budget 60), vcgen 39 (40) and the drivers 136 (140), so the six drawn
+       leaves hold 637 devices.
      - CI time and bench times in the README
    * - 34
      - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.
@@ -314,8 +317,12 @@ is listed in signoff/pending.
        middle of the sink's row. tools/layout_rules.py finds each group on the GDS by its drain-net label and
        prints its centroid's offset, limited to a tenth of the row pitch (0.26 um) in the array and of the column
        pitch (0.62 um) in the sink. The planted fault array_unit_at_edge (a t1 unit moved to the ring) gives 0.847
-       um. Source lines are sized for at most 1 mV of drop, the calculation beside each line.
-     - centroid rows and unit ratio rows in signoff/array.toml and signoff/sink.toml; fault array_unit_at_edge
+       um. Source lines are sized for at most 1 mV of drop, the calculation beside each line. ibias interleaves its
+       NMOS copies of vbn in one row and its PMOS copies of vbp in another, with dummies at the ends and the MIM
+       decoupling beside the rows, and vcgen draws its replica units as one interleaved row and its input pair
+       ABBA. Both configurations limit the centroids of those groups.
+     - centroid rows and unit ratio rows in signoff/array.toml and signoff/sink.toml, centroid rows in
+       signoff/ibias.toml and signoff/vcgen.toml; fault array_unit_at_edge
    * - 36
      - Compared only at codes 1, 32 and 63, where the interpolation is exact by construction, the model's
        interpolation between them went unjudged.
@@ -483,9 +490,11 @@ is listed in signoff/pending.
        leaves saturation, carrying 1.4 % less than its 6.355 uA; MC3 is in triode at 2.7 V at every temperature at
        ss and ff. nro and s3 set those levels, not vcn, so this predates the repair. About 0.2 % on r (hand).
      - minor
-     - Not repaired yet (signoff/pending, vcgen_cascode_headroom). Dropping MC3, since the steering pair already
-       shields MN3, and biasing MC2 from a lower rail go with the drawing of vcgen.
-     - a vcloop print of MN3's current against MN1's at ss_cold, once built
+     - Repaired in part with the drawing of vcgen. Dropping MC3 alone left MN3 2.7 % low, and no lower level for MC2
+       exists, so the steering pair became MN3's cascode with the on side's gate at vcn through a level shifter, and
+       MC2 is 20 um wide. MN3 a unit against MN1 went from -3.54 % to -0.29 % at ss_cold in the 200 uA range
+       (doc/failures.rst). What remains comes from nro's level (signoff/pending, vcgen_cascode_headroom).
+     - benches/vcgen_share.sp on the schematic vcgen, outside CI (it reads devices by name)
    * - 57
      - Start-up overshoots a long way and no row watches it: at ss_cold the output peaks 1343 uA and 2226 uA above
        its settled code-32 current in the 200 uA and 800 uA ranges, and dips 1114 uA and 1418 uA below it during
@@ -533,16 +542,17 @@ is listed in signoff/pending.
        and MN3 into triode at ss_hot: the steered current varied with the code through vlow, replica_offset went to
        3.07 mV and 4.03 mV and r at code 26 rose 2.6 % in the 200 uA range (commit 2ffed6e).
      - minor
-     - MSA and MSB are 4 um wide. replica_offset is back to -1.64 mV to +1.48 mV over the five corners (vcloop bench,
-       commit c9f70ae).
+     - MSA and MSB were made 4 um wide, and replica_offset came back to -1.64 mV to +1.48 mV over the five corners
+       (vcloop bench, commit c9f70ae). With vcgen drawn they are MN3's cascode, 8 um by 1 um, gated at vcn
+       (finding 56).
      - replica_offset and ratio_r (stretch rows)
    * - 63
      - rhb drove nothing but its wire-load capacitor.
      - minor
      - Its inverter and the port are gone. With the held stack nodes of t1 and t3 and without the dead PMOS of the
-       tied NANDs (doc/failures.rst) the drivers hold 127 instances, 132 devices with every finger and plate
-       counted.
-     - device count in signoff/pending (drawn_drivers)
+       tied NANDs (doc/failures.rst) the drivers held 127 instances, 132 devices with every finger and plate
+       counted. Drawn, with MPsink and the widest clamps in more fingers for LU.a, they extract 136.
+     - extracted device count in the README's leaf table
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,
