@@ -66,7 +66,7 @@ cellname rename (UNNAMED) ibias_draw
 snap internal
 
 # channel tracks, bottom to top
-set nets {vss iref vbn ncn pv np nq vcp sp vcn vcq vbp pa0 pa1 pa2 vbs vcs vdd}
+set nets {vss iref vbn ncn nv pv np nq vcp sp vcn vcq vbp pa0 pa1 pa2 vbs vcs vdd}
 set y 0.0
 foreach net $nets {
     set half [expr {$net in {vss vdd} ? $rail_width / 2.0 : $track_width / 2.0}]
@@ -199,7 +199,7 @@ foreach name {Rref Rp} {
 
 # vcn stack and the unit cascodes
 set tie_x1 [expr {$x - 0.3}]
-foreach name {Mcnb Mcnc Mnpc Mnqc} {
+foreach name {Mcnb Mcnc Mnpc Mnqc Mnvd} {
     lassign [size_of $name] w l nf
     if {$nf != 1} {
         error "$name has $nf fingers; the script draws one"

@@ -69,11 +69,11 @@ C {lab_pin.sym} 0 410 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 410 0 0 {name=l34 sig_type=std_logic lab=vbn}
 T {twelfth of the vcp feed: the array's 2u/10u unit, 1 Iu} 60 400 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 410 0 0 {name=Mnv_c7 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 380 0 1 {name=l35 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 600 380 0 1 {name=l35 sig_type=std_logic lab=nv}
 C {lab_pin.sym} 600 440 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 410 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 410 0 0 {name=l38 sig_type=std_logic lab=vbn}
-T {vcn feed, 1 Iu into Mpv; uncascoded, so vcn follows vbn alone} 660 400 0 0 0.16 0.16 {}
+T {vcn feed, 1 Iu into Mpv through Mnvd; uncascoded, so vcn follows vbn alone} 660 400 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 410 0 0 {name=Mnp_c8 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 380 0 1 {name=l39 sig_type=std_logic lab=np}
 C {lab_pin.sym} 1200 440 0 1 {name=l40 sig_type=std_logic lab=vss}
@@ -136,6 +136,14 @@ C {lab_pin.sym} 20 1330 0 1 {name=l76 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 20 1300 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1300 0 0 {name=l78 sig_type=std_logic lab=vcn}
 T {unit cascode} 80 1290 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1100 0 0 {name=Mnvd l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l200 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 1220 1130 0 1 {name=l201 sig_type=std_logic lab=nv}
+C {lab_pin.sym} 1220 1100 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 1100 0 0 {name=l203 sig_type=std_logic lab=pv}
+T {diode under Mpv, unit cascode size: drops Mnv's drain a Vgs below pv, nearer the master feed's Vds} 1280 1090 0 0 0.16 0.16 {}
+T {Its gate is not at vcn, since a cascode at vcn would make vcn's feed depend on vcn and give it a state} 1280 1110 0 0 0.16 0.16 {}
+T {with no current. Straight on pv, Mnv ran 1.14 % over the master feed at ff_cold (copy_current, extracted)} 1280 1130 0 0 0.16 0.16 {}
 T {PMOS copies of vbp: one row, named by column (c1 to c13), dummies at both ends in the layout} 3180 -620 0 0 0.3 0.3 {}
 T {Mpa1 and Mpa2 take 6 units each, 2 Iu a unit: 12 Iu from 6 fingers instead of 12. A unit of twice the master's width} 3180 -580 0 0 0.2 0.2 {}
 T {carries 0.3 % to 0.7 % less than two 8 um units over the corners, so it is drawn 16.08 um wide, 0.5 % over, which centres tt} 3180 -555 0 0 0.2 0.2 {}
