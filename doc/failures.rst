@@ -616,3 +616,70 @@ over both rows removes. Metal5 filled across the three vlow plates broke Slt.c.M
 LVS found four MIMs where the schematic has two, since Magic's cap_cmim generator stops at 30 um unless wmax and lmax
 are given, and three resistors without EXTBlock, since Magic writes only the first rectangle of a marker hint and
 has none for nSD. The script now adds the EXTBlock and rhigh's nSD rectangles to the GDS itself.
+
+ibias copies measured against themselves
+----------------------------------------
+
+copy_current compared each copy of ibias with kit units of the schematic's size held at the copy's own gate, drain
+and source voltages. Six of the eight copies then read within 0.0025 % at every corner, whatever their drains did,
+so a copy out of saturation or a cascode too narrow could never show (`signoff sim signoff/ibias.toml ibias_ratio
+--corner tt,ss_hot,ff_cold` at commit e8942a2, extracted ibias; worst +0.0095 %, +0.186 % and -0.173 %, all from
+the 16.08 um PMOS copies). The bench now holds each copy to m times its master's current in the same operating
+point: the NMOS feeds to the cascoded master feed Mnp, Mnp to the bench's reference diode, the vbs and vcs copies
+to Mpa0, and Mpv2 to Mpv. The bench also stops holding vcp with a source and leaves it to ibias's own M3r and Rp,
+as in the whole DAC.
+
+Measured that way, the uncascoded vcn feed Mnv, whose drain sat on pv, ran +0.85 %, +0.44 % and +1.14 % over Mnp at
+tt, ss_hot and ff_cold, and the vcp feed Mnr +0.66 %, +0.20 % and +0.94 % (same command, extracted, the old circuit
+with vcp still held). Mpv2 read +0.19 %, -0.08 % and +0.29 % against Mpv. A cascode with its gate at vcn puts Mnv
+exactly at Mnp's drain voltage, but then vcn's feed depends on vcn, and the circuit gets back the state with no
+current that finding 46 removed. A gate at vcq or a second PMOS diode on top of Mpv pushes Mnv out of saturation at
+2.7 V (-6.8 % and -12.3 % at ss_hot, schematic ibias in a copy of the bench). Mnv now reaches Mpv through Mnvd, an
+NMOS diode of the unit cascode's size, which lowers its drain by a Vgs and depends on vbn alone. The vcp feed keeps
+no cascode, since at ss_hot vcp sits at 1.06 V with Mnp's drain at 0.89 V (schematic), which leaves a cascode no
+room.
+
+After the repair the row reads, at tt, ss_hot and ff_cold (same command at commit 1af8ae6, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - tt
+     - ss_hot
+     - ff_cold
+   * - master feed Mnp
+     - +0.015 %
+     - +0.007 %
+     - +0.019 %
+   * - vcn feed Mnv
+     - +0.432 %
+     - -0.225 %
+     - +0.732 %
+   * - vcq feed Mnq
+     - -0.004 %
+     - -0.007 %
+     - -0.003 %
+   * - vcp feed Mnr
+     - +0.658 %
+     - +0.149 %
+     - +0.973 %
+   * - vbs copy Mpa1
+     - +0.012 %
+     - +0.189 %
+     - -0.170 %
+   * - vcs copy Mpa2
+     - +0.011 %
+     - +0.189 %
+     - -0.170 %
+   * - vcn copy Mpv2
+     - +0.188 %
+     - -0.079 %
+     - +0.286 %
+
+The vcp feed is the worst copy, 0.027 % inside the limit at ff_cold, where vcp stands at 2.15 V (schematic). The drawn leaf
+holds 59 devices. The planted fault mpc1_sixth_width draws Mpc1 at 16 um, a sixth of its width. That is a headroom
+fault that a comparison at the copy's own voltages cannot see, and the vbs copy then carries 4.46 %, 4.66 % and
+4.27 % less than twelve times Mpa0 at tt, ss_hot and ff_cold (schematic ibias in a copy of the bench), and the
+faults check of `signoff run signoff/ibias.toml` fails the row at -4.66 % at ss_hot on the extracted copy. At a third
+of its width Mpc1 costs only 0.47 % to 0.61 %, which the row does not catch.
