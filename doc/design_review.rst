@@ -298,8 +298,8 @@ is listed in signoff/pending.
        commit 832568a, 8 cores), and linearity is 42 % of the spec check. With the drivers reworked and the glitch
        bench's skew case it took 1973 s (commit a7f1cb8), over the budget. The linearity staircase and the model's
        code table now run at reltol 1e-3, which moves no level by more than 3e-5 LSB and halves a run (commit
-       ffaa5fc). ibias extracts 58 devices (budget 60), vcgen 39 (40) and the drivers 136 (140), so the six drawn
-       leaves hold 637 devices.
+       ffaa5fc). ibias extracts 59 devices (budget 60), vcgen 39 (40) and the drivers 136 (140), so the six drawn
+       leaves hold 638 devices.
      - CI time and bench times in the README
    * - 34
      - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.
