@@ -8,8 +8,8 @@ reviewer who had no part in them (findings 14 to 17), and the Verilog-A model an
 to 26). The signed-off design was reviewed by reading and rerunning it (findings 27 to 30), the plan of the work
 beyond the specification by hand (findings 31 to 36), the changes that carried it out by another reviewer (findings
 37 to 45), the drawn array and sink by rerunning them (findings 46 to 53), and the repair of the operating point by
-another reviewer (findings 54 to 58), and the rework of the drivers for the glitch by another (findings 59
-onwards). We keep each finding here with the case that fails, its severity,
+another reviewer (findings 54 to 58), the rework of the drivers for the glitch by another (findings 59 to
+63), and the drawing of ibias and vcgen by another (findings 64 to 70). Finding 71 came from drawing the drivers. We keep each finding here with the case that fails, its severity,
 what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
@@ -553,6 +553,75 @@ is listed in signoff/pending.
        tied NANDs (doc/failures.rst) the drivers held 127 instances, 132 devices with every finger and plate
        counted. Drawn, with MPsink and the widest clamps in more fingers for LU.a, they extract 136.
      - extracted device count in the README's leaf table
+   * - 64
+     - vcgen's ota_offset row ran at tt, ss_hot and ff_cold with nro held at vdd - 2.0 V, so it missed the worst
+       case. In the whole DAC at code 26, vc - nro was -3.15 mV (200 uA) and -3.40 mV (800 uA) at ff_hot, where nro
+       sits at 1.85 V and 1.95 V, and +2.45 mV at ss_cold with nro at 0.50 V (vcloop deck with an added print, commit
+       179fb59). The loads of the OTA see n1 at 0.87 V against vc at 1.9 V. Two notes of the schematic were wrong.
+     - moderate
+     - FIX64
+     - TEST64
+   * - 65
+     - ibias's copy_current row compared each copy with units of its own size at the copy's own voltages, so six of
+       the eight copies read within 0.0025 % at every corner by construction and no headroom or Vds fault could show.
+       Against the cascoded master feed the uncascoded feeds were off by more at ff_cold: the vcn feed +1.14 %, the
+       vcp feed +0.94 % and Mpv2 +1.48 % (commit 179fb59). Neither leaf configuration had a planted fault.
+     - moderate
+     - Each copy is now held to m times its master read in the same operating point: the NMOS feeds against the
+       cascoded master feed Mnp, Mnp against a reference unit at the array's density, Mpa1 and Mpa2 against Mpa0
+       and Mpv2 against Mpv, with vcp left to its own load. The vcn feed then read +1.139 % at ff_cold, so Mnv now
+       hangs below a diode of the cascode's size on pv, which lowers its drain by one Vgs (+0.732 %). A cascode at vcn
+       read 0.000 % but would make vcn's feed depend on vcn, the zero-current state that finding 46 removed. The
+       vcp feed Mnr is the worst copy, +0.973 % at ff_cold, +0.64 % at ff_hot and +0.35 % at ss_cold (the row through a configuration that adds those
+       corners, commit 13c1273), and stays
+       uncascoded because vcp sits at 1.06 V at ss_hot. ibias extracts 59 devices. The planted fault
+       mpc1_sixth_width (Mpc1 at 16 um) fails the row at -4.66 %.
+     - copy_current in signoff/ibias.toml; fault mpc1_sixth_width
+   * - 66
+     - Drawing ibias and vcgen made a linearity run at tt 21 % to 29 % slower (51 s to 54 s against 42 s at commit
+       ffaa5fc, with other jobs on about two of the eight cores), and the README's bench table and ci_time still
+       quoted the runs before.
+     - moderate
+     - Each leaf's linearity and fullscale runs are timed in the README's bench table, and the CI run of this work
+       is recorded there.
+     - CI time in the README
+   * - 67
+     - The review table, the README and the layout pictures lagged the merged leaves (finding 56 still said not
+       repaired, finding 62 gave the old steering pair, doc/ibias_layout.png was not committed).
+     - minor
+     - Updated with this work.
+     - reading them
+   * - 68
+     - The MN3-share figures behind finding 56 come from benches/vcgen_share.sp, which is in no configuration and
+       reads devices by name, so it runs only on the schematic vcgen.
+     - minor
+     - Not repaired. The figures are recorded with the deck that gave them (doc/failures.rst, vcgen drawn within 40
+       devices).
+     - benches/vcgen_share.sp on the schematic, outside CI
+   * - 69
+     - No bench checks that vcgen's steering pair follows a range change. rangestep reads only iout, and steer_leak
+       only the operating point. Driving the extracted vcgen's rl and rlb with rl 1 ns ahead at ss and sf, 2.7 V,
+       -40 C, the level shifter flipped in 5.4 ns to 8.6 ns, vcn dipped 17 mV to 28 mV, and at sf it still flipped
+       with vlow at 0.95 V.
+     - minor
+     - Not built. The reviewer's transient above found no fault.
+     - none in CI (signoff/pending, steering_follow)
+   * - 70
+     - The fixture drives the range pin at its full level from t = 0 while vdd ramps from 0 V, so the start-up run
+       in the 800 uA range tests the level shifter only with a pin that leads the supply.
+     - minor
+     - Not changed (signoff/pending, range_pin_ramp).
+     - startup in both ranges
+   * - 71
+     - At ss_hot the drivers' son and soff cross as low as 1.96 V on the schematic and 1.87 V drawn, below the
+       2.13 V at which the cells' cascodes stay saturated, so every edge moves the cells' tails. A lower edge of the
+       crossing window with the switch's source held where the on switch holds it (3.22 V to 3.25 V at tt) lies
+       above every crossing even on the schematic.
+     - moderate
+     - The drivers' crossing_margin row takes as its lower edge the gate level at which one switch alone still
+       carries the cell's current to 1 %, which keeps one switch on. The cascode's level is printed as the stretch
+       row cascode_margin (-0.26 V at ss_hot). The glitch rows still hold (signoff/pending, cascode_at_crossing).
+     - crossing_margin and cascode_margin in signoff/drivers.toml; glitch rows
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,
@@ -579,6 +648,16 @@ gate of every cell stays at least 0.74 V above its tail node; the glitch rows ho
 at ss 3.6 V -40 C and ff 2.7 V 125 C (6.42, 6.42 and 26.77 LSB ns at worst); full scale is within 0.52 %, the vc
 loop's phase margin is about 88 deg and start-up, supply current and the device count are as stated; the glitch
 post's windows, edges, levels and worst-picking are right.
+
+Checked and found to hold by the reviewer of the drawing of ibias and vcgen (findings 64 to 70), on commit 179fb59
+with both leaves extracted and `--samples 0`: start-up at ss_cold in the 200 uA range brings rlb to vlow by about
+0.4 us and leaves the level shifter in the right state, settling in 2.48 us and 2.52 us; a range change at ss_cold
+recovers in 362 ns and 423 ns with vcp and vcs stepping 28 mV and 31 mV; the vc loop's phase margin is 82.9 deg to
+84.5 deg at ff_hot, ss_cold and tt; compliance is 0.467 % at ff_hot, full scale 0.197 % and 0.161 % at tt, DNL
+0.0018 LSB and INL 0.0100 LSB at tt; the PMOS in vcn's well draws no DC current from vcn; s3 sits 16 mV under nro at
+ss_cold; pa1 and pa2 sit within 0.7 mV of pa0; both leaf configurations pass with 58 and 39 devices and every MIM
+plate under MIM.g; the replica and copy groups' centroids sit at their rows' centres. Not checked then: the oxide,
+ac, peaking, model, glitch, settle and supply rows, the crossings and mismatch runs of the whole DAC.
 
 The binary array's glitch, in LSB ns, from `signoff sim signoff/idac.toml glitch --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the working tree of commit 13d62f5 (mirror_core extracted, the

@@ -129,7 +129,7 @@ The three drawn leaves take 59,340 um² in all.
 
 Two commands do all the set-up, from a fresh clone with the IHP kit in $PDK_ROOT (default /opt/pdk):
 
-    make sim     # the main job: netlists every schematic, draws the three drawn leaves and runs the function bench at tt
+    make sim     # the main job: netlists every schematic, draws the six leaves and runs the function bench at tt
     make test    # the tests of the measurement and layout-rule code; .ci/run calls this
 
 `make sim BENCH=ac CORNER=ss_hot` runs another bench or corner, `make check` runs the whole sign-off of every
@@ -163,20 +163,20 @@ it is clocked, so the logic bench, the reset test, the OpenROAD flow and the log
 | tools/gen_mirror_core.py | types out xschem/mirror_core.sch, whose 51 unit devices follow the common-centroid array |
 | tools/gen_array.py | types out xschem/array.sch, whose 142 unit sources (cells, pedestal, reference diode) follow the common-centroid array |
 | tools/gen_sink.py | types out xschem/sink.sch, whose unit fingers and bias diode follow the drawn row |
-| layout/mirror_core.tcl, array.tcl, sink.tcl | Magic scripts that draw the three drawn leaves from their netlists (layout/netlist.tcl reads them); CI builds build/gds/NAME.gds |
+| layout/NAME.tcl | Magic scripts that draw the six leaves from their netlists (layout/netlist.tcl reads them, layout/draw.tcl holds the shared helpers); CI builds build/gds/NAME.gds |
 | tools/layout_rules.py | LU.b distance, wide-line spaces and the centroid offsets of matched groups, measured on a drawn GDS with KLayout |
 | tools/crossings.toml, tools/crossings.py | the crossings and the script behind `make crossings` |
-| tools/draw_layout.py | draws doc/mirror_core_layout.png from the GDS |
+| tools/draw_layout.py | draws doc/NAME_layout.png from a leaf's GDS |
 | spice/idac6.spice | hand-written top level with the wire loads of the routes between blocks |
 | tools/gen_model.py, model/idac6_model.va | the Verilog-A model and the script that types out its 128 table parameters |
 | benches/ | ngspice decks, a shared fixture (supply, reference, range pin, load), the code decoder and benches/code_sources.py, which types out the code sources of the function, glitch and linearity benches |
-| python/lambent_idac/ | measurement code the benches' post scripts call, the ratio and model command benches, and the analysis of the long records, tested in tests/ |
+| python/lambent_idac/ | measurement code the benches' post scripts call, the command benches that find devices by their connections in extracted netlists (ratio, vc loop, sink and ibias copies) and the model bench, and the analysis of the long records, tested in tests/ |
 | tools/spectrum.py, tools/linearity_yield.py | the long records through the model, into doc/ |
 | tools/plots.py, tools/mt_short.py, tools/datasheet_table.py | the datasheet's figures, the copy with MT shorted and the characteristics table |
-| signoff/ | idac.toml, the drawn leaves' mirror_core.toml, array.toml and sink.toml, the locked limits copy, and pending |
+| signoff/ | idac.toml, one configuration a drawn leaf (array, drivers, ibias, mirror_core, sink, vcgen), the locked limits copy, and pending |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | tests/cases/ | own test inputs, among them newton_from_zero_cold.toml, the fullscale point with ngspice's default options (outside CI) |
-| doc/ | datasheet.rst, design_review.rst, failures.rst, the records spectrum.rst, linearity_yield.rst and crossings.rst (generated), plots/ and the layout picture |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, the records spectrum.rst, linearity_yield.rst and crossings.rst (generated), plots/ and the layout pictures |
 
 ## Bench run times
 
