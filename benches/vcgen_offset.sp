@@ -8,13 +8,15 @@ ivcn vdd vcn {iu}
 xdcnc vcn vcn ncn vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 xdcnb ncn vcn vss vss sg13_hv_nmos w=2u l=34u ng=1 m=1
 
-* nr and nro held within 0.1 V of their levels in the DAC's low range at tt, ss_hot and ff_cold
+* nr, nro and vlow held where the whole DAC puts them at code 26 at the corner, in the range that
+* high_range names; the corner's parameters give the levels
+.param nro_level = {high_range > 0.5 ? nro_high : nro_low}
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-vnr nr 0 {vdd - 0.8}
-vnro nro 0 {vdd - 2.0}
-vrl rl 0 0
-vrlb rlb 0 1.2
+vnr nr 0 {nr_level}
+vnro nro 0 {nro_level}
+vrl rl 0 {high_range > 0.5 ? vlow_level : 0}
+vrlb rlb 0 {high_range > 0.5 ? 0 : vlow_level}
 
 xdut vdd vss vbn vcn nr nro vc vc rl rlb vcgen
 
