@@ -594,6 +594,26 @@ vc-loop phase margin (83.5 degrees at tt against 87.2 before). With vcgen extrac
 read the steering pair's currents by their instance names, which extraction renumbers, so the vcloop bench became a
 command bench that finds the pair by its connections, as the ratio and sink benches do.
 
+vcgen's offset at the five corners
+----------------------------------
+
+The ota_offset row ran at tt, ss_hot and ff_cold alone, with nro held at vdd - 2.0 V. In the whole DAC at code 26
+nro sits from 0.50 V (ss_cold, 200 uA range) to 1.95 V (ff_hot, 800 uA range), and vc follows it, while n1 stays at
+the loads' Vgs, 0.87 V to 1.03 V. The Vds difference across the loads and across the input pair then gave vc - nro
+of -3.15 mV and -3.40 mV at ff_hot (200 uA and 800 uA) and +2.45 mV at ss_cold (operating point of the vcloop deck
+with vcgen's nodes printed, extracted leaves, commit e8942a2). The row now runs at all five corners in both ranges,
+with nr, nro and vlow held where the whole DAC puts them, and read before the repair -3.15 mV and -3.40 mV at ff_hot
+and +2.44 mV at ss_cold (`signoff sim signoff/vcgen.toml vcgen_offset`, extracted vcgen).
+
+Both terms are gds over gm, so we halved gds and kept gm. The input fingers went from 10 um by 1 um to 20 um by
+2 um, the loads from 4 um by 4 um to 8 um by 8 um, both at the same W/L. A wider and longer load moves n1 by only
+10 mV, so ML2 keeps 0.22 V above its saturation voltage with vc at 0.50 V at ss_cold (schematic operating point),
+and the pair's area grows four times. The row now reads -1.60 mV and -1.72 mV at ff_hot and +1.25 mV and
++0.96 mV at ss_cold, its spread over 30 mismatch samples at tt fell from 1.41 mV to 0.96 mV, and the whole DAC
+gives the same figures to 0.01 mV. The larger gates on n1 bring the mirror pole closer to the loop's crossover, so
+the vc loop's phase margin fell from 82.3 to 84.8 degrees to 68.0 to 73.7 degrees over the five corners (vcloop
+bench, extracted leaves). The leaf still holds 39 devices.
+
 Drivers slower once drawn
 -------------------------
 

@@ -183,51 +183,54 @@ C {lab_pin.sym} 1080 -60 0 0 {name=l110 lab=vbp}
 C {lab_pin.sym} 1120 -30 0 1 {name=l111 lab=ts}
 C {lab_pin.sym} 1120 -60 0 1 {name=l112 lab=vdd}
 T {tail, copy of MPB} 1150 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 60 0 0 {name=MP1_c1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 60 0 0 {name=MP1_c1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l113 lab=ts}
 C {lab_pin.sym} 980 60 0 0 {name=l114 lab=nro}
 C {lab_pin.sym} 1020 90 0 1 {name=l115 lab=n1}
 C {lab_pin.sym} 1020 60 0 1 {name=l116 lab=ts}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 60 0 0 {name=MP2_c2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 60 0 0 {name=MP2_c2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 1 {name=l117 lab=ts}
 C {lab_pin.sym} 1080 60 0 0 {name=l118 lab=vfb}
 C {lab_pin.sym} 1120 90 0 1 {name=l119 lab=vc}
 C {lab_pin.sym} 1120 60 0 1 {name=l120 lab=ts}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 60 0 0 {name=MP2_c3 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 60 0 0 {name=MP2_c3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l121 lab=ts}
 C {lab_pin.sym} 1180 60 0 0 {name=l122 lab=vfb}
 C {lab_pin.sym} 1220 90 0 1 {name=l123 lab=vc}
 C {lab_pin.sym} 1220 60 0 1 {name=l124 lab=ts}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 60 0 0 {name=MP1_c4 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 60 0 0 {name=MP1_c4 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l125 lab=ts}
 C {lab_pin.sym} 1280 60 0 0 {name=l126 lab=nro}
 C {lab_pin.sym} 1320 90 0 1 {name=l127 lab=n1}
 C {lab_pin.sym} 1320 60 0 1 {name=l128 lab=ts}
-T {input pair in ABBA, one 10 um finger an instance: 20 um2 a side for an offset sigma near 2 mV;
-wells on ts, input near 0.7 V at ss_cold} 1350 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 180 0 0 {name=ML1_c1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair in ABBA, one 20 um / 2 um finger an instance, 80 um2 a side.
+n1 and vc sit up to 1.1 V apart, so the fingers' gds sets part of the systematic offset:
+L = 2 um halves it, and W/L = 10 keeps gm. Wells on ts. nro falls to 0.50 V at ss_cold,
+where MP1's drain still sits 0.43 V below ts, well above the 0.15 V that it needs} 1350 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 180 0 0 {name=ML1_c1 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l129 lab=n1}
 C {lab_pin.sym} 980 180 0 0 {name=l130 lab=n1}
 C {lab_pin.sym} 1020 210 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 180 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 180 0 0 {name=ML2_c2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 180 0 0 {name=ML2_c2 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 150 0 1 {name=l133 lab=vc}
 C {lab_pin.sym} 1080 180 0 0 {name=l134 lab=n1}
 C {lab_pin.sym} 1120 210 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1120 180 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 180 0 0 {name=ML2_c3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 180 0 0 {name=ML2_c3 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 1 {name=l137 lab=vc}
 C {lab_pin.sym} 1180 180 0 0 {name=l138 lab=n1}
 C {lab_pin.sym} 1220 210 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1220 180 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 180 0 0 {name=ML1_c4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 180 0 0 {name=ML1_c4 l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 1 {name=l141 lab=n1}
 C {lab_pin.sym} 1280 180 0 0 {name=l142 lab=n1}
 C {lab_pin.sym} 1320 210 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 180 0 1 {name=l144 lab=vss}
-T {loads in ABBA like the pair, one 4 um / 4 um finger an instance: vc sits up to 0.7 V
-from n1, and the long loads give the gain that keeps the systematic offset within 2 mV;
-their mirror pole stays above the loop's crossover} 1350 170 0 0 0.2 0.2 {}
+T {loads in ABBA like the pair, one 8 um / 8 um finger an instance. vc follows nro from 0.50 V
+(ss_cold) to 1.95 V (ff_hot) while n1 stays near 0.9 V to 1.0 V, and the loads' gds across
+that difference sets most of the systematic offset: L = 8 um halves it. W/L = 1 keeps n1 low
+enough that ML2 stays saturated with vc at 0.50 V. Their mirror pole stays above the loop's crossover} 1350 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1650 180 0 0 {name=CV model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 150 0 1 {name=l145 lab=vc}
 C {lab_pin.sym} 1650 210 0 1 {name=l146 lab=vss}
