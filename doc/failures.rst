@@ -609,10 +609,11 @@ Both terms are gds over gm, so we halved gds and kept gm. The input fingers went
 2 um, the loads from 4 um by 4 um to 8 um by 8 um, both at the same W/L. A wider and longer load moves n1 by only
 10 mV, so ML2 keeps 0.22 V above its saturation voltage with vc at 0.50 V at ss_cold (schematic operating point),
 and the pair's area grows four times. The row now reads -1.60 mV and -1.72 mV at ff_hot and +1.25 mV and
-+0.96 mV at ss_cold, its spread over 30 mismatch samples at tt fell from 1.41 mV to 0.96 mV, and the whole DAC
-gives the same figures to 0.01 mV. The larger gates on n1 bring the mirror pole closer to the loop's crossover, so
-the vc loop's phase margin fell from 82.3 to 84.8 degrees to 68.0 to 73.7 degrees over the five corners (vcloop
-bench, extracted leaves). The leaf still holds 39 devices.
++0.96 mV at ss_cold, and the whole DAC gives the same figures to 0.01 mV. The spread at tt fell from 1.41 mV to
+0.96 mV over 30 mismatch samples and from 1.91 mV to 0.99 mV over 300 (`--samples 300`). The larger gates on n1
+bring the mirror pole closer to the loop's crossover, so the vc loop's phase margin fell from 82.3 to 84.8 degrees
+to 68.0 to 73.7 degrees over the five corners (vcloop bench, extracted leaves). Start-up is unchanged (2.52 us at
+ss_cold, same peaks and dips at tt, ss_cold and ff_hot). The leaf still holds 39 devices.
 
 Drivers slower once drawn
 -------------------------
