@@ -559,8 +559,14 @@ is listed in signoff/pending.
        sits at 1.85 V and 1.95 V, and +2.45 mV at ss_cold with nro at 0.50 V (vcloop deck with an added print, commit
        179fb59). The loads of the OTA see n1 at 0.87 V against vc at 1.9 V. Two notes of the schematic were wrong.
      - moderate
-     - FIX64
-     - TEST64
+     - The row now runs at all five corners in both ranges with nr, nro and the range's rl and rlb driven at the
+       levels that the whole DAC's operating point gives at code 26. The input pair is 20 um by 2 um and the loads 8 um
+       by 8 um, which halves the gds behind the offset: -1.60 mV and -1.72 mV at ff_hot, +1.25 mV at ss_cold, sigma
+       0.99 mV at tt over 300 samples (extracted vcgen, commit f7e7a98). The vc loop's phase margin fell from 82.3 deg
+       to 68.0 deg at worst (ff_cold, 800 uA) as the larger load gates bring n1's pole nearer the crossover. The
+       planted fault vcgen_pair_abab (pair drawn ABAB) fails pair_centroid_offset at 0.745 um.
+     - ota_offset at five corners and ota_offset_sigma in signoff/vcgen.toml; vc_loop_stability; fault
+       vcgen_pair_abab
    * - 65
      - ibias's copy_current row compared each copy with units of its own size at the copy's own voltages, so six of
        the eight copies read within 0.0025 % at every corner by construction and no headroom or Vds fault could show.

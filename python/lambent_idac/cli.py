@@ -189,6 +189,13 @@ def command_settings(names):
     return settings
 
 
+def command_run():
+    """Run folder, kit header, netlist, project root and kit root of a command bench."""
+    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    return (run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], os.getcwd(),
+            os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
 def ratio_r():
     settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CODE"))
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -200,19 +207,14 @@ def ratio_r():
 
 
 def model_bench():
-    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    figures = model.bench(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], os.getcwd(),
-                          high_range(), pdk_root)
+    folder, header, netlist, root, pdk_root = command_run()
+    figures = model.bench(folder, header, netlist, root, high_range(), pdk_root)
     for name, value in figures:
         emit(name, value)
 
 
 def sink_ratio_bench():
-    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    currents, ratios, worst, bias_error = sink_ratio.run(run_dir(), settings["SIGNOFF_HEADER"],
-                                                         settings["SIGNOFF_NETLIST"], os.getcwd(), pdk_root)
+    currents, ratios, worst, bias_error = sink_ratio.run(*command_run())
     for unit, value in currents.items():
         emit(f"unit{unit}_ua", value)
     for unit, value in ratios.items():
@@ -222,10 +224,7 @@ def sink_ratio_bench():
 
 
 def ibias_ratio_bench():
-    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    currents, errors, worst = ibias_ratio.run(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
-                                              os.getcwd(), pdk_root)
+    currents, errors, worst = ibias_ratio.run(*command_run())
     for copy, value in currents.items():
         emit(f"{copy}_ua", value)
     for copy, value in errors.items():
@@ -234,10 +233,8 @@ def ibias_ratio_bench():
 
 
 def vcgen_loop_bench():
-    settings = command_settings(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    figures = vcgen_loop.run(run_dir(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], os.getcwd(),
-                             high_range(), pdk_root)
+    folder, header, netlist, root, pdk_root = command_run()
+    figures = vcgen_loop.run(folder, header, netlist, root, high_range(), pdk_root)
     for name, value in figures.items():
         emit(name, value)
 
