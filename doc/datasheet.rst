@@ -83,9 +83,9 @@ ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C). Passives sit at their worst ca
 on the fast ones. Where a row runs at several codes or over 30 mismatch samples, typical is the tt figure nearest the
 limit. supply_current has no range in the table, since its row is judged in the 800 uA range alone.
 
-Every figure of the transistors comes from the whole DAC with the extracted netlists of mirror_core, the array and
-the sink, and ibias, vcgen and the drivers from their schematics, with estimated wire loads on the routes between
-blocks. The model rows compare the Verilog-A model with that netlist.
+Every figure of the transistors comes from the whole DAC with the extracted netlists of all six leaves and
+estimated wire loads on the routes between blocks only. The model rows compare the Verilog-A model with that
+netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
 .ci/run ran it on a fresh clone of commit a7f1cb8 with an empty HOME on 8 cores. Its spec check met every row, its
@@ -217,8 +217,9 @@ group on each drawn GDS (at most 0.023 um in the array and 0 um in the sink).
 What is not covered
 -------------------
 
-- ibias, vcgen and the drivers are simulated from their schematics with estimated wire loads, so their figures will
-  move once they are drawn.
+- The routes between the six leaves are estimated wire loads, and the extraction is capacitance only, so the drop
+  along the drivers' 2 um vdd and vlow tracks (about 12 ohm end to end) is not simulated. The macro is not
+  assembled and the MIM decoupling is not yet drawn over the devices.
 - Noise is not characterised, since no row of the specification asks for it.
 - The supply, temperature and passive crossings that no locked corner reaches, among them tt and ss at 3.3 V and
   -40 C or 125 C, are run by `make crossings` on the short benches only (doc/crossings.rst), without mismatch. Their

@@ -49,8 +49,8 @@ RELTOL = 1e-6
 APERIODIC_LIMIT_DB = -60.0
 # the images of 16 steps a period
 IMAGES = (15, 17)
-# The transistors run through the drivers as the function bench does, with its reltol and longest time
-# step. One period lets the bias loops settle; over the three after it, -81 dBc of the waveform differed
+# The transistors run through the drivers as the function bench once did, at reltol 1e-4 with a longest time
+# step of 0.5 ns. One period lets the bias loops settle; over the three after it, -81 dBc of the waveform differed
 # from period to period at tt in both ranges, so the model's limit serves here too.
 TRANSISTOR_PERIODS = 3
 TRANSISTOR_SETTLE_PERIODS = 1

@@ -403,12 +403,12 @@ def check_flat(admittances):
 
 def table_deck(header, netlist, root, high_range):
     """The linearity bench's staircase through every code: a .dc sweep of the code ends every step in gmin
-    stepping and took minutes at slow corners with the leaves drawn. Its reltol is the linearity bench's."""
+    stepping and took minutes at slow corners with the leaves drawn. Its reltol and trtol are the linearity bench's."""
     return f"""* lambent-idac model bench: code-to-current table, a staircase through every code
 .include {header}
 .include {netlist}
 .param high_range={high_range} code=0 iref_nom=50.79u vcm_level=1.2
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 trtol=50
 .include {root}/spice/idac6.spice
 .include {root}/benches/fixture.inc
 .include {root}/benches/linearity_codes.inc
