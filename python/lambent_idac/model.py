@@ -469,20 +469,31 @@ def write_spiceinit(folder, lines):
         handle.write("".join(f"osdi {line}\n" for line in lines))
 
 
-def run_deck(folder, deck_name, text):
-    """Write and run one deck in folder; return its log, which must hold no error."""
+def start_deck(folder, deck_name, text):
+    """Write one deck in folder and start ngspice on it, its output going straight to the deck's log."""
     with open(os.path.join(folder, deck_name + ".sp"), "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck_name + ".sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, deck_name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, flags=re.MULTILINE | re.IGNORECASE):
-        raise MeasureError(f"ngspice failed on {deck_name}.sp (exit {result.returncode}), see {deck_name}.log")
+    with open(os.path.join(folder, deck_name + ".log"), "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck_name + ".sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+
+
+def finish_deck(folder, deck_name, process):
+    """Wait for a deck that start_deck started; return its log, which must hold no error."""
+    process.wait()
+    with open(os.path.join(folder, deck_name + ".log")) as handle:
+        log = handle.read()
+    if process.returncode != 0 or re.search(r"^\s*Error", log, flags=re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"ngspice failed on {deck_name}.sp (exit {process.returncode}), see {deck_name}.log")
     # ngspice only warns about a model parameter that the module does not have, and then uses its default
     if re.search(r"unrecognized parameter|model issue", log, flags=re.IGNORECASE):
         raise MeasureError(f"ngspice ignored a parameter of {deck_name}.sp, see {deck_name}.log")
     return log
+
+
+def run_deck(folder, deck_name, text):
+    """Write and run one deck in folder; return its log, which must hold no error."""
+    return finish_deck(folder, deck_name, start_deck(folder, deck_name, text))
 
 
 def by_code(log, figures, codes):
@@ -496,6 +507,24 @@ def characterise(folder, header, netlist, root, high_range, pdk_root):
     diode, triode = ratio.mirror_devices(netlist)
     kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     write_spiceinit(folder, [os.path.join(kit, model + ".osdi") for model in KIT_OSDI])
+
+    # The staircase needs nothing from the other decks, so it runs beside them and the bench takes about
+    # half as long.
+    table_run = start_deck(folder, "table", table_deck(header, netlist, root, high_range))
+    try:
+        operating, admittances = small_signal(folder, header, netlist, root, high_range, diode, triode)
+    except BaseException:
+        table_run.kill()
+        table_run.wait()
+        raise
+    finish_deck(folder, "table", table_run)
+    write_code_table(folder)
+    table = read_code_table(os.path.join(folder, "table.dat"))
+    return operating, admittances, table
+
+
+def small_signal(folder, header, netlist, root, high_range, diode, triode):
+    """Operating points and node admittances at the codes of POINTS and the transistors' AC at COMPARED."""
     log = run_deck(folder, "operating", operating_deck(header, netlist, root, high_range, diode, triode))
     operating = by_code(log, OPERATING_FIGURES, POINTS)
 
@@ -512,11 +541,7 @@ def characterise(folder, header, netlist, root, high_range, pdk_root):
             check_flat(found)
         except MeasureError as error:
             raise MeasureError(f"code {code}: {error}") from None
-
-    run_deck(folder, "table", table_deck(header, netlist, root, high_range))
-    write_code_table(folder)
-    table = read_code_table(os.path.join(folder, "table.dat"))
-    return operating, admittances, table
+    return operating, admittances
 
 
 def run_model(folder, root, high_range, vdd, values):
