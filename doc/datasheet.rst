@@ -66,7 +66,7 @@ code pin against a falling one for those 0.5 ns edges. Slower edges delay the ri
 glitch at 47/48 grows to 10.9 LSB ns and the skewed step at 31/32 to 36.7 LSB ns at ff_cold, above their rows (the
 glitch bench with 1 ns edges on commit 2ffed6e, signoff/pending input_edges), so drive the code pins with edges of
 about 0.5 ns. A full-scale step settles within 1 LSB in about 7 ns at the slowest corner (settling rows below). A
-change of range moves the bias rails, and the output takes about 0.4 us to come within 1 LSB of the new range at
+change of range moves the bias rails, and the output takes about 0.35 us to 0.5 us to come within 1 LSB of the new range at
 code 63 (range_recovery), so change the range between bursts, not within one.
 
 Every row holds into 500 ohm in parallel with 1 pF, returned to 1.2 V. The output stays accurate from 0.6 V up to
@@ -116,7 +116,7 @@ Main curves
 -----------
 
 tools/plots.py (`make plots`) draws the figures from the same run's folders, and doc/plots/captions.rst names the runs
-behind each of them. All are at tt, with the three drawn leaves extracted.
+behind each of them. All are at tt, with all six leaves extracted.
 
 .. figure:: plots/ac_response.png
 
@@ -126,8 +126,8 @@ behind each of them. All are at tt, with the three drawn leaves extracted.
 .. figure:: plots/ac_mt_short.png
 
    The same response at code 32 beside a copy of the DAC whose MT is a 1 ohm short (`make mt-short`, which edits
-   only a copy under build/). The compensation takes the bandwidth from 182 MHz to 303 MHz in the 200 uA range and
-   from 190 MHz to 316 MHz in the 800 uA range (tt, code 32, the three drawn leaves extracted).
+   only a copy under build/). The compensation takes the bandwidth @MTSHORT200@ in the 200 uA range and
+   @MTSHORT800@ in the 800 uA range (tt, code 32, all six leaves extracted).
 
 .. figure:: plots/function.png
 
@@ -207,12 +207,30 @@ Layout
    The sink, drawn by layout/sink.tcl: six 140 um fingers a unit's bottom device in one mirror-symmetric row around
    the bias diode, cascodes and bias devices beside them, 36245 um².
 
-Each layout script reads its sizes and the placement of matched units from the leaf's netlist, so a size changed in
-a schematic moves the layout with it. In the same CI run each drawn leaf's own configuration (signoff/NAME.toml,
-corners tt, ss_hot and ff_cold) gave zero DRC errors, an LVS match and its own row on the extracted netlist:
-mirror_core's current ratio, each 16-unit cell of the array against the reference diode, and the sink's units 2 to 4
-against unit 1. tools/layout_rules.py measured LU.b, the wide-line spaces and the centroid offset of every matched
-group on each drawn GDS (at most 0.023 um in the array and 0 um in the sink).
+.. figure:: ibias_layout.png
+
+   ibias, drawn by layout/ibias.tcl: the NMOS copies of vbn and the PMOS copies of vbp in two interleaved rows with
+   dummies at their ends, and the MIM decoupling above and below them, 423.70 um by 289.79 um, 122784 um².
+
+.. figure:: vcgen_layout.png
+
+   vcgen, drawn by layout/vcgen.tcl: the 17 replica units in one interleaved row with dummies at its ends, the
+   amplifier's input pair and loads ABBA beside it, and the MIM on vc at one end, 377.55 um by 37.47 um, 14147 um².
+
+.. figure:: drivers_layout.png
+
+   The drivers, drawn by layout/drivers.tcl: a PMOS row and an NMOS row around a channel of Metal2 tracks, each
+   receiver beside its cells, the outputs leaving straight up from their final stages, and the vlow MIMs over the
+   rows, 250.80 um by 72.40 um, 18158 um².
+
+The six leaves take 214,429 um² in all. Each layout script reads its sizes and the placement of matched units from
+the leaf's netlist, so a size changed in a schematic moves the layout with it. In the same CI run each drawn leaf's
+own configuration (signoff/NAME.toml, corners tt, ss_hot and ff_cold, and all five for vcgen) gave zero DRC errors,
+an LVS match and its own row on the extracted netlist: mirror_core's current ratio, each 16-unit cell of the array
+against the reference diode, the sink's units 2 to 4 against unit 1, each ibias copy against m times its master
+(within 0.973 %), vcgen's offset against a driven nro (within 1.72 mV) and the drivers' crossings inside the window
+that keeps one switch on (0.189 V of margin at worst). tools/layout_rules.py measured LU.b, the wide-line spaces and
+the centroid offset of every matched group on each drawn GDS.
 
 What is not covered
 -------------------

@@ -704,3 +704,28 @@ fault that a comparison at the copy's own voltages cannot see, and the vbs copy 
 4.27 % less than twelve times Mpa0 at tt, ss_hot and ff_cold (schematic ibias in a copy of the bench), and the
 faults check of `signoff run signoff/ibias.toml` fails the row at -4.66 % at ss_hot on the extracted copy. At a third
 of its width Mpc1 costs only 0.47 % to 0.61 %, which the row does not catch.
+
+CI over 30 minutes with every leaf drawn
+----------------------------------------
+
+.ci/run must finish within 30 minutes on 8 cores. It took 1973 s on a fresh clone of commit a7f1cb8 and 1786 s on
+one of 9a32b51, with three leaves drawn, on the machine of those runs. Each attempt below keeps every row, corner,
+sample count and planted fault.
+
+1. The linearity staircase and the model bench's code table ran at reltol 1e-4, and a linearity run took 121 s at
+   tt on this machine (commit ca69fc0, other runs on about four of the eight cores). At reltol 1e-3 no level moved
+   by more than 3e-5 LSB in either range and the run took 52 s (commit ffaa5fc). The model rows at ss_cold and ff_hot
+   were unchanged in the first two figures.
+2. The three remaining leaves were drawn, and the whole of .ci/run on a fresh clone of commit 308a7b2 took 2224 s:
+   1388 s for the spec check, 681 s for the three planted faults. A fullscale deck of commit ca69fc0 and one of
+   commit 308a7b2 each took about 7 s alone, so the extracted leaves cost little. Every bench took 30 % to 50 %
+   longer a run than in the CI run of commit a7f1cb8 on the earlier machine, with no circuit change behind it. The
+   fault on the model row runs its ten model benches on about two cores, once the two faults on the peaking row are
+   done, and took 11 minutes of the 681 s.
+3. The linearity staircase and the code table now run at trtol 50 (levels within 2e-5 LSB, a third less time), the
+   function bench at a longest step of 2 ns and trtol 20 (its worst step error moved by 3e-6 LSB, half the time),
+   and the model bench runs its code table beside the operating-point and admittance decks, which it does not
+   depend on, so one model run takes about half as long. A model run at tt took 66 s to 75 s against 120 s, with the
+   same figures. The glitch bench was left at its 0.2 ns step, since 1 ns raised its figures by 5 % to 8 %, and a
+   transient in place of the fullscale bench's second operating point stopped with too small a time step.
+   @CI2@

@@ -23,19 +23,20 @@ little over the codes, and a sink of 1x or 4x the pedestal takes the pedestal ba
 
 ## Results
 
-mirror_core (the output mirror, MT and the replica devices), the array (the seven switched cells, the pedestal and
-the reference diode of the input mirror) and the sink (its four units and their bias copy) are drawn in Magic as
-common-centroid arrays, and every row of the whole DAC simulates their extracted netlists. ibias, vcgen and the
-drivers are simulated from their schematics with estimated wire loads on the routes between blocks. The two upper
-bits drive three thermometer cells of 16 units (t1 = d4 or d5, t2 = d5, t3 = d4 and d5), decoded in the drivers.
-The Verilog-A model (model/idac6_model.va) takes its parameters at codes 1, 32 and 63 in each range from the whole
-DAC at each corner and follows the code between them. The table gives, for each row of the specification and the
-project's own rows, the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges,
-and over 30 mismatch samples where the row has them. Every figure comes from one run, `signoff run
-signoff/idac.toml` as .ci/run ran it on a fresh clone of commit a7f1cb8 with an empty HOME. Its spec check met
-every row (28 of 28 items), its three planted faults were caught, and it ended in SIGNOFF PASS, with no note of an
-operating point that needed ngspice's transient fallback. doc/datasheet.rst gives the least, typical and greatest
-figure of every row from the same run.
+All six leaves are drawn in Magic, and every row of the whole DAC simulates their extracted netlists, with
+estimated wire loads only on the routes between blocks (spice/idac6.spice). mirror_core holds the output mirror, MT
+and the replica devices, the array the seven switched cells, the pedestal and the reference diode of the input
+mirror, and the sink its four units and their bias copy, each as a common-centroid array. ibias holds the bias copies
+in two interleaved rows, vcgen the replica loop's amplifier and replica units, and the drivers the receivers, the
+decoder and the seven cells' switch drivers in one row. The two upper bits drive three thermometer cells of 16 units
+(t1 = d4 or d5, t2 = d5, t3 = d4 and d5), decoded in the drivers. The Verilog-A model (model/idac6_model.va) takes
+its parameters at codes 1, 32 and 63 in each range from the whole DAC at each corner and follows the code between
+them. The table gives, for each row of the specification and the project's own rows, the worst figure over the five
+corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges, and over 30 mismatch samples where the row has them.
+Every figure comes from one run, `signoff run signoff/idac.toml` as .ci/run ran it on a fresh clone of commit
+@CI@ with an empty HOME, with all six leaves extracted. Its spec check met every row (28 of 28 items), its three
+planted faults were caught, and it ended in SIGNOFF PASS, with no note of an operating point that needed ngspice's
+transient fallback. doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Corners, samples | Source |
 |---|---|---|---|---|---|
@@ -69,20 +70,19 @@ figure of every row from the same run.
 | startup_peak, startup_dip (own, stretch) | reported | 3416 uA, 1666 uA above and below the settled current | 800 uA | five corners | transistors |
 | replica_offset (own, stretch) | reported | -1.64 mV to +1.48 mV | | five corners | transistors |
 
-"Transistors" is the whole DAC with the extracted netlists of mirror_core, the array and the sink, and ibias, vcgen
-and the drivers from their schematics (signoff's status column calls this "on the schematic", since not every block
-is extracted). "Model against transistors" compares the Verilog-A model, with the parameters that the model bench
+"Transistors" is the whole DAC with the extracted netlists of all six leaves. "Model against transistors" compares the Verilog-A model, with the parameters that the model bench
 took from that netlist at the same corner, with the same netlist. The glitch rows' limits are 0.7 and 1.1 of the
 binary array's worst figures (50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold), which
 the glitch bench measured on the schematic before the segment went in (doc/design_review.rst, finding 34).
 
 All three planted circuit faults were caught in that run: mt_four_times_long and mro_four_times_wide on the peaking
 row and mt_four_times_long_model on the model's model_peaking row. Rows marked stretch are printed and gate nothing.
-signoff/pending lists what is not met or not built yet: power-down, the drawing of ibias, vcgen and the drivers,
-the on-chip reference, the macro's decoupling and area, code edges slower than 0.5 ns, the CI time over 30 minutes,
-a check of the array's dummy ring, vcgen's cascode headroom at 2.7 V, and the `.option noopiter` that the benches
-keep at -40 C (below). The benches also shunt every node with 1 Tohm (benches/fixture.inc), which the stack nodes
-of the drivers' t1 and t3 gates need at tt (doc/failures.rst).
+signoff/pending lists what is not met or not built yet: power-down, the on-chip reference, the macro's decoupling
+and area, code edges slower than 0.5 ns, the CI time over 30 minutes, a check of the array's dummy ring, the rest of
+vcgen's cascode headroom at 2.7 V, the drivers' crossing below the cells' cascode level at ss_hot, a check that
+vcgen's steering follows a range change, a range pin that ramps with the supply at start-up, and the `.option
+noopiter` that the benches keep at -40 C (below). The benches also shunt every node with 1 Tohm
+(benches/fixture.inc), which the stack nodes of the drivers' t1 and t3 gates need at tt (doc/failures.rst).
 
 The operating point at -40 C was repaired in ibias. Its vcn bias used to be a loop with a state of no current,
 which at -40 C only leakage defined, so every ss_cold run fell back to ngspice's transient operating point and
@@ -101,6 +101,18 @@ at 15/16 and 47/48, well under half of the binary array's figures (25.40 and 10.
 glitch_carry_half and glitch_minor_half), and t3 no longer pulses at 31/32. The glitch bench also steps 31/32 with
 d5 0.5 ns early and late, which glitch_carry includes (doc/failures.rst, Cells that did not change together).
 
+Drawing the last three leaves changed three circuits. ibias had to fit 60 devices, so its vbs and vcs copies became
+six 16.08 um units against the 8 um master (16 um units carried 0.5 % too little), its cascodes single wide fingers,
+and its MIM decoupling was split into plates within the kit's largest device. Its own row now holds every copy to m
+times its master in the same operating point, and the vcn feed hangs below a diode that brings its drain near the
+master's. vcgen's steering pair became MN3's cascode, gated at vcn through a level shifter, which repairs most of
+finding 56, and its amplifier got longer input devices and loads, so that its offset stays within 3 mV at all five
+corners in both ranges (at most 1.72 mV), at a cost in the vc loop's phase margin (68 deg at worst against 82 deg).
+The drivers, drawn as two device rows around a channel of Metal2 tracks, were slower than their schematic, so every
+path is now sized for its load plus 20 fF of route. The worst glitch with aligned edges is 8.78 LSB ns at 31/32 and
+8.53 LSB ns at 15/16 and 47/48, both at ss_hot, against 7.05 and 7.42 LSB ns with the schematic drivers
+(doc/failures.rst and doc/design_review.rst, findings 64 to 71).
+
 The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
 the model over 64 periods and through the transistors over three settled periods at tt, with the full-scale step of
 both (doc/spectrum.rst, commit 2ffeb6e, before the segment and the drawn array and sink). `make linearity-yield`
@@ -108,22 +120,30 @@ gives the DNL and INL of 10,000 DACs drawn around the model's table from the bit
 mismatch samples, all 10,000 within every limit in both ranges (doc/linearity_yield.rst, commit 852d133, with the
 same caveat).
 
-Each drawn leaf is signed off by its own configuration of kind analog (tt, ss_hot, ff_cold): zero DRC errors in the
-kit's deck, an LVS match, its own row on the extracted netlist, and LU.b, wide-line spaces and the centroid offsets
-of its matched groups measured on the drawn GDS by tools/layout_rules.py. In the same CI run all three ended in
-SIGNOFF PASS:
+Each drawn leaf is signed off by its own configuration of kind analog (tt, ss_hot and ff_cold, and vcgen at all
+five corners): zero DRC errors in the kit's deck, an LVS match, its own row on the extracted netlist, and LU.b,
+wide-line spaces and the centroid offsets of its matched groups measured on the drawn GDS by tools/layout_rules.py.
+In the same CI run all six ended in SIGNOFF PASS:
 
-| Leaf | Area | Extracted devices (budget) | Own row, worst (limit) | Centroid offset (limit) | Planted layout fault |
+| Leaf | Area | Extracted devices (budget) | Own row, worst (limit) | Centroid offset (limit) | Planted fault |
 |---|---|---|---|---|---|
 | mirror_core | 8846 um² | 196 (200) | ratio 4.0036 (3.92 to 4.08), 1.0009 (0.98 to 1.02) | not measured | MT's well on vdd, caught by LVS |
 | array | 14249 um² | 167 (170) | t1, t2, t3 against the reference diode within 0.02 % (±0.5 %) | 0.023 um (0.26 um) | a t1 unit moved into the ring, caught by the centroid row |
 | sink | 36245 um² | 41 (60) | units 2 to 4 against unit 1, 0.000 % (±0.5 %) | 0 um (0.62 um) | none |
+| ibias | 122784 um² | 59 (60) | each copy against m times its master, +0.973 % at ff_cold (±1 %) | 0 um on the copy groups, 11.28 um on the NMOS row's single units (11.85 um) | Mpc1 at a sixth of its width, caught by copy_current at -4.66 % |
+| vcgen | 14147 um² | 39 (40) | vc against a driven nro, -1.72 mV at ff_hot (±3 mV) | 0 um (1.22 um units, 0.2 um pair) | input pair drawn ABAB, caught by the pair's centroid row at 0.745 um |
+| drivers | 18158 um² | 136 (140) | son and soff cross inside the window that keeps one switch on, 0.189 V of margin at ss_hot (at least 0) | no matched group | none |
 
-The three drawn leaves take 59,340 um² in all.
+The six drawn leaves take 214,429 um² in all, of which ibias's MIM decoupling beside its devices is 62,508 um². The
+macro is not assembled, and the decoupling is not yet drawn over the devices that need no matching (signoff/pending,
+macro_area).
 
 ![mirror_core layout](doc/mirror_core_layout.png)
 ![array layout](doc/array_layout.png)
 ![sink layout](doc/sink_layout.png)
+![ibias layout](doc/ibias_layout.png)
+![vcgen layout](doc/vcgen_layout.png)
+![drivers layout](doc/drivers_layout.png)
 
 ## Using it
 
