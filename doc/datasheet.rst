@@ -59,7 +59,8 @@ this current, so its accuracy and temperature drift pass straight to the full sc
 2 pF, with a clamp that stops the source at its supply as a real source does.
 
 The code and range pins take full-swing CMOS levels of the vdd domain, and a low code pin sources at most 8.3 nA
-(d5 at ff_hot, from an operating point at codes 0 and 63 at each corner on commit c9f70ae). Their receivers clamp
+(d5 at ff_hot, from an operating point at codes 0 and 63 at each corner on commit c9f70ae, before the drivers
+were sized for their drawn routes, and not run again since). Their receivers clamp
 the input, so no gate oxide sees more than 3.3 V at a 3.6 V supply. The benches drive them through 50 ohm with
 0.5 ns edges. The receivers switch about 0.7 V below vdd rather than at mid-supply, and the drivers balance a rising
 code pin against a falling one for those 0.5 ns edges. Slower edges delay the rising pins. With 1 ns edges the
@@ -88,7 +89,7 @@ estimated wire loads on the routes between blocks only. The model rows compare t
 netlist.
 
 Every figure of the table, the plots and the model section comes from one run: `signoff run signoff/idac.toml` as
-.ci/run ran it on a fresh clone of commit a7f1cb8 with an empty HOME on 8 cores. Its spec check met every row, its
+.ci/run ran it on a fresh clone of commit f36f30a with an empty HOME on 8 cores. Its spec check met every row, its
 three planted faults were caught, and it ended in SIGNOFF PASS. The tables are typed out from that run's values.csv
 by tools/datasheet_table.py.
 
@@ -99,7 +100,7 @@ step_dip, step_overshoot, startup_peak, startup_dip, replica_offset) are reporte
 full_scale_cold_nominal is the full-scale error at the nominal 3.3 V and -40 C, at tt and ss_cold, the point where
 the operating point once failed.
 
-The output overshoots hard while the supply ramps up. At code 32 it rises up to 3.4 mA above its settled current
+The output overshoots hard while the supply ramps up. At code 32 it rises up to 3.3 mA above its settled current
 and falls up to 1.7 mA below it (startup_peak and startup_dip, ff_cold and ff_hot in the 800 uA range) before it
 settles within 2.7 us, so a load that must not see this is best switched in after start-up.
 
@@ -108,9 +109,9 @@ the first pin edge of a code step at 31/32 and at 15/16 and 47/48, worst of both
 31/32 with d5 0.5 ns early and 0.5 ns late against the other bits. Their limits are 0.7 and 1.1 of the binary
 array's worst figures before the thermometer segment went in (50.80 LSB ns and 20.96 LSB ns, both at ss_cold), and
 glitch_carry_half and glitch_minor_half hold the steps with aligned edges to half of those. With aligned edges the
-worst figures are 7.05 LSB ns at 31/32 and 7.42 LSB ns at 47/48, both at ss_hot in the 800 uA range. While d5
+worst figures are 8.78 LSB ns at 31/32 and 8.53 LSB ns at 15/16 or 47/48, both at ss_hot in the 800 uA range. While d5
 disagrees with the other bits the output sits at code 0 or code 63, so a skew adds about 32 LSB times its length,
-and the skew case reaches 27.69 LSB ns (ff_cold, 31 to 32 with d5 late). Drive d4 and d5 with matched edges.
+and the skew case reaches 25.91 LSB ns (ff_cold). Drive d4 and d5 with matched edges.
 
 Main curves
 -----------
@@ -126,8 +127,8 @@ behind each of them. All are at tt, with all six leaves extracted.
 .. figure:: plots/ac_mt_short.png
 
    The same response at code 32 beside a copy of the DAC whose MT is a 1 ohm short (`make mt-short`, which edits
-   only a copy under build/). The compensation takes the bandwidth @MTSHORT200@ in the 200 uA range and
-   @MTSHORT800@ in the 800 uA range (tt, code 32, all six leaves extracted).
+   only a copy under build/). The compensation takes the bandwidth from 183 MHz to 304 MHz in the 200 uA range and
+   from 190 MHz to 317 MHz in the 800 uA range (tt, code 32, all six leaves extracted).
 
 .. figure:: plots/function.png
 

@@ -9,7 +9,8 @@ to 26). The signed-off design was reviewed by reading and rerunning it (findings
 beyond the specification by hand (findings 31 to 36), the changes that carried it out by another reviewer (findings
 37 to 45), the drawn array and sink by rerunning them (findings 46 to 53), and the repair of the operating point by
 another reviewer (findings 54 to 58), the rework of the drivers for the glitch by another (findings 59 to
-63), and the drawing of ibias and vcgen by another (findings 64 to 70). Finding 71 came from drawing the drivers. We keep each finding here with the case that fails, its severity,
+63), and the drawing of ibias and vcgen by another (findings 64 to 70). Findings 71 and 72 came from drawing the
+drivers and from the CI runs after it. We keep each finding here with the case that fails, its severity,
 what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
@@ -299,7 +300,10 @@ is listed in signoff/pending.
        bench's skew case it took 1973 s (commit a7f1cb8), over the budget. The linearity staircase and the model's
        code table now run at reltol 1e-3, which moves no level by more than 3e-5 LSB and halves a run (commit
        ffaa5fc). ibias extracts 59 devices (budget 60), vcgen 39 (40) and the drivers 136 (140), so the six drawn
-       leaves hold 638 devices.
+       leaves hold 638 devices. With all six drawn .ci/run took 2224 s on a fresh clone of commit 308a7b2, on a
+       machine where every bench ran 30 % to 50 % longer than before. With the linearity staircase and the code
+       table at trtol 50, the function bench at a 2 ns longest step and the model bench's code table run beside its
+       other decks it took 1772 s on a fresh clone of commit f36f30a, 28 s inside the budget.
      - CI time and bench times in the README
    * - 34
      - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.
@@ -628,6 +632,16 @@ is listed in signoff/pending.
        carries the cell's current to 1 %, which keeps one switch on. The cascode's level is printed as the stretch
        row cascode_margin (-0.26 V at ss_hot). The glitch rows still hold (signoff/pending, cascode_at_crossing).
      - crossing_margin and cascode_margin in signoff/drivers.toml; glitch rows
+   * - 72
+     - With the last three leaves drawn the spread over mismatch grew: the worst full-scale error went from 1.17 % to
+       1.62 % (ff_hot, 200 uA, sample 15), full_scale_sigma from 0.39 % to 0.46 % and the worst DNL from 0.065 LSB
+       to 0.105 LSB (tt, 200 uA, sample 13), between the CI runs of commits a7f1cb8 and f36f30a. The run of commit
+       308a7b2, before the benches' time steps changed, gave the same figures to 1e-5 LSB, so the benches are not
+       the cause.
+     - minor
+     - Not traced. Both rows keep a wide margin (3 % and 0.5 LSB). The new mismatch draws are those of ibias's
+       wider copy units, vcgen's single replica units and the drivers' extracted fingers.
+     - full_scale, full_scale_sigma and dnl over 30 samples in CI
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,

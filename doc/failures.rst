@@ -728,4 +728,5 @@ sample count and planted fault.
    depend on, so one model run takes about half as long. A model run at tt took 66 s to 75 s against 120 s, with the
    same figures. The glitch bench was left at its 0.2 ns step, since 1 ns raised its figures by 5 % to 8 %, and a
    transient in place of the fullscale bench's second operating point stopped with too small a time step.
-   @CI2@
+   The whole of .ci/run on a fresh clone of commit f36f30a then took 1772 s (spec check 1208 s, faults 400 s),
+   28 s inside the 30 minutes, with SIGNOFF PASS on every configuration.

@@ -6,6 +6,7 @@ import shutil
 import sys
 import tempfile
 import textwrap
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,7 +67,15 @@ def netlist_of(folders, bench):
         parts.append(f"the extracted netlist{'s' if len(drawn) > 1 else ''} of {', '.join(drawn)}")
     if not parts:
         return "every block from its schematic"
+    covered = set(drawn) | ({"mirror_core"} if kind == "included" else set())
+    if covered >= set(leaves()):
+        return " and ".join(parts)
     return " and ".join(parts) + " with the other blocks from their schematics"
+
+
+def leaves():
+    """The leaf cells of signoff/idac.toml."""
+    return tomllib.loads((ROOT / "signoff" / "idac.toml").read_text())["library"]["cells"]
 
 
 def bench_folder(folders):

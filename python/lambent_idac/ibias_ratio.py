@@ -16,7 +16,7 @@ import os
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import read_figures, run_deck
+from .ratio import current_lines, read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -81,9 +81,7 @@ def control_lines(fingers):
     lines = [f"let current_{REFERENCE}_ua = abs(@n.{name}.n{model}[ids]) * 1e6",
              f'echo "current_{REFERENCE}_ua = $&current_{REFERENCE}_ua"']
     for group, (model, _, _, _) in GROUPS.items():
-        terms = " + ".join(f"abs(@n.xdut.{finger}.n{model}[ids])" for finger in fingers[group])
-        lines.append(f"let current_{group}_ua = ({terms}) * 1e6")
-        lines.append(f'echo "current_{group}_ua = $&current_{group}_ua"')
+        lines += current_lines(f"current_{group}_ua", fingers[group], model)
     return lines
 
 

@@ -95,6 +95,12 @@ def read_figures(text, names):
     return figures
 
 
+def current_lines(label, fingers, model):
+    """Control lines that add up the drain currents of fingers under xdut and print them as label, in uA."""
+    terms = " + ".join(f"abs(@n.xdut.{finger}.n{model}[ids])" for finger in fingers)
+    return [f"let {label} = ({terms}) * 1e6", f'echo "{label} = $&{label}"']
+
+
 def run_deck(folder, name, text, pdk_root):
     """Write name.sp into folder with the kit's OSDI models, run ngspice there and return its output."""
     kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")

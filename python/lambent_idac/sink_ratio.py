@@ -9,7 +9,7 @@ import os
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import read_figures, run_deck
+from .ratio import current_lines, read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 SINK = "sink"
@@ -46,9 +46,7 @@ def probe_lines(fingers):
     """Control lines that add up and print each unit's current in uA."""
     lines = []
     for unit in UNITS:
-        terms = " + ".join(f"abs(@n.xdut.{name}.n{NMOS}[ids])" for name in fingers[unit])
-        lines.append(f"let unit{unit}_ua = ({terms}) * 1e6")
-        lines.append(f'echo "unit{unit}_ua = $&unit{unit}_ua"')
+        lines += current_lines(f"unit{unit}_ua", fingers[unit], NMOS)
     return lines
 
 

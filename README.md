@@ -34,41 +34,41 @@ its parameters at codes 1, 32 and 63 in each range from the whole DAC at each co
 them. The table gives, for each row of the specification and the project's own rows, the worst figure over the five
 corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ranges, and over 30 mismatch samples where the row has them.
 Every figure comes from one run, `signoff run signoff/idac.toml` as .ci/run ran it on a fresh clone of commit
-@CI@ with an empty HOME, with all six leaves extracted. Its spec check met every row (28 of 28 items), its three
+f36f30a with an empty HOME, with all six leaves extracted. Its spec check met every row (28 of 28 items), its three
 planted faults were caught, and it ended in SIGNOFF PASS, with no note of an operating point that needed ngspice's
 transient fallback. doc/datasheet.rst gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Corners, samples | Source |
 |---|---|---|---|---|---|
-| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.054 LSB | 200 uA | five corners | transistors |
-| full_scale | within ±3 % | 1.17 % | 200 uA | five corners, 30 samples | transistors |
-| full_scale_sigma (own, stretch) | at most 0.7 % | 0.39 % | 800 uA | five corners, 30 samples | transistors |
-| zero_code (stretch) | reported | -1.26 uA to 0.43 uA | 800 uA | five corners | transistors |
-| dnl | at most 0.5 LSB | 0.065 LSB | | tt, 30 samples | transistors |
-| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.082 LSB | 200 uA | tt, 30 samples | transistors |
-| bandwidth_high | at least 100 MHz | 205.5 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
-| bandwidth_low | at least 40 MHz | 191.5 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
-| peaking | at most 2 dB | 0.69 dB | 800 uA | five corners, codes 1, 32, 63 | transistors |
-| settling_high, settling_low | at most 25 ns, 60 ns | 6.66 ns, 6.21 ns | | five corners | transistors |
-| compliance | at most 1 % | 0.48 % | 200 uA | five corners | transistors |
+| function_tt, function (stepped-sine step error) | at most 1 LSB | 0.052 LSB | 200 uA | five corners | transistors |
+| full_scale | within ±3 % | 1.62 % | 200 uA | five corners, 30 samples | transistors |
+| full_scale_sigma (own, stretch) | at most 0.7 % | 0.46 % | 200 uA | five corners, 30 samples | transistors |
+| zero_code (stretch) | reported | -1.78 uA to 0.20 uA | 800 uA | five corners | transistors |
+| dnl | at most 0.5 LSB | 0.105 LSB | 200 uA | tt, 30 samples | transistors |
+| inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.089 LSB | 200 uA | tt, 30 samples | transistors |
+| bandwidth_high | at least 100 MHz | 204.8 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
+| bandwidth_low | at least 40 MHz | 190.3 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
+| peaking | at most 2 dB | 0.68 dB | 800 uA | five corners, codes 1, 32, 63 | transistors |
+| settling_high, settling_low | at most 25 ns, 60 ns | 6.81 ns, 6.32 ns | | five corners | transistors |
+| compliance | at most 1 % | 0.47 % | 200 uA | five corners | transistors |
 | supply_current | at most 4.5 mA | 2.34 mA | tt, 800 uA, code 63 | tt | transistors |
-| vc_loop_stability | at least 60 deg | 86.6 deg | 800 uA | five corners | transistors |
-| startup | at most 10 us | 2.70 us | 800 uA | five corners | transistors |
-| model_agreement | within ±15 % | -5.8 % to +4.6 % | code 32 | five corners | model against transistors |
-| model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.7 % to +7.2 % | | five corners | model against transistors |
-| model_peaking (own) | at most 2 dB | 0.18 dB | 800 uA | five corners | model |
-| model_table (own) | within ±0.3 uA | -0.027 uA | 800 uA | five corners | model against transistors |
-| full_scale_cold_nominal (own) | within ±3 % | 0.155 % | 200 uA | tt and ss_cold at 3.3 V and -40 C | transistors |
-| glitch_carry (own, d5 skewed included) | at most 35.56 LSB ns | 27.69 LSB ns | 800 uA | five corners | transistors |
-| glitch_carry_half (own, aligned edges) | at most 25.40 LSB ns | 7.05 LSB ns | 800 uA | five corners | transistors |
-| glitch_minor, glitch_minor_half (own) | at most 23.05 LSB ns, 10.48 LSB ns | 7.42 LSB ns | 800 uA | five corners | transistors |
-| oxide (own) | at most 3.3 V | 2.99 V | 800 uA | ff_cold, ff_hot | transistors |
-| steer_leak (own) | at most 0.06 uA | 8.5e-11 uA | 200 uA | five corners | transistors |
-| range_recovery (own, stretch) | reported | 373 ns to 434 ns | | tt | transistors |
-| ratio_r (own, stretch) | reported | 1.63 to 3.69 | codes 1 to 63 | five corners, codes 1, 26, 63 | transistors |
-| step_dip, step_overshoot (own, stretch) | reported | 13.3 %, 16.2 % | | five corners | transistors |
-| startup_peak, startup_dip (own, stretch) | reported | 3416 uA, 1666 uA above and below the settled current | 800 uA | five corners | transistors |
-| replica_offset (own, stretch) | reported | -1.64 mV to +1.48 mV | | five corners | transistors |
+| vc_loop_stability | at least 60 deg | 68.0 deg | 800 uA | five corners | transistors |
+| startup | at most 10 us | 2.71 us | 800 uA | five corners | transistors |
+| model_agreement | within ±15 % | -5.9 % to +4.4 % | code 32 | five corners | model against transistors |
+| model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.7 % to +6.9 % | | five corners | model against transistors |
+| model_peaking (own) | at most 2 dB | 0.16 dB | 800 uA | five corners | model |
+| model_table (own) | within ±0.3 uA | -0.019 uA | 800 uA | five corners | model against transistors |
+| full_scale_cold_nominal (own) | within ±3 % | 0.153 % | 200 uA | tt and ss_cold at 3.3 V and -40 C | transistors |
+| glitch_carry (own, d5 skewed included) | at most 35.56 LSB ns | 25.91 LSB ns | 800 uA | five corners | transistors |
+| glitch_carry_half (own, aligned edges) | at most 25.40 LSB ns | 8.78 LSB ns | 800 uA | five corners | transistors |
+| glitch_minor, glitch_minor_half (own) | at most 23.05 LSB ns, 10.48 LSB ns | 8.53 LSB ns | 800 uA | five corners | transistors |
+| oxide (own) | at most 3.3 V | 3.10 V | 200 uA | ff_cold, ff_hot | transistors |
+| steer_leak (own) | at most 0.06 uA | 1.1e-13 uA | 200 uA | five corners | transistors |
+| range_recovery (own, stretch) | reported | 375 ns to 438 ns | | tt | transistors |
+| ratio_r (own, stretch) | reported | 1.64 to 3.67 | codes 1 to 63 | five corners, codes 1, 26, 63 | transistors |
+| step_dip, step_overshoot (own, stretch) | reported | 13.2 %, 16.7 % | | five corners | transistors |
+| startup_peak, startup_dip (own, stretch) | reported | 3304 uA, 1665 uA above and below the settled current | 800 uA | five corners | transistors |
+| replica_offset (own, stretch) | reported | -1.71 mV to -1.02 mV | | five corners | transistors |
 
 "Transistors" is the whole DAC with the extracted netlists of all six leaves. "Model against transistors" compares the Verilog-A model, with the parameters that the model bench
 took from that netlist at the same corner, with the same netlist. The glitch rows' limits are 0.7 and 1.1 of the
@@ -78,7 +78,7 @@ the glitch bench measured on the schematic before the segment went in (doc/desig
 All three planted circuit faults were caught in that run: mt_four_times_long and mro_four_times_wide on the peaking
 row and mt_four_times_long_model on the model's model_peaking row. Rows marked stretch are printed and gate nothing.
 signoff/pending lists what is not met or not built yet: power-down, the on-chip reference, the macro's decoupling
-and area, code edges slower than 0.5 ns, the CI time over 30 minutes, a check of the array's dummy ring, the rest of
+and area, code edges slower than 0.5 ns, a check of the array's dummy ring, the rest of
 vcgen's cascode headroom at 2.7 V, the drivers' crossing below the cells' cascode level at ss_hot, a check that
 vcgen's steering follows a range change, a range pin that ramps with the supply at start-up, and the `.option
 noopiter` that the benches keep at -40 C (below). The benches also shunt every node with 1 Tohm
@@ -111,7 +111,10 @@ corners in both ranges (at most 1.72 mV), at a cost in the vc loop's phase margi
 The drivers, drawn as two device rows around a channel of Metal2 tracks, were slower than their schematic, so every
 path is now sized for its load plus 20 fF of route. The worst glitch with aligned edges is 8.78 LSB ns at 31/32 and
 8.53 LSB ns at 15/16 and 47/48, both at ss_hot, against 7.05 and 7.42 LSB ns with the schematic drivers
-(doc/failures.rst and doc/design_review.rst, findings 64 to 71).
+(doc/failures.rst and doc/design_review.rst, findings 64 to 71). Over the mismatch samples the worst full-scale
+error rose from 1.17 % to 1.62 % (ff_hot, 200 uA) and the worst DNL from 0.065 LSB to 0.105 LSB (tt, 200 uA) against
+the CI run of commit a7f1cb8, with the last three leaves drawn. Both stay well inside their limits, and the cause is
+not traced yet (finding 72).
 
 The long records use the model and run outside CI. `make spectrum` gives the harmonics of the stepped sine through
 the model over 64 periods and through the transistors over three settled periods at tt, with the full-scale step of
@@ -200,53 +203,47 @@ it is clocked, so the logic bench, the reset test, the OpenROAD flow and the log
 
 ## Bench run times
 
-Wall time of `signoff sim signoff/idac.toml BENCH --corner tt --samples 0`, both ranges where the row has them. The
-first column is from commit 5e030be with mirror_core alone extracted (`-j 8`). The second is from the working tree
-of commit 3b422fa with the array drawn too and the sink from its schematic (`-j 2`), timed before the sink was drawn.
+Each leaf was timed as it was drawn: one linearity run (tt, 800 uA range, no mismatch) and the four fullscale runs
+at tt (both ranges, at 27 C and at 3.3 V and -40 C), with `signoff sim signoff/idac.toml BENCH --corner tt
+--samples 0 -j 2`, each run timed from the files of its folder (from its deck to the last file written). Other
+simulations shared the machine on two to six of its eight cores, so a figure can be 30 % off an idle run.
 
-| Bench | Runs | mirror_core drawn (s) | mirror_core and array drawn (s) |
+| Leaves extracted | Commit | Linearity, one run (s) | Fullscale, each of four runs (s) |
 |---|---|---|---|
-| function | 2 | 28.4 | |
-| fullscale | 2 | 3.9 | 7.3 |
-| linearity, .dc sweep | 1 | 53.9 | 100.7 |
-| linearity, staircase | 1 | | 61.7 |
-| ac | 6 | 6.6 | |
-| settle | 2 | 15.6 | |
-| compliance | 2 | 20.1 | |
-| model | 2 | 64 | |
+| mirror_core, array, sink | ca69fc0 | 120.9 | 10.3 to 13.1 |
+| the same, linearity at reltol 1e-3 | ffaa5fc | 52.2 | |
+| and vcgen | 6ae25a6 | 47.6 | 7.3 to 9.5 |
+| and ibias | 179fb59 | 59.4 | 7.2 to 11.9 |
+| all six, with the drivers | e8942a2 | 50.2 | 7.4 to 12.1 |
 
-With the array drawn a linearity run ending every code in gmin stepping doubled, so the linearity bench became a
-staircase through every code (doc/failures.rst). Until the operating point at -40 C was repaired, every ss_cold
-run fell back to ngspice's transient operating point: the 60 fullscale runs at ss_cold took 42 s to 132 s each and
-the model bench's staircase there about 11 minutes, and .ci/run on a fresh clone of commit baa0b60 took 3853 s.
-
-The whole of .ci/run on a fresh clone of commit a7f1cb8 with an empty HOME, on 8 cores, took 1973 s (32.9 minutes),
-over the 30 minutes that the drawn leaves are budgeted for (signoff/pending, ci_time). A second run on a fresh
-clone of commit 9a32b51, which changes only a note on the drivers' schematic, took 1786 s and also ended in
-SIGNOFF PASS everywhere. `signoff run
-signoff/idac.toml` took 1904 s (its spec check 1228 s, its faults 676 s) and the array, mirror_core and sink
-configurations 14 s, 13 s and 15 s, all four ending in SIGNOFF PASS. The run before the drivers were reworked, at
-commit 832568a, took 1648 s. The glitch bench now runs 1700 ns with its skew case, and with the reworked drivers a
-function, fullscale or linearity run takes 10 % to 30 % longer. The table gives each bench's runs in the spec check
-of commit a7f1cb8, timed from the files of each run's folder (from its deck to the last file written), so a run's
-time includes its wait for the kit's models to load but not its wait for a free core.
+The whole of .ci/run on a fresh clone of commit f36f30a with an empty HOME, on 8 cores, took 1772 s (29.5 minutes),
+28 s inside the 30 minutes. `signoff run signoff/idac.toml` took 1609 s (its spec check 1208 s, its three faults
+400 s), and the six leaf configurations 12 s to 36 s each, all seven ending in SIGNOFF PASS. The run before, on a
+fresh clone of commit 308a7b2 with the same circuit, took 2224 s (spec check 1388 s, faults 681 s). Between them
+the linearity staircase and the model's code table went to trtol 50, the function bench to a 2 ns longest step, and
+the model bench runs its code table beside its other decks (doc/failures.rst, CI over 30 minutes with every leaf
+drawn). Every bench takes 30 % to 50 % longer a run on this machine than in the CI run of commit a7f1cb8 (1973 s),
+which was made on another. The table gives each bench's runs in the spec check of commit f36f30a, timed from the
+files of each run's folder, so a run's time includes its wait for the kit's models to load but not its wait for a
+free core. The model bench's two decks at once count as one run.
 
 | Bench | Runs | Mean a run (s) | Longest run (s) | ss_cold, mean a run (s) | All runs (s) |
 |---|---|---|---|---|---|
-| linearity (tt, 30 samples) | 60 | 63.9 | 76.7 | | 3831 |
-| fullscale | 314 | 6.5 | 12.2 | 6.9 | 2048 |
-| model | 10 | 111.5 | 125.9 | 121.3 | 1115 |
-| glitch | 10 | 81.3 | 89.5 | 80.6 | 813 |
-| function | 10 | 52.3 | 54.5 | 51.7 | 523 |
-| compliance | 10 | 29.3 | 34.3 | 31.1 | 293 |
-| settle | 10 | 23.6 | 25.6 | 23.0 | 236 |
-| startup | 10 | 15.4 | 20.1 | 19.5 | 154 |
-| ac | 30 | 4.0 | 5.7 | 4.1 | 121 |
-| ratio | 30 | 3.7 | 4.9 | 3.6 | 110 |
-| oxide (ff_cold, ff_hot) | 4 | 26.2 | 26.9 | | 105 |
-| vcloop | 10 | 7.5 | 10.8 | 7.2 | 75 |
-| rangestep (tt) | 2 | 16.2 | 16.3 | | 32 |
-| supply (tt) | 1 | 7.7 | 7.7 | | 8 |
+| fullscale | 314 | 7.6 | 16.0 | 9.0 | 2385 |
+| linearity (tt, 30 samples) | 60 | 38.2 | 48.6 | | 2295 |
+| glitch | 10 | 129.8 | 143.7 | 142.8 | 1298 |
+| model | 10 | 109.6 | 148.7 | 129.0 | 1096 |
+| compliance | 10 | 44.6 | 49.3 | 49.2 | 446 |
+| settle | 10 | 37.0 | 41.3 | 38.8 | 370 |
+| function | 10 | 33.4 | 37.8 | 35.5 | 334 |
+| startup | 10 | 23.0 | 33.3 | 21.4 | 230 |
+| oxide (ff_cold, ff_hot) | 4 | 43.7 | 48.1 | | 175 |
+| ac | 30 | 5.3 | 7.5 | 5.7 | 159 |
+| ratio | 30 | 5.1 | 7.9 | 5.0 | 152 |
+| vcloop | 10 | 8.8 | 12.8 | 8.9 | 88 |
+| rangestep (tt) | 2 | 28.2 | 28.9 | | 56 |
+| supply (tt) | 1 | 10.5 | 10.5 | | 11 |
 
-The 9465 s of runs over 8 cores match the spec check's 1228 s. Linearity is the largest share, 40 %, so it is the
-bench to rework first, before the remaining leaves are drawn.
+The 9097 s of runs over 8 cores match the spec check's 1208 s. The faults take a quarter of the whole: the fault on
+the model's row reruns the model bench at the five corners in both ranges, and once the two faults on the peaking
+row are done its ten runs share about two cores.
