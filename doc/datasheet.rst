@@ -242,7 +242,7 @@ What is not covered
 - Noise is not characterised, since no row of the specification asks for it.
 - The supply, temperature and passive crossings that no locked corner reaches, among them tt and ss at 3.3 V and
   -40 C or 125 C, are run by `make crossings` on the short benches only (doc/crossings.rst), without mismatch. Their
-  last run, at commit 8e27855 with the array, the sink and mirror_core extracted, met every row.
+  last run, at commit 793dc8b with all six leaves extracted, met every row.
 - Mismatch is sampled with 30 fixed seeds at the corners that the rows name. The model bench and the planted faults
   run without mismatch.
 - The model carries neither the dip and overshoot of a full-scale step nor the bias rails' recovery after a range

@@ -70,8 +70,9 @@ transient fallback. doc/datasheet.rst gives the least, typical and greatest figu
 | startup_peak, startup_dip (own, stretch) | reported | 3304 uA, 1665 uA above and below the settled current | 800 uA | five corners | transistors |
 | replica_offset (own, stretch) | reported | -1.71 mV to -1.02 mV | | five corners | transistors |
 
-"Transistors" is the whole DAC with the extracted netlists of all six leaves. "Model against transistors" compares the Verilog-A model, with the parameters that the model bench
-took from that netlist at the same corner, with the same netlist. The glitch rows' limits are 0.7 and 1.1 of the
+"Transistors" is the whole DAC with the extracted netlists of all six leaves. "Model against transistors" compares
+the Verilog-A model, with the parameters that the model bench took from that netlist at the same corner, with the
+same netlist. The glitch rows' limits are 0.7 and 1.1 of the
 binary array's worst figures (50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold), which
 the glitch bench measured on the schematic before the segment went in (doc/design_review.rst, finding 34).
 
@@ -88,9 +89,10 @@ The operating point at -40 C was repaired in ibias. Its vcn bias used to be a lo
 which at -40 C only leakage defined, so every ss_cold run fell back to ngspice's transient operating point and
 at 3.3 V and -40 C none was found at all. vcn is now fed straight from vbn (doc/failures.rst, Operating point at
 -40 C). The project row full_scale_cold_nominal judges that point in CI, and `make crossings` covers tt and ss at
-3.3 V, at -40 C and at 125 C (doc/crossings.rst, run at commit 8e27855 before the drivers were reworked, every row met). With ngspice's default options
-the benches still find no operating point at tt and ss at -40 C, because the first Newton run from zero leaves the
-sparse solver unable to pivot its way back, while a lower pivtol or KLU converges. The fixture therefore keeps
+3.3 V, at -40 C and at 125 C (doc/crossings.rst, run at commit 793dc8b with all six leaves extracted, every row
+met, the vc loop's phase margin 68.1 deg at worst and the glitch rows within their limits). With ngspice's default
+options the benches still find no operating point at tt and ss at -40 C, because the first Newton run from zero
+leaves the sparse solver unable to pivot its way back, while a lower pivtol or KLU converges. The fixture therefore keeps
 `.option noopiter`, and signoff/pending lists it (newton_from_zero_cold).
 
 The drivers were reworked so that the cells of a code step change together. The pin clamps sit in wells of their
