@@ -16,7 +16,7 @@ import os
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import current_lines, read_figures, run_deck
+from .ratio import current_lines, read_deck, read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -110,11 +110,7 @@ def figures(currents):
 def run(folder, header, netlist, root, pdk_root):
     """Run the bench in folder; returns every group's current (uA), the copies' deviations and the worst."""
     fingers, _ = group_fingers(netlist)
-    try:
-        with open(os.path.join(root, DECK)) as handle:
-            template = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {DECK}: {error.strerror}") from None
+    template = read_deck(root, DECK)
     output = run_deck(folder, "ibias_ratio", deck(template, header, netlist, fingers), pdk_root)
     names = [REFERENCE, *GROUPS]
     printed = read_figures(output, [f"current_{name}_ua" for name in names])

@@ -95,6 +95,15 @@ def read_figures(text, names):
     return figures
 
 
+def read_deck(root, path):
+    """A bench deck of the project, by its path from the project's root."""
+    try:
+        with open(os.path.join(root, path)) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
 def current_lines(label, fingers, model):
     """Control lines that add up the drain currents of fingers under xdut and print them as label, in uA."""
     terms = " + ".join(f"abs(@n.xdut.{finger}.n{model}[ids])" for finger in fingers)

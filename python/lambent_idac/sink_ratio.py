@@ -9,7 +9,7 @@ import os
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import current_lines, read_figures, run_deck
+from .ratio import current_lines, read_deck, read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 SINK = "sink"
@@ -73,11 +73,7 @@ def figures(currents, bias):
 def run(folder, header, netlist, root, pdk_root):
     """Run the bench in folder; returns the unit currents (uA), the ratios, the worst and the bias error."""
     fingers = unit_fingers(netlist)
-    try:
-        with open(os.path.join(root, DECK)) as handle:
-            template = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {DECK}: {error.strerror}") from None
+    template = read_deck(root, DECK)
     output = run_deck(folder, "sink_ratio", deck(template, header, netlist, fingers), pdk_root)
     names = [f"unit{unit}_ua" for unit in UNITS] + ["iout_ua", "bias_ua"]
     printed = read_figures(output, names)
