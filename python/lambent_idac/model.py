@@ -403,7 +403,8 @@ def check_flat(admittances):
 
 def table_deck(header, netlist, root, high_range):
     """The linearity bench's staircase through every code: a .dc sweep of the code ends every step in gmin
-    stepping and took minutes at slow corners with the leaves drawn. Its reltol and trtol are the linearity bench's."""
+    stepping and took minutes at slow corners with the leaves drawn. Its reltol and trtol are the linearity
+    bench's."""
     return f"""* lambent-idac model bench: code-to-current table, a staircase through every code
 .include {header}
 .include {netlist}

@@ -9,7 +9,7 @@ import re
 
 from . import oxide
 from .measure import MeasureError
-from .ratio import read_figures, run_deck
+from .ratio import read_deck, read_figures, run_deck
 
 NMOS = "sg13_hv_nmos"
 CELL = "vcgen"
@@ -64,7 +64,6 @@ def deck(template, header, netlist, root, to_nro, to_nr, high_range):
 def run(folder, header, netlist, root, high_range, pdk_root):
     """Write the deck into folder, run ngspice there, and return the deck's figures."""
     to_nro, to_nr = steering_pair(netlist)
-    with open(os.path.join(root, "benches", "vcloop.sp")) as handle:
-        template = handle.read()
+    template = read_deck(root, os.path.join("benches", "vcloop.sp"))
     output = run_deck(folder, "vcloop", deck(template, header, netlist, root, to_nro, to_nr, high_range), pdk_root)
     return read_figures(output, FIGURES)
