@@ -303,7 +303,8 @@ is listed in signoff/pending.
        leaves hold 638 devices. With all six drawn .ci/run took 2224 s on a fresh clone of commit 308a7b2, on a
        machine where every bench ran 30 % to 50 % longer than before. With the linearity staircase and the code
        table at trtol 50, the function bench at a 2 ns longest step and the model bench's code table run beside its
-       other decks it took 1772 s on a fresh clone of commit f36f30a, 28 s inside the budget.
+       other decks it took 1772 s on a fresh clone of commit f36f30a, 28 s inside the budget, and 2088 s on
+       one of commit c638e5c with the same circuit (signoff/pending, ci_time).
      - CI time and bench times in the README
    * - 34
      - A first glitch row asked for 0.6 of binary at every major transition, where only 31/32 can improve.

@@ -730,3 +730,7 @@ sample count and planted fault.
    transient in place of the fullscale bench's second operating point stopped with too small a time step.
    The whole of .ci/run on a fresh clone of commit f36f30a then took 1772 s (spec check 1208 s, faults 400 s),
    28 s inside the 30 minutes, with SIGNOFF PASS on every configuration.
+   A last run on a fresh clone of commit c638e5c, with the same circuit and benches, took 2088 s, its spec check's
+   runs adding up to 11190 s against 9097 s, so the budget is met only on a fast run and ci_time stays in
+   signoff/pending. What is left to rework is the fullscale bench, whose two operating points a run each go
+   through gmin stepping, and the glitch bench's 0.2 ns step.

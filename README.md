@@ -79,7 +79,7 @@ the glitch bench measured on the schematic before the segment went in (doc/desig
 All three planted circuit faults were caught in that run: mt_four_times_long and mro_four_times_wide on the peaking
 row and mt_four_times_long_model on the model's model_peaking row. Rows marked stretch are printed and gate nothing.
 signoff/pending lists what is not met or not built yet: power-down, the on-chip reference, the macro's decoupling
-and area, code edges slower than 0.5 ns, a check of the array's dummy ring, the rest of
+and area, code edges slower than 0.5 ns, the CI time over 30 minutes on a slow run, a check of the array's dummy ring, the rest of
 vcgen's cascode headroom at 2.7 V, the drivers' crossing below the cells' cascode level at ss_hot, a check that
 vcgen's steering follows a range change, a range pin that ramps with the supply at start-up, and the `.option
 noopiter` that the benches keep at -40 C (below). The benches also shunt every node with 1 Tohm
@@ -219,7 +219,10 @@ simulations shared the machine on two to six of its eight cores, so a figure can
 | all six, with the drivers | e8942a2 | 50.2 | 7.4 to 12.1 |
 
 The whole of .ci/run on a fresh clone of commit f36f30a with an empty HOME, on 8 cores, took 1772 s (29.5 minutes),
-28 s inside the 30 minutes. `signoff run signoff/idac.toml` took 1609 s (its spec check 1208 s, its three faults
+28 s inside the 30 minutes. A last run on a fresh clone of commit c638e5c, which changes only docs and the sharing
+of two helpers in the Python of the command benches, took 2088 s (34.8 minutes), with SIGNOFF PASS everywhere and
+its spec check's runs adding up to 11190 s against 9097 s on the same machine, so the budget holds only on a fast run
+(signoff/pending, ci_time). `signoff run signoff/idac.toml` took 1609 s (its spec check 1208 s, its three faults
 400 s), and the six leaf configurations 12 s to 36 s each, all seven ending in SIGNOFF PASS. The run before, on a
 fresh clone of commit 308a7b2 with the same circuit, took 2224 s (spec check 1388 s, faults 681 s). Between them
 the linearity staircase and the model's code table went to trtol 50, the function bench to a 2 ns longest step, and
