@@ -68,7 +68,8 @@ glitch at 47/48 grows to 10.9 LSB ns and the skewed step at 31/32 to 36.7 LSB ns
 glitch bench with 1 ns edges on commit 2ffed6e, signoff/pending input_edges), so drive the code pins with edges of
 about 0.5 ns. A full-scale step settles within 1 LSB in about 7 ns at the slowest corner (settling rows below). A
 change of range moves the bias rails, and the output takes about 0.35 us to 0.5 us to come within 1 LSB of the new range at
-code 63 (range_recovery), so change the range between bursts, not within one.
+code 63: 375 ns into the 800 uA range and 438 ns into the 200 uA range at tt (range_recovery, whose table rows name
+the range before the change). Change the range between bursts, not within one.
 
 Every row holds into 500 ohm in parallel with 1 pF, returned to 1.2 V. The output stays accurate from 0.6 V up to
 vdd - 1.0 V (compliance row). Full scale is the code-63 current less the code-0 current, and it is untrimmed.
@@ -100,9 +101,14 @@ step_dip, step_overshoot, startup_peak, startup_dip, replica_offset) are reporte
 full_scale_cold_nominal is the full-scale error at the nominal 3.3 V and -40 C, at tt and ss_cold, the point where
 the operating point once failed.
 
+zero_code is the nominal circuit without mismatch, unlike full_scale beside it. The pedestal leaves node A through the
+output mirror and returns through the sink, which matches it only through separate bias copies, so mismatch moves the
+zero-code current further than these rows show; it is not characterised under mismatch.
+
 The output overshoots hard while the supply ramps up. At code 32 it rises up to 3.3 mA above its settled current
 and falls up to 1.7 mA below it (startup_peak and startup_dip, ff_cold and ff_hot in the 800 uA range) before it
-settles within 2.7 us, so a load that must not see this is best switched in after start-up.
+settles within 2.7 us of the end of the startup bench's 1 us supply ramp, along which the reference current and
+the code pins rise with the supply, so a load that must not see this is best switched in after start-up.
 
 glitch_carry and glitch_minor are the area between the output current and its final value over the 40 ns after
 the first pin edge of a code step at 31/32 and at 15/16 and 47/48, worst of both directions. glitch_carry also steps

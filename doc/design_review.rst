@@ -10,8 +10,9 @@ beyond the specification by hand (findings 31 to 36), the changes that carried i
 37 to 45), the drawn array and sink by rerunning them (findings 46 to 53), and the repair of the operating point by
 another reviewer (findings 54 to 58), the rework of the drivers for the glitch by another (findings 59 to
 63), and the drawing of ibias and vcgen by another (findings 64 to 70). Findings 71 and 72 came from drawing the
-drivers and from the CI runs after it. We keep each finding here with the case that fails, its severity,
-what the design does about it and the test or run that covers it. A figure names its run. Findings 1 to 8 quote the
+drivers and from the CI runs after it, and 73 from reading the datasheet. We keep each finding here with the case
+that fails, its severity, what the design does about it and the test or run that covers it. A figure names its
+run. Findings 1 to 8 quote the
 schematics of the first cut at tt. The later ones say whether a figure comes from the schematic or from the extracted
 mirror_core. Everything is judged again by `signoff run signoff/idac.toml` in CI, and whatever is still unmet there
 is listed in signoff/pending.
@@ -643,6 +644,12 @@ is listed in signoff/pending.
      - Not traced. Both rows keep a wide margin (3 % and 0.5 LSB). The new mismatch draws are those of ibias's
        wider copy units, vcgen's single replica units and the drivers' extracted fingers.
      - full_scale, full_scale_sigma and dnl over 30 samples in CI
+   * - 73
+     - The datasheet left unsaid that zero_code is the nominal circuit, that range_recovery's range is the one
+       before the change, and the start-up time's supply ramp.
+     - minor
+     - Each is stated at its row and in the text.
+     - doc/datasheet.rst, README, test_datasheet.py
 
 Checked and found to hold by the reviewer of findings 37 to 45: the decoder's outputs for every state of d4 and d5, the same stage
 count on every path, the receivers' gate load per unit of width (1.70 to 1.72 on the buffer, 4.0 on the inverse,

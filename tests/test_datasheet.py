@@ -105,3 +105,18 @@ def test_model_errors_by_corner_range_and_code():
 def test_model_errors_fail_on_a_missing_code():
     with pytest.raises(MeasureError):
         datasheet.model_errors(model_values(skip=("model_agreement_code48", "tt", "1")))
+
+
+def test_range_recovery_names_the_range_before_the_change_and_zero_code_is_nominal():
+    every = datasheet.read_rows([os.path.join(ROOT, "signoff", "idac.limits.toml"),
+                                 os.path.join(ROOT, "signoff", "idac.toml")])
+    chosen = {name: every[name] for name in ("range_recovery", "zero_code", "full_scale", "startup")}
+    values = [("range_recovery", "tt", "0", 375.1, "ns"), ("range_recovery", "tt", "1", 438.1, "ns"),
+              ("zero_code", "tt", "0", -0.26, "uA"), ("full_scale", "tt", "0", 1.45, "%"),
+              ("startup", "tt", "0", 2.25, "us")]
+    table = {(line[0], line[1]): line for line in datasheet.summary(chosen, values)}
+    assert set(table) == {("range_recovery", "from 200 uA"), ("range_recovery", "from 800 uA"),
+                          ("zero_code", "200 uA"), ("full_scale", "200 uA"), ("startup", "200 uA")}
+    assert table[("zero_code", "200 uA")][8] == "transistors, nominal, no mismatch"
+    assert table[("full_scale", "200 uA")][8] == "transistors, 30 mismatch samples"
+    assert table[("startup", "200 uA")][8] == "transistors"

@@ -10,6 +10,15 @@ from .measure import MeasureError
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 RANGE_NAME = {"0": "200 uA", "1": "800 uA"}
 
+# The rangestep bench starts in the range that high_range names and flips to the other one, so these rows'
+# Range cell names the range before the change.
+RANGE_BEFORE_CHANGE = ("range_recovery",)
+
+# Rows that run on the nominal circuit beside a row of the same bench that is judged with mismatch. The
+# pedestal leaves node A through the output mirror and returns through the sink, which matches it only through
+# separate bias copies, so mismatch moves the code-0 current further than these rows show.
+NOMINAL_BESIDE_MISMATCH = ("zero_code",)
+
 
 def read_rows(paths):
     """Every [[spec]] row of the given TOML files, in file order, by name."""
@@ -86,7 +95,14 @@ def source(row):
     text = "transistors"
     if row.get("samples"):
         text += f", {row['samples']} mismatch samples"
+    elif row["name"] in NOMINAL_BESIDE_MISMATCH:
+        text += ", nominal, no mismatch"
     return text
+
+
+def range_text(name, tag):
+    text = RANGE_NAME.get(tag, "-")
+    return f"from {text}" if name in RANGE_BEFORE_CHANGE and tag in RANGE_NAME else text
 
 
 def summary(rows, values):
@@ -103,7 +119,7 @@ def summary(rows, values):
             numbers = [entry[3] for entry in part]
             typical = [entry[3] for entry in part if entry[1] == "tt"]
             corners = [corner for corner in CORNERS if any(entry[1] == corner for entry in part)]
-            lines.append((name, RANGE_NAME.get(tag, "-"), limit_text(row), min(numbers),
+            lines.append((name, range_text(name, tag), limit_text(row), min(numbers),
                           nearest_limit(row, typical) if typical else None, max(numbers),
                           row.get("unit", part[0][4]), len(corners), source(row)))
     return lines

@@ -43,7 +43,7 @@ transient fallback. doc/datasheet.rst gives the least, typical and greatest figu
 | function_tt, function (stepped-sine step error) | at most 1 LSB | 0.052 LSB | 200 uA | five corners | transistors |
 | full_scale | within ±3 % | 1.62 % | 200 uA | five corners, 30 samples | transistors |
 | full_scale_sigma (own, stretch) | at most 0.7 % | 0.46 % | 200 uA | five corners, 30 samples | transistors |
-| zero_code (stretch) | reported | -1.78 uA to 0.20 uA | 800 uA | five corners | transistors |
+| zero_code (stretch) | reported | -1.78 uA to 0.20 uA | 800 uA | five corners, nominal circuit without mismatch | transistors |
 | dnl | at most 0.5 LSB | 0.105 LSB | 200 uA | tt, 30 samples | transistors |
 | inl, inl_stretch | at most 0.75 LSB, 0.5 LSB | 0.089 LSB | 200 uA | tt, 30 samples | transistors |
 | bandwidth_high | at least 100 MHz | 204.8 MHz | code 1 | five corners, codes 1, 32, 63 | transistors |
@@ -53,7 +53,7 @@ transient fallback. doc/datasheet.rst gives the least, typical and greatest figu
 | compliance | at most 1 % | 0.47 % | 200 uA | five corners | transistors |
 | supply_current | at most 4.5 mA | 2.34 mA | tt, 800 uA, code 63 | tt | transistors |
 | vc_loop_stability | at least 60 deg | 68.0 deg | 800 uA | five corners | transistors |
-| startup | at most 10 us | 2.71 us | 800 uA | five corners | transistors |
+| startup | at most 10 us | 2.71 us from the end of a 1 us supply ramp | 800 uA | five corners | transistors |
 | model_agreement | within ±15 % | -5.9 % to +4.4 % | code 32 | five corners | model against transistors |
 | model_agreement_code1, _code16, _code48, _code63 (own) | within ±15 % | -6.7 % to +6.9 % | | five corners | model against transistors |
 | model_peaking (own) | at most 2 dB | 0.16 dB | 800 uA | five corners | model |
@@ -64,7 +64,7 @@ transient fallback. doc/datasheet.rst gives the least, typical and greatest figu
 | glitch_minor, glitch_minor_half (own) | at most 23.05 LSB ns, 10.48 LSB ns | 8.53 LSB ns | 800 uA | five corners | transistors |
 | oxide (own) | at most 3.3 V | 3.10 V | 200 uA | ff_cold, ff_hot | transistors |
 | steer_leak (own) | at most 0.06 uA | 1.1e-13 uA | 200 uA | five corners | transistors |
-| range_recovery (own, stretch) | reported | 375 ns to 438 ns | | tt | transistors |
+| range_recovery (own, stretch) | reported | 375 ns into the 800 uA range, 438 ns into the 200 uA range | code 63 | tt | transistors |
 | ratio_r (own, stretch) | reported | 1.64 to 3.67 | codes 1 to 63 | five corners, codes 1, 26, 63 | transistors |
 | step_dip, step_overshoot (own, stretch) | reported | 13.2 %, 16.7 % | | five corners | transistors |
 | startup_peak, startup_dip (own, stretch) | reported | 3304 uA, 1665 uA above and below the settled current | 800 uA | five corners | transistors |
@@ -72,7 +72,8 @@ transient fallback. doc/datasheet.rst gives the least, typical and greatest figu
 
 "Transistors" is the whole DAC with the extracted netlists of all six leaves. "Model against transistors" compares
 the Verilog-A model, with the parameters that the model bench took from that netlist at the same corner, with the
-same netlist. The glitch rows' limits are 0.7 and 1.1 of the
+same netlist. Mismatch moves the zero-code current further than zero_code's nominal figures, and it is not
+characterised under mismatch. The glitch rows' limits are 0.7 and 1.1 of the
 binary array's worst figures (50.80 LSB ns at 31/32 and 20.96 LSB ns at 15/16 and 47/48, both at ss_cold), which
 the glitch bench measured on the schematic before the segment went in (doc/design_review.rst, finding 34).
 
