@@ -9,10 +9,10 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
-def rows():
+def rows(names=("bandwidth_high", "peaking", "model_agreement", "supply_current")):
     every = datasheet.read_rows([os.path.join(ROOT, "signoff", "idac.limits.toml"),
                                  os.path.join(ROOT, "signoff", "idac.toml")])
-    return {name: every[name] for name in ("bandwidth_high", "peaking", "model_agreement", "supply_current")}
+    return {name: every[name] for name in names}
 
 
 def lines():
@@ -108,9 +108,7 @@ def test_model_errors_fail_on_a_missing_code():
 
 
 def test_range_recovery_names_the_range_before_the_change_and_zero_code_is_nominal():
-    every = datasheet.read_rows([os.path.join(ROOT, "signoff", "idac.limits.toml"),
-                                 os.path.join(ROOT, "signoff", "idac.toml")])
-    chosen = {name: every[name] for name in ("range_recovery", "zero_code", "full_scale", "startup")}
+    chosen = rows(("range_recovery", "zero_code", "full_scale", "startup"))
     values = [("range_recovery", "tt", "0", 375.1, "ns"), ("range_recovery", "tt", "1", 438.1, "ns"),
               ("zero_code", "tt", "0", -0.26, "uA"), ("full_scale", "tt", "0", 1.45, "%"),
               ("startup", "tt", "0", 2.25, "us")]

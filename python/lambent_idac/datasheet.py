@@ -14,9 +14,8 @@ RANGE_NAME = {"0": "200 uA", "1": "800 uA"}
 # Range cell names the range before the change.
 RANGE_BEFORE_CHANGE = ("range_recovery",)
 
-# Rows that run on the nominal circuit beside a row of the same bench that is judged with mismatch. The
-# pedestal leaves node A through the output mirror and returns through the sink, which matches it only through
-# separate bias copies, so mismatch moves the code-0 current further than these rows show.
+# Rows that run on the nominal circuit beside a row of the same bench that is judged with mismatch
+# (doc/datasheet.rst says why mismatch moves the code-0 current further).
 NOMINAL_BESIDE_MISMATCH = ("zero_code",)
 
 

@@ -220,10 +220,13 @@ simulations shared the machine on two to six of its eight cores, so a figure can
 | all six, with the drivers | e8942a2 | 50.2 | 7.4 to 12.1 |
 
 The whole of .ci/run on a fresh clone of commit f36f30a with an empty HOME, on 8 cores, took 1772 s (29.5 minutes),
-28 s inside the 30 minutes. A last run on a fresh clone of commit c638e5c, which changes only docs and the sharing
+28 s inside the 30 minutes. A run on a fresh clone of commit c638e5c, which changes only docs and the sharing
 of two helpers in the Python of the command benches, took 2088 s (34.8 minutes), with SIGNOFF PASS everywhere and
 its spec check's runs adding up to 11190 s against 9097 s on the same machine, so the budget holds only on a fast run
-(signoff/pending, ci_time). `signoff run signoff/idac.toml` took 1609 s (its spec check 1208 s, its three faults
+(signoff/pending, ci_time). The run on a fresh clone of commit 51791d5, which changes only the datasheet's text
+and its generator, took 3272 s (54.5 minutes) on 8 cores, `signoff run signoff/idac.toml` 3080 s of it (spec
+check 2546 s, faults 533 s), with SIGNOFF PASS everywhere and no note of a transient-fallback operating point. In
+the run of commit f36f30a, `signoff run signoff/idac.toml` took 1609 s (its spec check 1208 s, its three faults
 400 s), and the six leaf configurations 12 s to 36 s each, all seven ending in SIGNOFF PASS. The run before, on a
 fresh clone of commit 308a7b2 with the same circuit, took 2224 s (spec check 1388 s, faults 681 s). Between them
 the linearity staircase and the model's code table went to trtol 50, the function bench to a 2 ns longest step, and
